@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables signoff test clean nodeset
+
+all: tables signoff
+
+tables: build/gmid/lv_pmos_tt.csv
+
+build/gmid/lv_pmos_tt.csv: tools/gmid.py
+	$(PYTHON) tools/gmid.py sweep
+
+signoff: tables
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+# nodesets that guide the cold operating point; rerun after a change that moves it
+nodeset:
+	signoff sim signoff/preamp.toml ac --corner tt
+	{ echo "* Typed out by make nodeset from the tt operating point at zero offset"; \
+	  cat build/signoff/preamp.sim.ac/spec/ac/tt/nodeset_zero.inc; } > benches/preamp_start.inc.new
+	mv benches/preamp_start.inc.new benches/preamp_start.inc

@@ -1,0 +1,92 @@
+Gmf block: transconductance, full scale, leakage into vint, Vf range
+.include design/gmf.spice
+.option gmin=1e-15
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
+ibias_n vdd_bias vbn 0.5u
+xbias_n vbn vbn 0 0 sg13_lv_nmos w=1u l=5u
+ibias_p vbp 0 0.5u
+xbias_p vbp vbp vdd_bias vdd_bias sg13_lv_pmos w=5u l=5u
+
+* INPUTS
+vinp inp 0 0.48
+vinn inn 0 0.48
+
+* INTEGRATOR WITH 100 PF CF
+xdut inp inn vint vf vbn vbp vdd 0 gmf
+xcf vint vf cap_cmim w=258.2u l=258.2u
+
+* VINT HOLD
+* A servo holds vint at the level that puts vf on vtarget, the quiet well bias.
+* Its current is then the sum of every current into vint other than Cf.
+vtarget target 0 0.72
+vbase base 0 0.5
+eservo hold base vf target 1000
+vhold hold vint 0
+
+.control
+set num_threads=1
+save vint vf i(vhold) i(vsupply) @n.xdut.xcs.nsg13_hv_nmos[gm]
+
+* OPERATING POINT, INPUTS SHORTED
+op
+let idd_ua = -i(vsupply) * 1e6
+let integrator_gm_us = @n.xdut.xcs.nsg13_hv_nmos[gm] * 1e6
+let ileak_vint_pa = abs(i(vhold)) * 1e12
+let vint_op = v(vint)
+if integrator_gm_us <= 0
+  echo "error: Miller stage off"
+  quit 1
+end
+if abs(v(vf) - 0.72) > 0.01
+  echo "error: vint servo did not settle"
+  quit 1
+end
+echo "idd_ua = $&idd_ua"
+echo "integrator_gm_us = $&integrator_gm_us"
+echo "ileak_vint_pa = $&ileak_vint_pa"
+echo "vint_v = $&vint_op"
+
+* TRANSCONDUCTANCE AND FULL SCALE
+dc vinp 0.28 0.68 0.005
+let iout = -i(vhold)
+let gmf = deriv(iout)
+let gmf_s = -1
+let i_high = -1
+let i_low = 1
+meas dc gmf_s find gmf at=0.48
+meas dc i_high find iout at=0.68
+meas dc i_low find iout at=0.28
+if gmf_s <= 0
+  echo "error: Gmf not positive"
+  quit 1
+end
+let gmf_ps = gmf_s * 1e12
+let gmf_full_scale_pa = min(abs(i_high), abs(i_low)) * 1e12
+if i_high <= 0 or i_low >= 0
+  echo "error: full-scale current of the wrong sign"
+  quit 1
+end
+echo "gmf_ps = $&gmf_ps"
+echo "gmf_full_scale_pa = $&gmf_full_scale_pa"
+
+* VF RANGE
+* The servo moves vf, and the range ends where the stage gain falls below 3, where the
+* Miller stage still multiplies Cf by three quarters of its value.
+alter vinp dc = 0.48
+dc vtarget 0.02 1.24 0.01
+let gain = abs(deriv(v(vf)) / deriv(v(vint)))
+let vf_low = 2
+let vf_high = -1
+meas dc vf_low find v(vf) when gain=3 cross=1
+meas dc vf_high find v(vf) when gain=3 cross=last
+if vf_low >= vf_high
+  echo "error: no Vf range"
+  quit 1
+end
+echo "vf_low = $&vf_low"
+echo "vf_high = $&vf_high"
+.endc
+.end

@@ -1,0 +1,138 @@
+* Gmf: symmetric OTA with series-parallel current division (BINTEP report, section 2.4, eq. 2.54) in sg13_hv, and a Miller integrator (sg13_hv common source)
+.subckt gmf inp inn vint vf vbn vbp vdd vss
+
+* OTA BIAS
+* ten unit copies of vbn in series sink about 50 nA
+xfeed1 feed1 vbn vss vss sg13_lv_nmos w=1u l=5u
+xfeed2 feed2 vbn feed1 vss sg13_lv_nmos w=1u l=5u
+xfeed3 feed3 vbn feed2 vss sg13_lv_nmos w=1u l=5u
+xfeed4 feed4 vbn feed3 vss sg13_lv_nmos w=1u l=5u
+xfeed5 feed5 vbn feed4 vss sg13_lv_nmos w=1u l=5u
+xfeed6 feed6 vbn feed5 vss sg13_lv_nmos w=1u l=5u
+xfeed7 feed7 vbn feed6 vss sg13_lv_nmos w=1u l=5u
+xfeed8 feed8 vbn feed7 vss sg13_lv_nmos w=1u l=5u
+xfeed9 feed9 vbn feed8 vss sg13_lv_nmos w=1u l=5u
+xfeed10 bias_feed vbn feed9 vss sg13_lv_nmos w=1u l=5u
+* hv unit 0.5/5 for every division mirror, tail divides 14 x 16 down to about 0.22 nA
+xtail_diode1 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode2 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode3 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode4 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode5 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode6 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode7 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode8 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode9 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode10 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode11 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode12 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode13 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail_diode14 bias_feed bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail1 tail1 bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xtail2 tail2 bias_feed tail1 vdd sg13_hv_pmos w=0.5u l=5u
+xtail3 tail3 bias_feed tail2 vdd sg13_hv_pmos w=0.5u l=5u
+xtail4 tail4 bias_feed tail3 vdd sg13_hv_pmos w=0.5u l=5u
+xtail5 tail5 bias_feed tail4 vdd sg13_hv_pmos w=0.5u l=5u
+xtail6 tail6 bias_feed tail5 vdd sg13_hv_pmos w=0.5u l=5u
+xtail7 tail7 bias_feed tail6 vdd sg13_hv_pmos w=0.5u l=5u
+xtail8 tail8 bias_feed tail7 vdd sg13_hv_pmos w=0.5u l=5u
+xtail9 tail9 bias_feed tail8 vdd sg13_hv_pmos w=0.5u l=5u
+xtail10 tail10 bias_feed tail9 vdd sg13_hv_pmos w=0.5u l=5u
+xtail11 tail11 bias_feed tail10 vdd sg13_hv_pmos w=0.5u l=5u
+xtail12 tail12 bias_feed tail11 vdd sg13_hv_pmos w=0.5u l=5u
+xtail13 tail13 bias_feed tail12 vdd sg13_hv_pmos w=0.5u l=5u
+xtail14 tail14 bias_feed tail13 vdd sg13_hv_pmos w=0.5u l=5u
+xtail15 tail15 bias_feed tail14 vdd sg13_hv_pmos w=0.5u l=5u
+xtail16 tail bias_feed tail15 vdd sg13_hv_pmos w=0.5u l=5u
+
+* INPUT PAIR
+* weak inversion at 0.11 nA, VSG 0.45 V at ss_cold, so full scale is 2/(gm/ID) = 85 mV times Gmf
+xpair_p d_p inp tail tail sg13_hv_pmos w=10u l=5u
+xpair_n d_n inn tail tail sg13_hv_pmos w=10u l=5u
+
+* CURRENT DIVISION
+* 16 parallel units into 16 series units divide by 256
+xdiv_diode_p1 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p2 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p3 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p4 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p5 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p6 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p7 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p8 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p9 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p10 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p11 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p12 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p13 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p14 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p15 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_p16 d_p d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p1 div_p1 d_p vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p2 div_p2 d_p div_p1 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p3 div_p3 d_p div_p2 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p4 div_p4 d_p div_p3 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p5 div_p5 d_p div_p4 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p6 div_p6 d_p div_p5 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p7 div_p7 d_p div_p6 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p8 div_p8 d_p div_p7 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p9 div_p9 d_p div_p8 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p10 div_p10 d_p div_p9 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p11 div_p11 d_p div_p10 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p12 div_p12 d_p div_p11 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p13 div_p13 d_p div_p12 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p14 div_p14 d_p div_p13 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p15 div_p15 d_p div_p14 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_p16 vint d_p div_p15 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n1 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n2 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n3 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n4 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n5 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n6 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n7 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n8 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n9 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n10 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n11 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n12 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n13 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n14 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n15 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_diode_n16 d_n d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n1 div_n1 d_n vss vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n2 div_n2 d_n div_n1 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n3 div_n3 d_n div_n2 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n4 div_n4 d_n div_n3 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n5 div_n5 d_n div_n4 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n6 div_n6 d_n div_n5 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n7 div_n7 d_n div_n6 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n8 div_n8 d_n div_n7 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n9 div_n9 d_n div_n8 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n10 div_n10 d_n div_n9 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n11 div_n11 d_n div_n10 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n12 div_n12 d_n div_n11 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n13 div_n13 d_n div_n12 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n14 div_n14 d_n div_n13 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n15 div_n15 d_n div_n14 vss sg13_hv_nmos w=0.5u l=5u
+xdiv_n16 mirror d_n div_n15 vss sg13_hv_nmos w=0.5u l=5u
+* unit 1:1 mirror at 0.4 pA, L 10 keeps VSG above 0.1 V at ff_hot
+xmirror_diode mirror mirror vdd vdd sg13_hv_pmos w=0.5u l=10u
+xmirror_out vint mirror vdd vdd sg13_hv_pmos w=0.5u l=10u
+
+* MILLER STAGE
+* the only gate on vint, gm/ID 23 at 1.6 uA, 8000 um2 for flicker
+xcs vf vint vss vss sg13_hv_nmos w=400u l=20u ng=40
+* A poly load keeps flicker and bias-line noise off vf, and its 4kT/R is a tenth of the
+* stage's shot noise. 300 kohm gives 1.6 uA at vf = 0.72 V and a gain of (VDD - vf)/(n UT).
+xload vdd vf vss rppd w=1u l=115u b=9
+
+* WIRE LOADS
+xwire_tail tail vss cparasitic c=5f
+xwire_d_p d_p vss cparasitic c=5f
+xwire_d_n d_n vss cparasitic c=5f
+xwire_mirror mirror vss cparasitic c=2f
+xwire_vint vint vss cparasitic c=10f
+xwire_vf vf vss cparasitic c=20f
+xwire_bias_feed bias_feed vss cparasitic c=5f
+.ends gmf
