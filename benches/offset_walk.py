@@ -7,6 +7,7 @@ voltages become nodesets, and the deck's own control section then runs about tha
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -57,7 +58,7 @@ def walk_steps(value, step):
     """Equal steps from zero to value, none larger than step."""
     if step <= 0:
         raise ValueError("the walk step must be positive")
-    return max(1, int(-(-abs(value) // step)))
+    return max(1, math.ceil(abs(value) / step - 1e-9))
 
 
 def write(path, title, body, control):
@@ -73,10 +74,33 @@ def simulate(folder, name):
     return result.stdout
 
 
-def run_point(folder, title, body, control, label, source, value, step, start=None):
+def nodesets_from(folder, nodes, name):
+    """The node voltages that wrnodev wrote, as a nodeset include."""
+    if not nodes.exists():
+        raise RuntimeError(f"{name} wrote no node voltages")
+    lines = [re.sub(r"^\.ic\b", ".nodeset", line) for line in nodes.read_text().splitlines() if line.startswith(".ic")]
+    if not lines:
+        raise RuntimeError(f"{name} gave no node voltages")
+    path = folder / f"nodeset_{nodes.stem[len('nodes_'):]}.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def start_point(folder, title, body, start):
+    """Operating point at zero offset and the corner's temperature, reached from 27 C by a temperature sweep."""
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    guess = [f".include {start}"] if start else []
+    count = walk_steps(temperature - 27, 3)
+    sweep = "op" if temperature == 27 else f"dc temp 27 {temperature:g} {(temperature - 27) / count:.6g}"
+    write(folder / "walk_start.sp", title, body + guess, ["set num_threads=1", sweep, "wrnodev nodes_start.txt"])
+    simulate(folder, "walk_start.sp")
+    return nodesets_from(folder, folder / "nodes_start.txt", "the walk to the corner's temperature")
+
+
+def run_point(folder, title, body, control, label, source, value, step, start):
     """Figures that the deck prints about the operating point at SOURCE = value."""
     nodes = folder / f"nodes_{label}.txt"
-    guess = [f".include {start}"] if start else []
+    guess = [f".include {start.name}"]
     if value == 0:
         walk = ["set num_threads=1", "op", f"wrnodev {nodes.name}"]
     else:
@@ -84,12 +108,7 @@ def run_point(folder, title, body, control, label, source, value, step, start=No
         walk = ["set num_threads=1", f"dc {source} 0 {value:.6g} {value / count:.6g}", f"wrnodev {nodes.name}"]
     write(folder / f"walk_{label}.sp", title, body + guess, walk)
     simulate(folder, f"walk_{label}.sp")
-    if not nodes.exists():
-        raise RuntimeError(f"the walk to {label} wrote no node voltages")
-    nodesets = [re.sub(r"^\.ic\b", ".nodeset", line) for line in nodes.read_text().splitlines() if line.startswith(".ic")]
-    if not nodesets:
-        raise RuntimeError(f"the walk to {label} gave no node voltages")
-    (folder / f"nodeset_{label}.inc").write_text("\n".join(nodesets) + "\n")
+    nodesets_from(folder, nodes, f"the walk to {label}")
     point = body + [f".include nodeset_{label}.inc"]
     steps = [f"alter {source} dc = {value:.6g}"] + [line.replace("{label}", label) for line in control]
     write(folder / f"point_{label}.sp", title, point, steps)
@@ -124,6 +143,7 @@ def main(argv=None):
         start = (ROOT / args.start) if args.start else None
         if start and not start.exists():
             raise ValueError(f"no nodeset file {args.start}")
+        start = start_point(folder, title, body, start)
         results = {}
         for label, source, value in points:
             figures = run_point(folder, title, body, control, label, source, value, args.step, start)

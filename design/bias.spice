@@ -210,20 +210,10 @@ xwire_start start vss cparasitic c=5f
 
 * START-UP
 * The capacitor holds start low while vdd ramps, so minject feeds the nMOS diode. Once the
-* core conducts, msense charges start to vdd and holds it there, which turns minject off.
-* The weak pull-down keeps start low whenever the core is off, so the zero-current state is
-* no DC solution either. A pMOS injects because an nMOS at VGS 0 leaks nA at ff_hot.
+* core conducts, msense charges start to vdd and holds it there with no current, which
+* turns minject off for good. A pMOS injects because an nMOS at VGS 0 leaks nA at ff_hot.
 xminject vbn start vdd vdd sg13_lv_pmos w=1u l=2u ng=1  ; small gate to couple little charge onto start
-xmsense start vbp vdd vdd sg13_lv_pmos w=2u l=5u ng=1  ; 0.2 uA once the core runs, twenty times the pull-down
-* eight long minimum-width devices in series, so the pull-down stays near 10 nA with its gates at vdd
-xmrelease_1 start vdd release_1 vss sg13_lv_nmos w=0.15u l=100u ng=1
-xmrelease_2 release_1 vdd release_2 vss sg13_lv_nmos w=0.15u l=100u ng=1
-xmrelease_3 release_2 vdd release_3 vss sg13_lv_nmos w=0.15u l=100u ng=1
-xmrelease_4 release_3 vdd release_4 vss sg13_lv_nmos w=0.15u l=100u ng=1
-xmrelease_5 release_4 vdd release_5 vss sg13_lv_nmos w=0.15u l=100u ng=1
-xmrelease_6 release_5 vdd release_6 vss sg13_lv_nmos w=0.15u l=100u ng=1
-xmrelease_7 release_6 vdd release_7 vss sg13_lv_nmos w=0.15u l=100u ng=1
-xmrelease_8 release_7 vdd vss vss sg13_lv_nmos w=0.15u l=100u ng=1
+xmsense start vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1  ; weak, releases only once the core carries current
 xcstart start vss cap_cmim w=18u l=18u  ; 0.49 pF against the gate of minject
 
 .ends bias

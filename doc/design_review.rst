@@ -102,3 +102,38 @@ The plan was reviewed before circuit work by readers who had only the specificat
      - serious
      - Edge at ±0.25 V or more, set from vref by the reference current, with gain ahead of the boost device.
      - ``thd_pct`` at ff_hot once the boost is built (listed in ``signoff/pending``)
+
+Second reading of the revised plan
+----------------------------------
+
+The four cases below were found by reading the plan, and each was then checked by the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - At ±50 mV of differential offset the common mode reaches the output. Simulation showed that the tail is not the main path: with an ideal tail the figure stays near 30 dB, because the input device on the high-current side is squeezed to its saturation voltage and its output conductance turns common mode into output current.
+     - serious
+     - The tail is regulated by a replica loop (kept, because it holds CMRR at zero offset near 84 dB). The squeeze needs about 0.2 V more for the input pair, or a cascode under it, and the stack has room for neither at 1.14 V. Still open.
+     - ``cmrr_db``, worst of -50, 0 and +50 mV, listed in ``signoff/pending``
+   * - S2
+     - The bias electrode's own DC offset moves every device of the input stack by the same amount, and the decks had no such offset.
+     - serious
+     - The fixture has a DC source in the bias electrode, and the gain change over ±50 mV there is a row of its own. The gain moves 0.4 dB at tt. A loop that regulates vcm from the real tail node is not built.
+     - ``gain_change_bias``
+   * - S3
+     - At ±50 mV of offset the legs and unequal steering pass tail and reference noise to the output, which the noise budget did not hold.
+     - serious
+     - The noise bench returns the worst of -50, 0 and +50 mV. The reference's pMOS diode and mirror dominate at offset, through the tail that copies them 72 times. An RC filter on the tail's bias line that fits on the die has its corner in the kHz range and adds its own resistor noise, so it was removed. Still open.
+     - ``noise_uvrms``, listed in ``signoff/pending``
+   * - S4
+     - No row holds the gain with the extracted Gm1 inside the whole preamplifier, so wiring resistance in the drawn core could lose gain unseen.
+     - serious
+     - A configuration of kind analog with the extracted Gm1 in the whole preamplifier, running the AC gain bench at every corner against 37 to 43 dB. It waits for the Gm1 layout.
+     - ``extracted_core_gain`` in ``signoff/pending``
