@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables signoff test clean nodeset
+.PHONY: all tables signoff test clean nodeset plots
 
 all: tables signoff
 
@@ -26,3 +26,7 @@ nodeset:
 	{ echo "* Typed out by make nodeset from the tt operating point at zero offset"; \
 	  cat build/signoff/preamp.sim.ac/spec/ac/tt/nodeset_zero.inc; } > benches/preamp_start.inc.new
 	mv benches/preamp_start.inc.new benches/preamp_start.inc
+
+# curves of the last signoff run for the README
+plots:
+	$(PYTHON) tools/plot_curves.py build/signoff/preamp/spec

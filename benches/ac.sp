@@ -29,6 +29,7 @@ if f_low_hz >= f_high_hz
   echo "error: band edges out of order"
   quit 1
 end
+wrdata ac_response.txt gain
 echo "gain_db = $&gain_db"
 echo "f_low_hz = $&f_low_hz"
 echo "f_high_hz = $&f_high_hz"

@@ -18,6 +18,7 @@ if abs(check - 1000) > 1
 end
 let density_1hz_nv = inoise_spectrum[0] * 1e9
 let density_1khz_nv = inoise_spectrum[60] * 1e9
+wrdata noise_density_{label}.txt inoise_spectrum
 echo "density_1hz_nv = $&density_1hz_nv"
 echo "density_1khz_nv = $&density_1khz_nv"
 setplot noise2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by readers who had only the specification and the plan, and a second reading of the revised plan added cases S1 to S4. The table keeps each finding with its failing case, its severity, the fix taken and the bench or row that covers it. Row names are those of ``signoff/preamp.toml`` and the locked limits.
+Findings 1 to 18 come from the design review of the plan before circuit work, and a second reading of the revised plan added cases S1 to S4. The table keeps each finding with its failing case, its severity, the fix taken and the bench or row that covers it. Row names are those of ``signoff/preamp.toml`` and the locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan was reviewed before circuit work by readers who had only the specificat
 Second reading of the revised plan
 ----------------------------------
 
-The four cases below were found by reading the plan, and each was then checked by the shortest simulation that shows it.
+The four cases below were found by reading the plan. S1 to S3 were then checked by the shortest simulation that shows each, on the Gm1 block and on the whole preamplifier at tt. S4 needs a drawn Gm1 and was not simulated.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure below comes from the schematic (block netlists with estimated wire loads, no extracted layout), in the run of `signoff run signoff/preamp.toml` on 2026-12-23. `tools/results_table.py` typed the table out from that run's `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset. Rows after `noise_stretch` are our own. Every missed row stands in `signoff/pending`.
+Every figure below comes from the schematic (block netlists with estimated wire loads, no extracted layout), in the run of `signoff run signoff/preamp.toml` on 2026-12-23. `tools/results_table.py` typed the table out from that run's `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Gm2 departs from the plan. A Krummenacher pair gave 6 to 9% nonlinearity over ±
 
 The benches in `benches/` are plain ngspice decks around the fixture of `benches/fixture.inc` (body biased from vcm through a bias electrode, 51 kΩ ∥ 47 nF per electrode, vref through 1 kΩ, vdd through 1 Ω, the next stage's pMOS pair on out). A cold operating point with the offset loop closed converges only within about 10 mV of zero offset, so the preamplifier benches run through `benches/offset_walk.py`. It walks each offset up from zero with a DC sweep, turns the last node voltages into nodesets, and runs the deck's own analyses about that point. The cold point at zero offset is guided by `benches/preamp_start.inc`, which `make nodeset` types out from the tt operating point.
 
-Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot (at most 0.1 pA), and the gain change with the offset on one electrode and in the bias electrode. The noise and CMRR figures are the worst of -50, 0 and +50 mV of differential offset. `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise. The design review and its coverage are in `doc/design_review.rst`, and every design failure met so far is in `doc/failures.md`.
+Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot (at most 0.1 pA), and the gain change with the offset on one electrode and in the bias electrode. The noise and CMRR figures are the worst of -50, 0 and +50 mV of differential offset and ±50 mV of DC offset in the bias electrode. `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise. The design review and its coverage are in `doc/design_review.rst`, and every design failure met so far is in `doc/failures.md`.
 
 ## Set-up and sign-off
 

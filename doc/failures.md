@@ -35,3 +35,4 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 - A cold operating point of the whole preamplifier with the offset loop closed converges only within about 10 mV of zero offset, and beyond it ngspice falls back to a transient operating point that is not a solution. gmin, abstol, stepping and optran options did not help, while a DC sweep of the offset converges at every step. The preamplifier benches now walk each offset up from zero by a DC sweep and run about nodesets taken from its last point (`benches/offset_walk.py`). At ss_cold even the zero-offset point needed a start nearby, so the walk also sweeps temperature from 27 C, from nodesets of the tt point.
 - The reference has a zero-current state that is a DC solution, because its start-up capacitor leaves the start node free at DC. A weak always-on pull-down on that node removed the state, but the 2 us supply ramp then stopped with "timestep too small" at every corner, so the pull-down was taken out again. The benches reach the running state through their nodesets, and a supply dip that does not return to about 0 V can still leave the reference off (open).
+- The 20 pF that stabilises the tail-regulation loop raised the noise at zero offset from 4.11 to 5.02 uVrms at tt, with the reference block's share going from 1.9 to 3.4 uVrms (the same deck with that capacitor removed, in a scratch run). The slower loop leaves more of the reference's noise in the tail. A compensation that keeps the loop fast is not found yet.
