@@ -125,8 +125,8 @@ The four cases below were found by reading the plan. S1 to S3 were then checked 
    * - S2
      - The bias electrode's own DC offset moves every device of the input stack by the same amount, and the decks had no such offset.
      - serious
-     - The fixture has a DC source in the bias electrode, and the gain change over ±50 mV there is a row of its own. The gain moves 0.4 dB at tt. A loop that regulates vcm from the real tail node is not built.
-     - ``gain_change_bias``
+     - The fixture has a DC source in the bias electrode. The gain change over ±50 mV there is a row of its own and moves 0.55 dB at worst (ss_cold), and the noise and CMRR benches include both points. CMRR falls to 53 to 66 dB with +50 mV in the bias electrode (tt, 30 samples), so the case holds for CMRR. A loop that regulates vcm from the real tail node is not built. Still open for CMRR.
+     - ``gain_change_bias``, ``cmrr_db`` (listed in ``signoff/pending``)
    * - S3
      - At ±50 mV of offset the legs and unequal steering pass tail and reference noise to the output, which the noise budget did not hold.
      - serious

@@ -19,12 +19,12 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure below comes from the schematic (block netlists with estimated wire loads, no extracted layout), in the run of `signoff run signoff/preamp.toml` on 2026-12-23. `tools/results_table.py` typed the table out from that run's `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row stands in `signoff/pending`.
+Every figure below comes from the schematic (block netlists with estimated wire loads, no extracted layout), in the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit e23b3c4 on 2026-12-23 (SIGNOFF OPEN, 182 s for the whole CI job). `tools/results_table.py` typed the table out from that run's `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | gain_db | ≥ 37 and ≤ 43 | dB | 39.7 | 39.58 | 39.7 | 39.9 | met |
-| gain_change_db | ≤ 1 | dB | 0.5383 | 0.7514 | 0.4963 | 0.3915 | met |
+| gain_change_db | ≤ 1 | dB | 0.5383 | 0.7513 | 0.4963 | 0.3915 | met |
 | noise_uvrms | ≤ 4 | uVrms | 15.48 | 17.04 | 15.86 | 13.91 | missed |
 | f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3314 | 0.241 | 0.262 | 0.4741 | met |
 | f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.033e+04 | 8539 | 8262 | 1.199e+04 | met |
@@ -42,10 +42,14 @@ Every figure below comes from the schematic (block netlists with estimated wire 
 | gout1_low | ≤ 34.5 | nS | 1.704 | 1.827 | 2.553 | 12.43 | met |
 | gout1_high | ≤ 34.5 | nS | 4.11 | 8.891 | 34.04 | 11.88 | met |
 | vint_leakage | ≤ 0.1 | pA |  |  |  | 0.01488 | met |
-| gain_change_single | ≤ 1 | dB | 0.8531 | 1.167 | 0.8101 | 0.5921 | missed |
-| gain_change_bias | ≤ 1 | dB | 0.3965 | 0.553 | 0.4669 | 0.2431 | met |
+| gain_change_single | ≤ 1 | dB | 0.853 | 1.167 | 0.8101 | 0.592 | missed |
+| gain_change_bias | ≤ 1 | dB | 0.3964 | 0.5529 | 0.4669 | 0.2432 | met |
 
-At zero offset the input-referred noise is 5.0 uVrms at tt (37.5 nV/√Hz at 1 kHz, 606 nV/√Hz at 1 Hz), rising to 6.8 uVrms at ff_hot. At -50 mV of offset the reference block's share alone is 13.6 uVrms at tt, because the tail copies the reference branch 72 times and the unbalanced legs no longer keep its noise common mode. Area is not reported yet, because no block is drawn. The plan's estimate is about 0.23 mm², of which Cf takes 0.066 mm² and CL 0.012 mm² (61 and 11 cmim units of 1,089 µm²).
+At zero offset the input-referred noise is 5.0 uVrms at tt (37.5 nV/√Hz at 1 kHz, 606 nV/√Hz at 1 Hz), rising to 6.8 uVrms at ff_hot, and 4.2 to 4.5 uVrms at tt with ±50 mV in the bias electrode. At -50 mV of offset the reference block's share alone is 13.6 uVrms at tt, because the tail copies the reference branch 72 times and the unbalanced legs no longer keep its noise common mode. Over the 30 mismatch samples CMRR ranges from 78 to 91 dB at zero offset, 53 to 66 dB with +50 mV in the bias electrode, and 23 to 39 dB at ±50 mV of differential offset. Area is not reported yet, because no block is drawn. The plan's estimate is about 0.23 mm², of which Cf takes 0.066 mm² and CL 0.012 mm² (61 and 11 cmim units of 1,089 µm²).
+
+![Gain against frequency at the four corners, schematic](doc/ac_response.png)
+
+![Input-referred noise density at tt for three offsets, schematic](doc/noise_density.png)
 
 ## Blocks
 
@@ -71,7 +75,7 @@ Besides the rows of the specification, the configuration holds rows of our own: 
 
 ## Set-up and sign-off
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (for `make plots`), and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
