@@ -106,7 +106,7 @@ Findings 1 to 18 come from the design review of the plan before circuit work, an
 Second reading of the revised plan
 ----------------------------------
 
-The four cases below were found by reading the plan. S1 to S3 were then checked by the shortest simulation that shows each, on the Gm1 block and on the whole preamplifier at tt. S4 needs a drawn Gm1 and was not simulated.
+The four cases below were found by reading the plan. S1 to S3 were then checked by the shortest simulation that shows each, on the Gm1 block and on the whole preamplifier at tt. S4 needs a drawn Gm1 and was not simulated. All figures of S1 to S3 come from the schematic: those of the whole preamplifier from the sign-off run that the README names, the others from Gm1 block benches at tt.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures are from schematic simulations in ngspice 45 with the kit models.
+Each entry gives what failed, its cause and the fix. Every figure here comes from the schematic, in ngspice 45 with the kit models, from the block benches and single-bench `signoff sim` runs made while designing, not from the sign-off run that the README names.
 
 ## Reference
 
