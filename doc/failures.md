@@ -36,3 +36,4 @@ Each entry gives what failed, its cause and the fix. Every figure here comes fro
 - A cold operating point of the whole preamplifier with the offset loop closed converges only within about 10 mV of zero offset, and beyond it ngspice falls back to a transient operating point that is not a solution. gmin, abstol, stepping and optran options did not help, while a DC sweep of the offset converges at every step. The preamplifier benches now walk each offset up from zero by a DC sweep and run about nodesets taken from its last point (`benches/offset_walk.py`). At ss_cold even the zero-offset point needed a start nearby, so the walk also sweeps temperature from 27 C, from nodesets of the tt point.
 - The reference has a zero-current state that is a DC solution, because its start-up capacitor leaves the start node free at DC. A weak always-on pull-down on that node removed the state, but the 2 us supply ramp then stopped with "timestep too small" at every corner, so the pull-down was taken out again. The benches reach the running state through their nodesets, and a supply dip that does not return to about 0 V can still leave the reference off (open).
 - The 20 pF that stabilises the tail-regulation loop raised the noise at zero offset from 4.11 to 5.02 uVrms at tt, with the reference block's share going from 1.9 to 3.4 uVrms (the same deck with that capacitor removed, in a scratch run). The slower loop leaves more of the reference's noise in the tail. A compensation that keeps the loop fast is not found yet.
+- With -50 mV on one electrode at ss_cold the gain falls 1.17 dB (own row, open). The offset loop still nulls out there (vf 1.033 V), but the input device on the low side is left 0.066 V of VSD, because the asymmetric-pair source rises as vf lifts the well of M7. Dropping Vb1 by 25 mV gave the pair 0.17 V and brought the row to 0.88 dB, but Gout1 at out = 0.58 V rose to 44 nS at ss_hot against 34.5 nS, so the change was taken back.
