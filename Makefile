@@ -1,9 +1,13 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables signoff test clean nodeset plots
+.PHONY: all deps tables signoff test clean nodeset plots
 
-all: tables signoff
+all: deps tables signoff
+
+# Python packages that the scripts and tests import
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 tables: build/gmid/lv_pmos_tt.csv
 
@@ -14,7 +18,7 @@ signoff: tables
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -79,8 +79,8 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 wit
 
 | command | what it does |
 |---|---|
-| `make` | sweeps the gm/ID tables into `build/gmid/` and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | runs the tests of our own measurement scripts |
+| `make` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables into `build/gmid/` and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | installs the same packages and runs the tests of our own measurement scripts |
 | `make nodeset` | renews `benches/preamp_start.inc` after a change that moves the operating point |
 | `.ci/run` | installs what CI needs, then runs `make test` and `make signoff` |
 
