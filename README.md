@@ -1,6 +1,6 @@
 # Malbiq
 
-Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 near 1% of Gm2, so gain and band edges no longer follow Gm1's output conductance.
+Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 within 3% of Gm2 at both ends of the output swing (1.7 to 34 nS over the corners, schematic, in the run named under Results), so gain and band edges no longer follow Gm1's output conductance.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure below comes from the schematic (block netlists with estimated wire loads, no extracted layout), in the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit e23b3c4 on 2026-12-23 (SIGNOFF OPEN, 182 s for the whole CI job). `tools/results_table.py` typed the table out from that run's `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row stands in `signoff/pending`.
+Every figure below comes from the schematic (block netlists with estimated wire loads, no extracted layout), in the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit e23b3c4 on 2026-12-23 (SIGNOFF OPEN, 182 s for the whole CI job). `tools/results_table.py` typed the table out from that run's `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row stands in `signoff/pending`. The block benches `gm2_block` and `bias_block` are declared in the configuration, but sign-off does not run them because no row judges their figures.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from the schematic (block netlists with estimated wire 
 | gain_change_single | ≤ 1 | dB | 0.853 | 1.167 | 0.8101 | 0.592 | missed |
 | gain_change_bias | ≤ 1 | dB | 0.3964 | 0.5529 | 0.4669 | 0.2432 | met |
 
-At zero offset the input-referred noise is 5.0 uVrms at tt (37.5 nV/√Hz at 1 kHz, 606 nV/√Hz at 1 Hz), rising to 6.8 uVrms at ff_hot, and 4.2 to 4.5 uVrms at tt with ±50 mV in the bias electrode. At -50 mV of offset the reference block's share alone is 13.6 uVrms at tt, because the tail copies the reference branch 72 times and the unbalanced legs no longer keep its noise common mode. Over the 30 mismatch samples CMRR ranges from 78 to 91 dB at zero offset, 53 to 66 dB with +50 mV in the bias electrode, and 23 to 39 dB at ±50 mV of differential offset. Area is not reported yet, because no block is drawn. The plan's estimate is about 0.23 mm², of which Cf takes 0.066 mm² and CL 0.012 mm² (61 and 11 cmim units of 1,089 µm²).
+The figures below come from the same run and are from the schematic. At zero offset the input-referred noise is 5.0 uVrms at tt (37.5 nV/√Hz at 1 kHz, 606 nV/√Hz at 1 Hz), rising to 6.8 uVrms at ff_hot, and 4.2 to 4.5 uVrms at tt with ±50 mV in the bias electrode. At -50 mV of offset the reference block's share alone is 13.6 uVrms at tt, because the tail copies the reference branch 72 times and the unbalanced legs no longer keep its noise common mode. Over the 30 mismatch samples CMRR ranges from 78 to 91 dB at zero offset, 53 to 66 dB with +50 mV in the bias electrode, and 23 to 39 dB at ±50 mV of differential offset. Area is not reported yet, because no block is drawn. The plan's estimate is about 0.23 mm², of which Cf takes 0.066 mm² and CL 0.012 mm² (61 and 11 cmim units of 1,089 µm²).
 
 ![Gain against frequency at the four corners, schematic](doc/ac_response.png)
 
@@ -53,19 +53,21 @@ At zero offset the input-referred noise is 5.0 uVrms at tt (37.5 nV/√Hz at 1 k
 
 ## Blocks
 
-| block | file | topology | current at tt |
-|---|---|---|---|
-| Gm1 | `design/gm1.spice` | pMOS pair with an rppd leg each on one replica-regulated tail, bulk-driven asymmetric pairs (alpha 4), pMOS cascodes, nMOS mirror with a gain-boosted output cascode | 36 uA tail plus about 2 uA of regulation and boost |
-| replica biases | `design/gm1_replica.spice` | replicas that set vcm, Vb1 and the cascode gates, and the rppd divider of the quiet well bias | 2.5 uA |
-| Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices | 1.5 uA |
-| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load | 1.7 uA |
-| reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with start-up, typed out by `design/bias_gen.py` | 1.0 uA |
-| capacitors | `design/caps.spice` | cap_cmim arrays, CL 11 units, Cf 61 units of 1.64 pF | 0 |
-| preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads | |
+| block | file | topology |
+|---|---|---|
+| Gm1 | `design/gm1.spice` | pMOS pair with an rppd leg each on one replica-regulated tail, bulk-driven asymmetric pairs (alpha 4), pMOS cascodes, nMOS mirror with a gain-boosted output cascode |
+| replica biases | `design/gm1_replica.spice` | replicas that set vcm, Vb1 and the cascode gates, and the rppd divider of the quiet well bias |
+| Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices |
+| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load |
+| reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with start-up, typed out by `design/bias_gen.py` |
+| capacitors | `design/caps.spice` | cap_cmim arrays of 33 × 33 µm units, 11 for CL and 61 for Cf |
+| preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads |
+
+The whole preamplifier draws 40.0 uA at tt (supply_current_ua above). Currents of single blocks were only read from their block benches while designing and are not given here.
 
 The replica biases of Gm1 sit in a file of their own, beside the reference, because their sizes follow Gm1's devices.
 
-Gm2 departs from the plan. A Krummenacher pair gave 6 to 9% nonlinearity over ±100 mV, because at 1.14 V the pair cannot reach strong inversion with out at 0.58 V, and in weak inversion the Krummenacher devices only scale the tanh. Source degeneration with about 720 kΩ of rppd gives 0.6% and makes Gm2 track 1/R like the reference.
+Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench runs while designing), a Krummenacher pair gave 6 to 9% nonlinearity over ±100 mV, because at 1.14 V the pair cannot reach strong inversion with out at 0.58 V, and in weak inversion the Krummenacher devices only scale the tanh. Source degeneration with about 720 kΩ of rppd gives 0.6% and makes Gm2 track 1/R like the reference.
 
 ## Verification
 
