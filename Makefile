@@ -1,20 +1,33 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables signoff test clean nodeset plots
+.PHONY: all deps tables layout rules signoff test clean nodeset plots
 
 all: deps tables signoff
 
-# Python packages that the scripts and tests import
+# Python packages that the scripts and tests import; the layout script runs in KLayout's Python
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	$(LAYOUT_PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check gdstk
 
 tables: build/gmid/lv_pmos_tt.csv
 
 build/gmid/lv_pmos_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py sweep
 
-signoff: tables
+# the drawn Gm1 core; KLayout's Python places the kit PCells
+layout: build/gm1/gm1.gds
+
+build/gm1/gm1.gds: layout/gm1.py
+	mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/gm1.py $@
+
+# latch-up tie distance and wide-metal spacing, measured by our own script
+rules: build/gm1/gm1.gds
+	$(PYTHON) tools/rules.py build/gm1/gm1.gds
+
+signoff: tables layout rules
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -34,3 +47,6 @@ nodeset:
 # curves of the last signoff run for the README
 plots:
 	$(PYTHON) tools/plot_curves.py build/signoff/preamp/spec
+
+doc/gm1_layout.png: build/gm1/gm1.gds tools/layout_png.py
+	$(LAYOUT_PYTHON) tools/layout_png.py $< $@

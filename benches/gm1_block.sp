@@ -1,6 +1,10 @@
 Gm1 block: transconductances, output conductance, null, CMRR
 .include design/gm1.spice
 .include design/gm1_replica.spice
+.include design/vcm_driver.spice
+
+.param vref=0.45
+.csparam vref={vref}
 
 * SUPPLY AND REFERENCE STAND-INS
 vsupply vdd 0 {vdd}
@@ -12,7 +16,10 @@ ibp vbp 0 {0.5u * 260 / rsh_rppd}
 xbp vbp vbp vdd_reference vdd_reference sg13_lv_pmos w=5u l=5u
 
 * INPUTS
-ecommon common 0 vcm 0 1
+* The bias-electrode driver sets the common mode at DC only, through a filter far below 1 Hz.
+rcommon_hold vcm vcm_hold 1e9
+ccommon_hold vcm_hold 0 1
+ecommon common 0 vcm_hold 0 1
 vcommon common_shifted common dc 0 ac 0
 vdifference difference 0 dc 0 ac 0
 einp inp common_shifted difference 0 0.5
@@ -22,15 +29,16 @@ einn inn common_shifted difference 0 -0.5
 * The integrator on the current in vout sets vf for zero output current in .op.
 * It moves vf by 0.16 V per A at 1 Hz, so the 1 Hz figures see vf as fixed.
 * The tanh keeps vf between 0.48 V and 1.28 V, to avoid false solutions with the wells far out of range.
-vout out 0 dc 0.48 ac 0
+vout out 0 dc {vref} ac 0
 fnull integrator 0 vout 1
 cnull integrator 0 1
 rnull integrator 0 1e9
 efollow vf_drive 0 vol='0.88 + 0.4 * tanh(v(integrator) / 0.4)'
 vwell_drive vf vf_drive dc 0 ac 0
 
-xreplica vcm vb1 vcp vcn vwell vbn vbp vdd 0 gm1_replica
-xdut inp inn out vf vwell vb1 vcp vcn vbn vbp vdd 0 gm1
+xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd 0 gm1_replica
+xdriver inp inn vcm vbn vbp vdd 0 vcm_driver
+xdut inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd 0 gm1
 
 .control
 set num_threads=1
@@ -71,20 +79,22 @@ alter vwell_drive acmag = 0
 
 * OUTPUT CONDUCTANCE
 alter vout acmag = 1
-alter vout dc = 0.38
+let out_low = vref - 0.1
+alter vout dc = $&out_low
 ac lin 1 1 1
 let result = -1e9 * real(vout#branch)
 set plot = $curplot
 setplot const
 let gout1_low_ns = {$plot}.result
-alter vout dc = 0.58
+let out_high = vref + 0.1
+alter vout dc = $&out_high
 ac lin 1 1 1
 let result = -1e9 * real(vout#branch)
 set plot = $curplot
 setplot const
 let gout1_high_ns = {$plot}.result
 alter vout acmag = 0
-alter vout dc = 0.48
+alter vout dc = $&vref
 
 * GAIN CHANGE AND CMRR OVER OFFSET
 let gm_low = 1

@@ -10,8 +10,9 @@ Malbiq loop phase margins
 * vf is the low-impedance integrator output and Gm2's inverting input is a gate, so voltage injection holds at both.
 .subckt preamp_loops inp inn vcm vref out vdd vss
 xbias vbn vbp vdd vss bias
-xreplica vcm vb1 vcp vcn vwell vbn vbp vdd vss gm1_replica
-xgm1 inp inn out vf_wells vwell vb1 vcp vcn vbn vbp vdd vss gm1
+xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
+xdriver inp inn vcm vbn vbp vdd vss vcm_driver
+xgm1 inp inn out vf_wells vwell vb1 vcp vcn vtail tail vbl vdd vss gm1
 xgm2 vref gm2_inn out vbn vbp vdd vss gm2
 xgmf out vref vint vf vbn vbp vdd vss gmf
 xcaps out vf vint vss caps

@@ -71,6 +71,10 @@ def simulate(folder, name):
     (folder / (Path(name).stem + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error|no such vector|simulation\(s\) aborted", result.stdout, re.MULTILINE):
         raise RuntimeError(f"ngspice failed on {name}, see {Path(name).stem}.log")
+    # When every stepping method fails, ngspice takes the end of a short transient as the operating
+    # point. That point is not a DC solution, so it is refused.
+    if re.search(r"transient op", result.stdout + result.stderr, re.IGNORECASE):
+        raise RuntimeError(f"the operating point of {name} fell back to a transient, see {Path(name).stem}.log")
     return result.stdout
 
 

@@ -209,11 +209,14 @@ xwire_source source vss cparasitic c=10f
 xwire_start start vss cparasitic c=5f
 
 * START-UP
-* The capacitor holds start low while vdd ramps, so minject feeds the nMOS diode. Once the
-* core conducts, msense charges start to vdd and holds it there with no current, which
-* turns minject off for good. A pMOS injects because an nMOS at VGS 0 leaks nA at ff_hot.
+* While the core is off, msense is off and the weak pull-down holds start low, so minject feeds
+* the nMOS diode. Once the core conducts, msense pulls start to within millivolts of vdd and
+* minject is off. The pull-down leaves no zero-current DC solution, so a plain .op finds the
+* running state. A pMOS injects because an nMOS at VGS 0 leaks nA at ff_hot.
 xminject vbn start vdd vdd sg13_lv_pmos w=1u l=2u ng=1  ; small gate to couple little charge onto start
-xmsense start vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1  ; weak, releases only once the core carries current
+xmsense start vbp vdd vdd sg13_lv_pmos w=10u l=5u ng=1  ; two vbp units, ten times the pull-down
+xpull_1 start vdd pull vss sg13_lv_nmos w=0.15u l=50u ng=1  ; about 0.1 uA, always on
+xpull_2 pull vdd vss vss sg13_lv_nmos w=0.15u l=50u ng=1
 xcstart start vss cap_cmim w=18u l=18u  ; 0.49 pF against the gate of minject
 
 .ends bias

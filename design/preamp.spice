@@ -3,10 +3,11 @@
 
 * BIAS
 xbias vbn vbp vdd vss bias
-xreplica vcm vb1 vcp vcn vwell vbn vbp vdd vss gm1_replica
+xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
+xdriver inp inn vcm vbn vbp vdd vss vcm_driver
 
 * SIGNAL PATH
-xgm1 inp inn out vf vwell vb1 vcp vcn vbn vbp vdd vss gm1
+xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd vss gm1
 xgm2 vref out out vbn vbp vdd vss gm2
 
 * OFFSET LOOP

@@ -120,20 +120,115 @@ The four cases below were found by reading the plan. S1 to S3 were then checked 
    * - S1
      - At ±50 mV of differential offset the common mode reaches the output. Simulation showed that the tail is not the main path: with an ideal tail the figure stays near 30 dB, because the input device on the high-current side is squeezed to its saturation voltage and its output conductance turns common mode into output current.
      - serious
-     - The tail is regulated by a replica loop (kept, because it holds CMRR at zero offset near 84 dB). The squeeze needs about 0.2 V more for the input pair, or a cascode under it, and the stack has room for neither at 1.14 V. Still open.
-     - ``cmrr_db``, worst of -50, 0 and +50 mV, listed in ``signoff/pending``
+     - The bias electrode is now driven from the input common mode (finding 19 below), so the common mode that reaches Gm1 is cut by the loop gain, and the intrinsic figure is printed beside the row. The squeeze itself is not removed, because the stack has no room for it at 1.14 V (``doc/analysis.md``).
+     - ``cmrr_db``, worst of -50, 0 and +50 mV and ±50 mV in the bias electrode, with ``cmrr_intrinsic_db`` printed
    * - S2
      - The bias electrode's own DC offset moves every device of the input stack by the same amount, and the decks had no such offset.
      - serious
-     - The fixture has a DC source in the bias electrode. The gain change over ±50 mV there is a row of its own and moves 0.55 dB at worst (ss_cold), and the noise and CMRR benches include both points. CMRR falls to 53 to 66 dB with +50 mV in the bias electrode (tt, 30 samples), so the case holds for CMRR. A loop that regulates vcm from the real tail node is not built. Still open for CMRR.
-     - ``gain_change_bias``, ``cmrr_db`` (listed in ``signoff/pending``)
+     - The fixture has a DC source in the bias electrode. The driven bias electrode cancels it at DC, and the gain change over ±50 mV there is a row of its own. The noise and CMRR benches include both points.
+     - ``gain_change_bias``, ``cmrr_db``, ``noise_uvrms``
    * - S3
      - At ±50 mV of offset the legs and unequal steering pass tail and reference noise to the output, which the noise budget did not hold.
      - serious
-     - The noise bench returns the worst of -50, 0 and +50 mV. The reference's pMOS diode and mirror dominate at offset, through the tail that copies them 72 times. An RC filter on the tail's bias line that fits on the die has its corner in the kHz range and adds its own resistor noise, so it was removed. Still open.
-     - ``noise_uvrms``, listed in ``signoff/pending``
+     - The noise bench returns the worst of -50, 0 and +50 mV. The tail now copies a diode whose current is set by rppd alone, and every bias line into Gm1 takes its current from rppd, so no reference noise reaches them (``doc/analysis.md``).
+     - ``noise_uvrms`` at every corner and offset
    * - S4
      - No row holds the gain with the extracted Gm1 inside the whole preamplifier, so wiring resistance in the drawn core could lose gain unseen.
      - serious
-     - A configuration of kind analog with the extracted Gm1 in the whole preamplifier, running the AC gain bench at every corner against 37 to 43 dB. It waits for the Gm1 layout.
-     - ``extracted_core_gain`` in ``signoff/pending``
+     - ``signoff/gm1.toml`` (kind analog) runs the AC gain bench with the extracted Gm1 in the whole preamplifier at every corner, and ``signoff/preamp.toml`` simulates the extracted Gm1 in every bench.
+     - ``gain_db`` in ``signoff/gm1.toml``, every row of ``signoff/preamp.toml``
+
+Review of the third revision
+----------------------------
+
+Findings 19 to 23 come from one reading of the revised plan after the first cut, made by hand from the kit's model cards, the netlists and the first cut's operating points. The table gives the fix taken in the design and the row or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - vb1 and vcp taken from the tail node: at -50 mV the wells of each asymmetric pair sit about 0.2 V apart, so their slope factors differ and a common-mode step re-steers the pair (about 3 uS of common-mode transconductance against 0.1 uS for 60 dB).
+     - fatal
+     - vb1, vcp, vcn and the wells stay ground-referred. The bias electrode is driven from the input common mode (``design/vcm_driver.spice``), and the intrinsic CMRR is printed beside the row.
+     - ``cmrr_db`` over 30 samples at every offset, ``cmrr_intrinsic_db``, ``vcm_loop_pm_deg``, ``vcm_gain_50hz_db``
+   * - 20
+     - A tail set current filtered below 1 Hz by a pseudo-resistor into thin-oxide gates: at ff_hot the gates leak 4 to 500 pA and the filter's corner and DC drop move out of place.
+     - fatal for that option
+     - No sub-hertz filter is used. An sg13_hv tail behind a pseudo-resistor was tried and lost its operating point at ss_cold (``doc/failures.md``). The tail is a plain sg13_lv device copying a diode whose current is set by rppd alone, and the regulation loop is gone.
+     - ``noise_uvrms`` at every corner and offset
+   * - 21
+     - Headroom at 1.14 V, ss_cold: with the bias electrode's offset, the lift of the high-side pair source and 4 UT of margin the stack needs about 0.69 V above out, and the next stage's ideal tail hid its own room.
+     - serious
+     - The driven bias electrode takes the bias electrode's offset out of the stack, the legs drop 0.05 V, vref is 0.45 V for every corner, and the next stage has a transistor tail. The stack still cannot give every element its margin at ss_cold (``doc/analysis.md``), so the input device's VSD is printed at each offset.
+     - ``gain_change_single``, ``cmrr_db``, ``noise_uvrms``, ``gout1_low``, ``gout1_high``; ``pair_vsd_p_mv`` and ``pair_vsd_n_mv`` printed by ``offset``
+   * - 22
+     - The noise budget did not match the measured shares: the well-bias divider, the booster and vcn lines at low mirror VDS, and the legs at 0.08 V.
+     - serious
+     - Legs at 0.05 V, well bias at 3 uA, the vcn branch and the booster load set by rppd so that no reference noise reaches them. The mirror keeps 0.20 V at ff_hot, not 0.24 V, because a longer booster pushed the output cascode out of saturation at ss_cold (``doc/failures.md``).
+     - ``noise_uvrms`` with each group's share, ``mirror_vds_mv`` printed by ``offset``
+   * - 23
+     - The supply current with the revision's additions nears the 50 uA limit, and a cold .op of the whole preamplifier does not converge away from zero offset even without the reference's zero-current state.
+     - minor
+     - The tail current and the supply current are printed at every corner by ``offset``. The reference has a static start-up (an always-on weak pull-down), and only the reference block is claimed to find its operating point by a plain .op; the preamplifier keeps its offset walk.
+     - ``supply_current_ua``, ``bias_op_current``, ``bias_op_drift``, ``bias_dip``
+
+Reading of the revision
+-----------------------
+
+The revision was then read once more, by hand and with small ngspice runs of the reader's own on the netlists as they stood while the driver was still being redesigned. Cases R1 and R2 describe that state. The reader's runs used the project's decks and the kit models; the numbers marked as hand calculation in the reader's notes are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - tt, -50 mV split: 5.34 uVrms against 4.0, because the driver's common-mode target took its current from vbn units, so the reference's noise and the sinks' flicker became input common mode that Gm1 turns into differential noise at offset.
+     - fatal
+     - The target current is set by rppd and its replica and the driver's pairs and mirror have gate area for flicker (``doc/failures.md``, bias-electrode driver).
+     - ``noise_uvrms`` at every corner and offset, with the driver's share printed by ``noise``
+   * - R2
+     - tt, zero offset: the Gm1 tail had 0.086 V of VSD against a VDSsat of 0.12 V, so it was a resistor of about 87 uS and the input common mode moved its current.
+     - serious
+     - The driver's target replica was re-sized with the tail at gm/ID 20, and the tail's VSD is printed at every corner and offset.
+     - ``tail_vsd_mv`` printed by ``offset``, ``cmrr_db`` and ``cmrr_intrinsic``
+   * - R3
+     - tt, zero offset, 50 to 150 Hz: out/vdd is 13.9 V/V against a differential gain of 125, so supply ripple appears at the input at 0.11 V/V. The well-bias divider follows 0.73 of vdd while vf follows about 0.13, so the two wells of each asymmetric pair move apart with the supply.
+     - serious
+     - Not fixed. A ground-referenced well bias as quiet as the divider needs either a large filter capacitor or a low-noise diode stack of several thousand um². Listed in ``signoff/pending`` as psrr; the specification holds no supply-rejection row.
+     - none yet; ``psrr`` in ``signoff/pending``
+   * - R4
+     - ss_cold: every stepping method failed, ngspice took the end of a transient as the operating point, and the offset walk reported figures from it.
+     - serious
+     - ``benches/offset_walk.py`` fails a point whose operating point fell back to a transient, and the start nodesets are renewed from the current netlists.
+     - ``tests/test_offset_walk.py`` (a fake ngspice that reports the fallback must make the walk fail)
+   * - R5
+     - Mirror VDS 0.2265 V at tt and 0.223 V on the input side at ss, 5 C, below the plan's 0.24 V.
+     - minor
+     - Not changed, because a longer booster that lifted it pushed the output cascode out of saturation at ss_cold (``doc/failures.md``). The booster and vcn lines were made quiet instead, so the low VDS costs less noise.
+     - ``mirror_vds_mv`` printed by ``offset``, ``noise_uvrms`` at ff_hot
+   * - R6
+     - The well-bias divider gives 0.67 to 0.71 uVrms against its budget line of 0.5.
+     - minor
+     - Kept at 3 uA, because 10 uA does not fit the supply budget and 1 nF does not fit the area. The noise row holds with it.
+     - ``noise_uvrms`` with the well group's share
+   * - R7
+     - The netlist headers named an sg13_hv tail and a filtered tail gate that were gone, and the documents gave vref as 0.44, 0.45 and 0.48 V.
+     - minor
+     - Headers corrected; vref is 0.45 V in the fixture, the Gm1 block bench and the documents.
+     - ``benches/fixture.inc``, ``benches/gm1_block.sp``
+   * - R8
+     - Suspicion that the bias-electrode loop is unstable with dry electrodes: at tt it crosses unity at 13 kHz with 88 degrees for 51 kOhm with 47 nF, 1 MOhm with 10 nF and 10 MOhm with 1 nF.
+     - rejected
+     - None needed.
+     - ``vcm_loop_pm_deg`` and ``vcm_gain_50hz_db`` at every corner for the three electrodes

@@ -18,7 +18,11 @@ import re, sys
 deck = open(sys.argv[-1]).read()
 match = re.search(r"^wrnodev (\S+)", deck, re.M)
 if match:
-    open(match.group(1), "w").write(".ic v(out) = 0.48\n")
+    if "fallback" in deck:
+        print("Note: Transient op started")
+        open(match.group(1), "w").write(".ic v(out) = 0.16\n")
+    else:
+        open(match.group(1), "w").write(".ic v(out) = 0.48\n")
     sys.exit(0)
 value = float(re.search(r"^alter \S+ dc = (\S+)", deck, re.M).group(1))
 if "garble" in deck:
@@ -121,3 +125,10 @@ def test_missing_deck_fails(bench):
     deck, env = bench
     code, _ = run(deck.with_name("absent.sp"), env, "--point", "zero:voffset_split=0")
     assert code != 0
+
+
+def test_transient_fallback_of_the_operating_point_fails(bench):
+    deck, env = bench
+    deck.write_text(DECK.replace(".include", "* fallback\n.include"))
+    code, figures = run(deck, env, "--point", "zero:voffset_split=0", "--figure", "gain_db")
+    assert code != 0 and not figures

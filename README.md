@@ -5,16 +5,17 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 ## Block diagram
 
 ```
- body <-- vcm (replica of input device, leg and tail)
+ body <-- vcm <-- bias-electrode driver (senses the input common mode at the Gm1 gates)
  inp --+                                                         +-- out -- CL 18 pF
- inn --+ Gm1: degenerated pMOS pair on a regulated tail,         |
-       | bulk-driven asymmetric pairs, pMOS cascodes,            |
-       | boosted-cascode nMOS mirror ----------------------------+
+ inn --+ Gm1: degenerated pMOS pair on a plain tail that copies  |
+       | an rppd-defined diode, bulk-driven asymmetric pairs,    |
+       | pMOS cascodes, boosted-cascode nMOS mirror -------------+
        |   wells of M7, M9 <-- vf <-- Miller stage <-- Gmf <-----+ (out, vref)
-       |   wells of M6, M8 <-- vwell (rppd divider, 75 pF)       |
+       |   wells of M6, M8 <-- vwell (rppd divider, 25 pF)       |
        |                          Cf 100 pF       Gm2 <----------+ (vref, out)
  vref -+-- gates of Gm2 and Gmf only
- bias: constant-gm rppd reference with start-up feeds vbn and vbp to every block
+ bias: constant-gm rppd reference with a static start-up feeds vbn and vbp to Gm2, Gmf and the driver;
+       the Gm1 replica lines (vb1, vcp, vcn, booster load, tail) take their currents from rppd
 ```
 
 ## Results
@@ -55,17 +56,18 @@ The figures below come from the same run and are from the schematic. At zero off
 
 | block | file | topology |
 |---|---|---|
-| Gm1 | `design/gm1.spice` | pMOS pair with an rppd leg each on one replica-regulated tail, bulk-driven asymmetric pairs (alpha 4), pMOS cascodes, nMOS mirror with a gain-boosted output cascode |
-| replica biases | `design/gm1_replica.spice` | replicas that set vcm, Vb1 and the cascode gates, and the rppd divider of the quiet well bias |
+| Gm1 | `design/gm1.spice` | pMOS pair with an rppd leg each on a plain tail that copies an rppd-defined diode, bulk-driven asymmetric pairs (alpha 4), pMOS cascodes, nMOS mirror with a gain-boosted output cascode |
+| replica biases | `design/gm1_replica.spice` | rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents, the rppd divider of the well bias |
+| bias-electrode driver | `design/vcm_driver.spice` | pMOS differential-difference pair on the Gm1 gates against a replica of the tail, leg and input-device drops, one-stage OTA whose dominant pole is the body's capacitance |
 | Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices |
-| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load |
-| reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with start-up, typed out by `design/bias_gen.py` |
+| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load, slew boost |
+| reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with a static start-up, typed out by `design/bias_gen.py` |
 | capacitors | `design/caps.spice` | cap_cmim arrays of 33 × 33 µm units, 11 for CL and 61 for Cf |
-| preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads |
+| preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads between them |
 
-The whole preamplifier draws 40.0 uA at tt (supply_current_ua above). Currents of single blocks were only read from their block benches while designing and are not given here.
+The Gm1 core is drawn by `layout/gm1.py`, a gdstk script that places the kit's PCells from KLayout's Python and wires them with its own straight tracks. The input pair is interdigitated in common centroid with dummies, the ten asymmetric-pair units form one common-centroid array, the mirror and the cascodes are matched likewise, and each well sits on its own net with substrate ties and a guard ring around every block. `make layout` writes `build/gm1/gm1.gds`.
 
-The replica biases of Gm1 sit in a file of their own, beside the reference, because their sizes follow Gm1's devices.
+![Layout of the Gm1 core](doc/gm1_layout.png)
 
 Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench runs while designing), a Krummenacher pair gave 6 to 9% nonlinearity over ±100 mV, because at 1.14 V the pair cannot reach strong inversion with out at 0.58 V, and in weak inversion the Krummenacher devices only scale the tanh. Source degeneration with about 720 kΩ of rppd gives 0.6% and makes Gm2 track 1/R like the reference.
 
@@ -77,12 +79,12 @@ Besides the rows of the specification, the configuration holds rows of our own: 
 
 ## Set-up and sign-off
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (for `make plots`), and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python as `$PYTHON_EXE` (it places the kit's PCells), Python 3 with numpy, pytest, klayout and matplotlib (for `make plots`), gdstk in KLayout's Python, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables into `build/gmid/` and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | installs the same packages and runs the tests of our own measurement scripts |
+| `make` | installs the Python packages, sweeps the gm/ID tables into `build/gmid/`, draws the Gm1 core into `build/gm1/gm1.gds`, measures its latch-up and wide-metal rules with `tools/rules.py`, and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | installs the same packages and runs the tests of our own scripts |
 | `make nodeset` | renews `benches/preamp_start.inc` after a change that moves the operating point |
 | `.ci/run` | installs what CI needs, then runs `make test` and `make signoff` |
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Every figure here comes from the schematic, in ngspice 45 with the kit models, from the block benches and single-bench `signoff sim` runs made while designing, not from the sign-off run that the README names.
+Each entry gives what failed, its cause and the fix. Every figure here comes from the schematic, in ngspice 45 with the kit models, from the block benches and single-bench `signoff sim` runs made while designing, not from the sign-off run that the README names. The sections on the revision use vref at 0.45 V.
 
 ## Reference
 
@@ -37,3 +37,39 @@ Each entry gives what failed, its cause and the fix. Every figure here comes fro
 - The reference has a zero-current state that is a DC solution, because its start-up capacitor leaves the start node free at DC. A weak always-on pull-down on that node removed the state, but the 2 us supply ramp then stopped with "timestep too small" at every corner, so the pull-down was taken out again. The benches reach the running state through their nodesets, and a supply dip that does not return to about 0 V can still leave the reference off (open).
 - The 20 pF that stabilises the tail-regulation loop raised the noise at zero offset from 4.11 to 5.02 uVrms at tt, with the reference block's share going from 1.9 to 3.4 uVrms (the same deck with that capacitor removed, in a scratch run). The slower loop leaves more of the reference's noise in the tail. A compensation that keeps the loop fast is not found yet.
 - With -50 mV on one electrode at ss_cold the gain falls 1.17 dB (own row, open). The offset loop still nulls out there (vf 1.033 V), but the input device on the low side is left 0.066 V of VSD, because the asymmetric-pair source rises as vf lifts the well of M7. Dropping Vb1 by 25 mV gave the pair 0.17 V and brought the row to 0.88 dB, but Gout1 at out = 0.58 V rose to 44 nS at ss_hot against 34.5 nS, so the change was taken back.
+
+## Revision: quiet tail and bias lines
+
+- An sg13_hv tail whose gate was filtered by a MOS-bipolar pseudo-resistor lost its operating point at ss_cold: the solver settled with 0.62 V across the pseudo-resistor and the tail off (4 pA), because at 0 C the pseudo-resistor has about 10^15 Ω and the node is decided by femtoampere currents, below abstol. Its last 0.1 V would also settle over hours after power-up. The tail is now a plain sg13_lv device copying a diode whose current is set by rppd alone.
+- The first rppd set resistor carried `b=19` and gave 20 times its resistance, so the tail ran at 4 uA. The kit's rppd takes b as bends that each add a segment. The parameter was dropped from every resistor that is not meant to bend.
+- With the replicas of vb1 and vcp fed from vbn, the vb1 sinks gave 2.1 uVrms of input noise at ss_hot and +50 mV, because vb1 re-steers the asymmetric pairs through their body effect at offset and the sinks carry the reference's noise. The replica currents now come from rppd, and the vb1 replica has four times the area of a scaled unit. The vb1 share fell to 0.3 uVrms.
+- The driver's common-mode target hung 0.18 V of rppd on two vbn units, which put the reference's noise on the input common mode (4.8 uVrms from the reference at ss_hot, −50 mV). Its current now comes from rppd too.
+- At ff_hot the booster load, two vbp units, and the vcn branch gave 2.7 uVrms at zero offset: noise in the load current moves the mirror's VDS by i/gm of the booster, and the nMOS mirror's gds turns that into output current. The vcn branch is now rppd-defined, with a pMOS diode whose copy is the booster load (1.45 uVrms at ff_hot).
+- A longer booster (2/36 um) raised the mirror VDS to 0.24 V at ff_hot, but at ss_cold the output nMOS cascode then left saturation at out = vref − 0.1 V and Gout1 reached 1,035 nS (limit 34.5). The booster is back at 4/18 um, so the mirror keeps 0.20 V at ff_hot and 0.26 V at ss_cold.
+- Lowering vb1 by 0.06 V to give the high-current input device room squeezed M8 and the output cascode at out = vref + 0.1 V, and Gout1 rose to 58 to 75 nS at ss_hot. vb1 was raised again by about 0.03 V (27 nS).
+
+## Revision: noise attempts
+
+Three recorded attempts on the revised circuit, all from the noise bench at the four corners, worst of −50, 0 and +50 mV:
+
+| attempt | change | worst noise | where |
+|---|---|---|---|
+| 1 | plain tail copying an rppd-defined diode, legs at 0.05 V, driven bias electrode; replicas still fed from vbn | 4.79 uVrms | ss_hot, +50 mV (tt 4.25) |
+| 2 | vb1 and vcp replica currents from rppd, the tail diode at the tail's area | 4.56 uVrms | ss_hot, −50 mV, the driver's share 2.3 uVrms with the input device squeezed |
+| 3 | the driver's target from rppd with a larger replica, larger driver mirrors, vcn branch and booster load from rppd, well bias at 3 uA, vb1 re-placed | 3.95 uVrms | ss_hot, −50 mV (tt 3.33, ss_cold 3.44, ff_hot 3.48) |
+
+## Bias-electrode driver
+
+- The first cut of the driver gave 35.5 dB of loop gain at 50 Hz (tt, unity at 3.9 kHz) with the body's 200 pF. Its 0.5 uA tail gave about 5.5 uS into some 240 pF, and its output sat on a plain nMOS mirror drain. Each input now has a pair of its own at 0.75 uA, and the mirror is cascoded, which gives 47.7 to 49.6 dB at every corner.
+- With inp and inn on one side of a single pair, the input common mode settled 8.4 mV above the target at ±50 mV of differential offset (tt) and took 6 mV of VSD from the Gm1 tail. The shared side sums two exponentials, so it holds their log-cosh mean. With a pair for each input the odd transfers cancel at the target, and the error stays within 1.1 mV at every corner and offset.
+- With the target's current sunk by vbn units, the driver's share of the noise at -50 mV was 2.1 uVrms and the reference block's 2.8 uVrms (total 4.78 uVrms, tt). Reference and sink flicker on the target reach the inputs as common mode (about 49 uVrms), and Gm1 turns it into differential noise at offset. The target current is now set by rppd and its devices are sized for flicker, which gives shares of 0.55 and 0.06 uVrms (total 3.30 uVrms, tt).
+- A symmetric OTA with 2.5 to 1 mirrors reached the loop gain but drew 1.92 uA at tt against the 2 uA budget, and its mirrors added flicker. The output now sits on the sense drains, so the pairs' own current drives the body, and the driver draws 1.71 uA.
+- At ss_cold the walk to the corner, started from nodesets without the driver's nodes, ended on a transient solution with vcm at 0.08 V. Nodesets taken from the tt point with the driver converge at every corner, so benches/preamp_start.inc is renewed after a change to the driver. The offset walk now refuses any point that ngspice reached by its transient fallback.
+- A voltage injection alone at the body read the loop gain 1.3 to 1.5 dB high, because the Gm1 gates load that point with about 37 pF against the body's 200 pF. The loop bench adds a current injection at the same point and combines the two.
+
+## Gm1 layout
+
+- The first DRC gave 53 pSD.b errors (0.14 um of pSD gap against 0.31 um) between the row-end dummies and the units, because every kit PCell draws its own pSD. One pSD now covers each row of a well.
+- The block rings broke Cnt.b, CntB.a, M1.b, V1.a and V2.a at their corners, where the contacts and vias of two sides overlapped. The sides no longer overlap, and only the left side carries Via1 to its vss trunk.
+- The first LVS left vb1 and the other nets of the last asymmetric row open. The one-finger units of that row were narrower than their column, so the trunks missed their Metal2 tracks. Tracks now span the whole column, and a short unit sits in its middle.
+- LVS refused the estimated wire loads (cparasitic) that the schematic of Gm1 still held. They were dropped from design/gm1.spice once the layout landed, and the extracted netlist carries the real wiring.
