@@ -200,8 +200,8 @@ The revision was then read once more, by hand and with small ngspice runs of the
    * - R2
      - tt, zero offset: the Gm1 tail had 0.086 V of VSD against a VDSsat of 0.12 V, so it was a resistor of about 87 uS and the input common mode moved its current.
      - serious
-     - The driver's target replica was re-sized with the tail at gm/ID 20, and the tail's VSD is printed at every corner and offset.
-     - ``tail_vsd_mv`` printed by ``offset``, ``cmrr_db`` and ``cmrr_intrinsic``
+     - Partly fixed. The tail was widened to gm/ID 20 (VDSsat 0.108 V at ss_cold), but the stack gives it only 0.078 V at ss_cold, because the room went to the input device, whose squeeze decides the noise at offset (``doc/analysis.md``). The intrinsic CMRR is 27 dB at ±50 mV as a result, and the row with the loop holds.
+     - ``tail_vsd_mv`` printed by ``offset``, ``cmrr_db``, ``cmrr_intrinsic`` (stretch, printed)
    * - R3
      - tt, zero offset, 50 to 150 Hz: out/vdd is 13.9 V/V against a differential gain of 125, so supply ripple appears at the input at 0.11 V/V. The well-bias divider follows 0.73 of vdd while vf follows about 0.13, so the two wells of each asymmetric pair move apart with the supply.
      - serious

@@ -1,6 +1,6 @@
 # Malbiq
 
-Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 within 3% of Gm2 at both ends of the output swing (1.7 to 34 nS over the corners, schematic, in the run named under Results), so gain and band edges no longer follow Gm1's output conductance.
+Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 within 3% of Gm2 at both ends of the output swing (1.8 to 25.7 nS over the corners, schematic, in the run named under Results), so gain and band edges no longer follow Gm1's output conductance.
 
 ## Block diagram
 
@@ -20,33 +20,53 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure below comes from the schematic (block netlists with estimated wire loads, no extracted layout), in the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit e23b3c4 on 2026-12-23 (SIGNOFF OPEN, 182 s for the whole CI job). `tools/results_table.py` typed the table out from that run's `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row stands in `signoff/pending`. The block benches `gm2_block` and `bias_block` are declared in the configuration, but sign-off does not run them because no row judges their figures.
+Every figure in this table comes from the schematic (block netlists with estimated wire loads), in the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit dc23d99 with an empty HOME (SIGNOFF OPEN, 10 min for the whole CI job on 8 cores). The commits after it change only documents. `tools/results_table.py` typed the table out from that run's `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain_db | ≥ 37 and ≤ 43 | dB | 39.7 | 39.58 | 39.7 | 39.9 | met |
-| gain_change_db | ≤ 1 | dB | 0.5383 | 0.7513 | 0.4963 | 0.3915 | met |
-| noise_uvrms | ≤ 4 | uVrms | 15.48 | 17.04 | 15.86 | 13.91 | missed |
-| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3314 | 0.241 | 0.262 | 0.4741 | met |
-| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.033e+04 | 8539 | 8262 | 1.199e+04 | met |
-| supply_current_ua | ≤ 50 | uA | 40.01 |  |  |  | met |
-| cmrr_db | ≥ 60 | dB | 23.07 to 29.98 |  |  |  | missed |
-| thd_pct | ≤ 2 | % | 0.1569 | 0.1804 | 0.743 | 0.1997 | met |
-| function_tt | ≥ 37 and ≤ 43 | dB | 39.29 |  |  |  | met |
-| function | ≥ 37 and ≤ 43 | dB | 39.29 | 39 | 39.3 | 39.58 | met |
-| gmf_loop_pm_deg | ≥ 60 | deg | 89.85 | 89.88 | 89.88 | 89.83 | met |
-| gm2_loop_pm_deg | ≥ 60 | deg | 87.46 | 87.9 | 88.06 | 87.31 | met |
-| startup_us | ≤ 200 | us | 0 to 59.19 | 0 to 63.25 | 0 to 60.9 | 0 to 54.28 | met |
+| gain_db | ≥ 37 and ≤ 43 | dB | 42 | 41.92 | 41.27 | 41.86 | met |
+| gain_change_db | ≤ 1 | dB | 0.6491 | 0.8719 | 0.8208 | 0.5369 | met |
+| noise_uvrms | ≤ 4 | uVrms | 3.299 | 3.407 | 3.811 | 3.403 | met |
+| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3253 | 0.2426 | 0.217 | 0.429 | met |
+| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.044e+04 | 8578 | 8400 | 1.239e+04 | met |
+| supply_current_ua | ≤ 50 | uA | 44.74 |  |  |  | met |
+| cmrr_db | ≥ 60 | dB | 75.82 to 76.26 |  |  |  | met |
+| thd_pct | ≤ 2 | % | 0.2542 | 0.2717 | 0.4596 | 0.357 | met |
+| function_tt | ≥ 37 and ≤ 43 | dB | 41.33 |  |  |  | met |
+| function | ≥ 37 and ≤ 43 | dB | 41.33 | 41.04 | 40.39 | 41.3 | met |
+| gmf_loop_pm_deg | ≥ 60 | deg | 89.85 | 89.88 | 89.91 | 89.84 | met |
+| gm2_loop_pm_deg | ≥ 60 | deg | 87.25 | 87.83 | 87.93 | 86.86 | met |
+| startup_us | ≤ 200 | us | 0 to 36.31 | 0 to 33.53 | 0 to 52.9 | 0 to 43.78 | met |
 | model_f_high_error_pct | ≤ 10 | % |  |  |  |  | not measured |
-| thd_stretch | ≤ 0.5 | % | 0.1569 | 0.1804 | 0.743 | 0.1997 | missed (stretch) |
-| noise_stretch | ≤ 2.5 | uVrms | 15.48 | 17.04 | 15.86 | 13.91 | missed (stretch) |
-| gout1_low | ≤ 34.5 | nS | 1.704 | 1.827 | 2.553 | 12.43 | met |
-| gout1_high | ≤ 34.5 | nS | 4.11 | 8.891 | 34.04 | 11.88 | met |
+| thd_stretch | ≤ 0.5 | % | 0.2542 | 0.2717 | 0.4596 | 0.357 | met (stretch) |
+| noise_stretch | ≤ 2.5 | uVrms | 3.299 | 3.407 | 3.811 | 3.403 | missed (stretch) |
+| gout1_low | ≤ 34.5 | nS | 2.74 | 1.791 | 3.95 | 17.14 | met |
+| gout1_high | ≤ 34.5 | nS | 4.747 | 2.744 | 25.66 | 22.05 | met |
 | vint_leakage | ≤ 0.1 | pA |  |  |  | 0.01488 | met |
-| gain_change_single | ≤ 1 | dB | 0.853 | 1.167 | 0.8101 | 0.592 | missed |
-| gain_change_bias | ≤ 1 | dB | 0.3964 | 0.5529 | 0.4669 | 0.2432 | met |
+| gain_change_single | ≤ 1 | dB | 0.6493 | 0.8717 | 0.8205 | 0.5371 | met |
+| gain_change_bias | ≤ 1 | dB | 0.0006 | 0.0006 | 0.001 | 0.0009 | met |
+| bias_op_current | ≥ 0.25 | uA | 0.4981 | 0.3933 | 0.5119 | 0.6755 | met |
+| bias_op_drift | ≤ 1 | % | 0.0001807 | 0.0001271 | 7.815e-05 | 0.0002665 | met |
+| bias_dip | ≤ 200 | us | 30.26 | 30.85 | 29.62 | 28.69 | met |
+| boost_loop_pm_deg | ≥ 60 | deg | 88.98 | 89.64 | 88.95 | 87.71 | met |
+| vcm_loop_pm_deg | ≥ 60 | deg | 82.06 to 82.1 | 82.76 to 82.8 | 82.25 to 82.3 | 81.14 to 81.16 | met |
+| vcm_gain_50hz_db | ≥ 40 | dB | 48.68 to 48.95 | 47.72 to 47.94 | 47.67 to 47.88 | 48.28 to 49.61 | met |
+| cmrr_intrinsic | ≥ 30 | dB | 27.18 to 27.45 |  |  |  | missed (stretch) |
 
-The figures below come from the same run and are from the schematic. At zero offset the input-referred noise is 5.0 uVrms at tt (37.5 nV/√Hz at 1 kHz, 606 nV/√Hz at 1 Hz), rising to 6.8 uVrms at ff_hot, and 4.2 to 4.5 uVrms at tt with ±50 mV in the bias electrode. At -50 mV of offset the reference block's share alone is 13.6 uVrms at tt, because the tail copies the reference branch 72 times and the unbalanced legs no longer keep its noise common mode. Over the 30 mismatch samples CMRR ranges from 78 to 91 dB at zero offset, 53 to 66 dB with +50 mV in the bias electrode, and 23 to 39 dB at ±50 mV of differential offset. Area is not reported yet, because no block is drawn. The plan's estimate is about 0.23 mm², of which Cf takes 0.066 mm² and CL 0.012 mm² (61 and 11 cmim units of 1,089 µm²).
+The extracted Gm1 core inside the whole preamplifier, the other blocks schematic, gives a midband gain of 42.00 dB at tt, 41.92 at ss_cold, 41.27 at ss_hot and 41.87 at ff_hot (`signoff run signoff/gm1.toml` in the same CI job, SIGNOFF PASS with zero DRC errors and an LVS match). The preamplifier's other rows run on the schematic of Gm1, because the transient benches on the extracted netlist ran for more than 20 minutes each. A run in the work tree with the extracted core in every bench (and a Gmf that held a slew boost under design) gave noise of 3.30 to 3.81 uVrms and CMRR of 75.75 dB worst over 30 samples, against 3.30 to 3.81 and 75.82 dB here; `signoff/pending` lists the case.
+
+The figures below come from the same run and are from the schematic.
+
+| corner | tail current (uA) | supply current (uA) | noise at -50 / 0 / +50 mV (uVrms) |
+|---|---|---|---|
+| tt | 33.3 | 44.7 | 3.30 / 2.83 / 3.24 |
+| ss_cold | 26.1 | 35.3 | 3.41 / 2.81 / 3.31 |
+| ss_hot | 26.7 | 37.1 | 3.81 / 3.22 / 3.66 |
+| ff_hot | 42.2 | 56.8 | 3.40 / 3.16 / 3.37 |
+
+The supply limit applies at tt alone. At zero offset the noise density is 500 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). Over the 30 mismatch samples at tt, CMRR with the bias-electrode loop is 76.0 to 76.4 dB at -50 mV, 75.8 to 76.3 dB at +50 mV and 107.7 to 112.7 dB at zero offset and with ±50 mV in the bias electrode. With the loop opened for AC (the intrinsic CMRR, printed beside the row) it is 27.3 to 27.6, 27.2 to 27.5 and 58.3 to 63.1 dB at the same points.
+
+The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the whole IP we estimate about 0.40 mm²: the drawn core, Cf and CL (0.086 mm² with 10% for their arrays), the replica biases (0.083 mm², mostly the tail diode, the well-bias capacitors and the long rppd of the replica currents) and the driver, Gm2, Gmf and reference (0.036 mm²). The estimate scales each block's gate and resistor area by the ratio of the drawn core's area to its own (1.57) and adds no routing between blocks.
 
 ![Gain against frequency at the four corners, schematic](doc/ac_response.png)
 
@@ -73,9 +93,11 @@ Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench
 
 ## Verification
 
-The benches in `benches/` are plain ngspice decks around the fixture of `benches/fixture.inc` (body biased from vcm through a bias electrode, 51 kΩ ∥ 47 nF per electrode, vref through 1 kΩ, vdd through 1 Ω, the next stage's pMOS pair on out). A cold operating point with the offset loop closed converges only within about 10 mV of zero offset, so the preamplifier benches run through `benches/offset_walk.py`. It walks each offset up from zero with a DC sweep, turns the last node voltages into nodesets, and runs the deck's own analyses about that point. The cold point at zero offset is guided by `benches/preamp_start.inc`, which `make nodeset` types out from the tt operating point.
+The benches in `benches/` are plain ngspice decks around the fixture of `benches/fixture.inc`: the body with 200 pF to earth, driven from vcm through a bias electrode with its own DC offset, inp and inn from the body through 51 kΩ ∥ 47 nF each (the impedance is a parameter that the loop bench changes), vref at 0.45 V through 1 kΩ, vdd through 1 Ω, and the next stage's pMOS pair with a transistor tail on out. A cold operating point with the offset loop closed converges only near zero offset, so the preamplifier benches run through `benches/offset_walk.py`. It walks each offset up from zero with a DC sweep, turns the last node voltages into nodesets, runs the deck's own analyses about that point, and fails any point that ngspice reached by its transient fallback. The cold point at zero offset is guided by `benches/preamp_start.inc`, which `make nodeset` types out from the tt operating point.
 
-Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot (at most 0.1 pA), and the gain change with the offset on one electrode and in the bias electrode. The noise and CMRR figures are the worst of -50, 0 and +50 mV of differential offset and ±50 mV of DC offset in the bias electrode. `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise. The design review and its coverage are in `doc/design_review.rst`, and every design failure met so far is in `doc/failures.md`.
+Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, and the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the Gm1 schematic, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
+
+The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
 
 ## Set-up and sign-off
 

@@ -15,43 +15,43 @@ The driven bias electrode suppresses the input common mode by its loop gain, but
 
 ## Noise by device group
 
-Shares of the input-referred noise from 1 Hz to 10 kHz in µVrms, grouped by device from the per-device totals of `.noise`. The revision column is the state after the changes below, at ss_hot, which is the worst corner in the revision.
+Shares of the input-referred noise from 1 Hz to 10 kHz in µVrms, grouped by device from the per-device totals of `.noise`. The revision columns come from the noise records of `signoff run signoff/preamp.toml` on a clean clone of the committed revision, at ss_hot, which is its worst corner; the tail row then holds the tail's rppd-defined diode.
 
 | group | first cut, tt, zero | first cut, tt, −50 mV | revision, ss_hot, zero | revision, ss_hot, −50 mV | revision, ss_hot, +50 mV |
 |---|---|---|---|---|---|
-| reference block | 3.36 | 13.62 | REF_Z | REF_M | REF_P |
-| tail regulation or tail bias | 0.94 | 4.46 | TB_Z | TB_M | TB_P |
-| vcm line (replica, then the driver) | 0.56 | 2.78 | VCM_Z | VCM_M | VCM_P |
-| vb1 line | 0.40 | 3.20 | VB1_Z | VB1_M | VB1_P |
-| mirror | 1.78 | 1.92 | MIR_Z | MIR_M | MIR_P |
-| dumping devices M6, M9 | 1.69 | 1.93 | DUMP_Z | DUMP_M | DUMP_P |
-| input pair | 1.39 | 1.52 | PAIR_Z | PAIR_M | PAIR_P |
-| legs | 1.24 | 1.33 | LEGS_Z | LEGS_M | LEGS_P |
-| well bias | 1.22 | 1.25 | WELL_Z | WELL_M | WELL_P |
-| steering devices M7, M8 | 0.86 | 1.21 | STEER_Z | STEER_M | STEER_P |
-| Gmf and integrator | 0.66 | 0.99 | GMF_Z | GMF_M | GMF_P |
-| Gm2 | 0.50 | 0.63 | GM2_Z | GM2_M | GM2_P |
-| booster and vcn | 0.44 | 0.42 | BOOST_Z | BOOST_M | BOOST_P |
-| total | 5.02 | 15.48 | TOT_Z | TOT_M | TOT_P |
+| reference block | 3.36 | 13.62 | < 0.05 | 0.10 | < 0.05 |
+| tail regulation (first cut) or tail diode (revision) | 0.94 | 4.46 | 0.26 | 0.89 | 0.91 |
+| vcm line (replica, then the driver) | 0.56 | 2.78 | 0.21 | 0.80 | 0.77 |
+| vb1 line | 0.40 | 3.20 | < 0.05 | 0.24 | 0.21 |
+| mirror | 1.78 | 1.92 | 1.55 | 1.62 | 1.60 |
+| dumping devices M6, M9 | 1.69 | 1.93 | 1.42 | 1.63 | 1.60 |
+| input pair | 1.39 | 1.52 | 1.64 | 1.68 | 1.67 |
+| legs | 1.24 | 1.33 | 1.12 | 1.12 | 1.11 |
+| well bias | 1.22 | 1.25 | 0.71 | 0.78 | 0.85 |
+| steering devices M7, M8 | 0.86 | 1.21 | 0.72 | 1.09 | 1.07 |
+| Gmf and integrator | 0.66 | 0.99 | 0.54 | 1.15 | 0.57 |
+| Gm2 | 0.50 | 0.63 | 0.47 | 0.52 | 0.52 |
+| booster and vcn | 0.44 | 0.42 | 0.59 | 0.42 | 0.41 |
+| total | 5.02 | 15.48 | 3.22 | 3.81 | 3.66 |
 
 At offset the first cut was dominated by the reference, whose noise the tail regulation copied 72 times and the vb1 and vcm sinks carried as well. At zero offset the floor was the mirror, the dumping devices, the pair, the legs and the well bias, each 1.2 to 1.8 µVrms.
 
 ## Headroom at 1.14 V
 
-The stack runs from vdd through the tail, the legs, the input pair, the asymmetric pairs and the pMOS cascodes to out, and from out through the boosted nMOS cascode and the mirror to vss. The driven bias electrode holds the input common mode on a replica of the tail, leg and input-device drops, so the bias electrode's own ±50 mV and the common part of an offset on one electrode no longer enter the stack. What remains at offset is the extra drop of the high-current leg and the lift of drain_p by the well of M7 (or the fall of drain_n by the well of M9 at the other sign). Voltages in volts at ss_cold, 1.14 V, from the operating-point probe, with −50 mV on one electrode (the worst case for the high-current input device) and out at vref = 0.45 V:
+The stack runs from vdd through the tail, the legs, the input pair, the asymmetric pairs and the pMOS cascodes to out, and from out through the boosted nMOS cascode and the mirror to vss. The driven bias electrode holds the input common mode on a replica of the tail, leg and input-device drops, so the bias electrode's own ±50 mV and the common part of an offset on one electrode no longer enter the stack. What remains at offset is the extra drop of the high-current leg and the lift of drain_p by the well of M7 (or the fall of drain_n by the well of M9 at the other sign). Voltages in volts at ss_cold, 1.14 V, from an operating-point probe on the schematic of the committed revision, with −50 mV on one electrode (the worst case for the high-current input device) and out at vref = 0.45 V. The cascode rows are shifted to their end of the swing from the point at out = 0.457 V:
 
 | element | needed | revision, zero offset | revision, −50 mV on one electrode |
 |---|---|---|---|
-| tail VSD | VDSsat ≈ 0.11 | TAIL_Z | TAIL_M |
-| legs | 0.05 plus 0.012 at offset | LEG_Z | LEG_M |
-| high-current input device VSD | VDSsat + 4 UT ≈ 0.107 + 0.094 | PAIR_Z | PAIR_M |
-| asymmetric pair M7 | about 0.1 | M7_Z | M7_M |
-| pMOS cascode at out = vref + 0.1 | VDSsat ≈ 0.11 | CASC_Z | CASC_M |
+| tail VSD | VDSsat ≈ 0.11 | 0.078 | 0.079 |
+| legs | 0.05 plus 0.012 at offset | 0.041 | 0.054 |
+| high-current input device VSD | VDSsat + 4 UT ≈ 0.107 + 0.094 | 0.202 | 0.153 |
+| asymmetric pair M7 | about 0.1 | 0.131 | 0.174 (0.093 at +50 mV) |
+| pMOS cascode at out = vref + 0.1 | VDSsat ≈ 0.11 | 0.139 | 0.132 |
 | out swing | 0.2 | 0.2 | 0.2 |
-| nMOS cascode at out = vref − 0.1 | VDSsat ≈ 0.11 | NC_Z | NC_M |
-| mirror VDS | 0.24 | MIR_Z | MIR_M |
+| nMOS cascode at out = vref − 0.1 | VDSsat ≈ 0.11 | 0.11 | 0.11 |
+| mirror VDS | 0.24 | 0.241 | 0.241 |
 
-Added up, the needs come to about 1.30 V against 1.14 V. The stack therefore cannot give every element its margin at the slow, cold, low-supply corner, and we placed the spare room where a missed margin costs a row. The pMOS cascode and M8 at the top of the swing hold Gout1 (own row, at most 34.5 nS), and the mirror and nMOS cascode at the bottom hold it at the other end. The input device is left what remains, which gives the margin printed by the offset bench. A deeper cut would need larger devices everywhere (a lower VDSsat at gm/ID near 25) or a smaller output swing.
+Added up, the needs come to 1.13 V, and to about 1.18 V once drain_p lifts or falls by 0.04 V at ±50 mV, against 1.14 V. The stack therefore cannot give every element its margin at the slow, cold, low-supply corner, and we placed the spare room where a missed margin costs a row. The pMOS cascode and M8 at the top of the swing hold Gout1 (own row, at most 34.5 nS), and the mirror and nMOS cascode at the bottom hold it at the other end. The input device is given what remains after Gout1, which is 0.153 V at −50 mV against its VDSsat of 0.106 V, 47 mV of margin against the 94 mV (4 UT) that we aimed for. The tail then has 0.078 V against its VDSsat of 0.108 V, so it works as a large resistor rather than a current source at ss_cold. We kept that split because noise at offset follows the input device's squeeze: the common-mode noise of the driver leaks through a squeezed input device (design review, R1). An earlier run with about 0.04 V more on the tail and less on the input device, and with an earlier version of the driver, gave 3.95 µVrms worst against 3.81 µVrms now; the two changes were not separated. The cost is the intrinsic CMRR (27 dB over 30 samples at ±50 mV), which the driven bias electrode more than covers. A deeper cut would need larger devices everywhere (a lower VDSsat at gm/ID near 25) or a smaller output swing.
 
 ## Quiet tail
 
@@ -59,7 +59,7 @@ The first cut regulated the tail to 72 times a replica current that came from th
 
 - A sub-hertz filter on the tail gate, an sg13_hv tail behind a MOS-bipolar pseudo-resistor. Its operating point rests on femtoampere currents. At ss_cold the pseudo-resistor has about 10^15 Ω, the solver accepted a point with 0.6 V across it and the tail off, and after power-up the last 0.1 V would settle over hours. It was dropped.
 - A tail-regulation loop with a filtered set current runs into the same filter, and a VGS/R source built around the tail's diode needs its dominant pole on a 200 pF gate node.
-- A plain tail copying a diode whose current is set by rppd alone. This is what we kept. The diode has the tail's area and one eighteenth of its W/L, and 424 kΩ of rppd sets about 1.9 µA through it. No reference noise reaches the tail. What remains is the thermal noise of the diode and the tail and the resistor's, about 1 nA rms, which k turns into 1.2 µVrms at offset.
+- A plain tail copying a diode whose current is set by rppd alone. This is what we kept. The diode has the tail's area and one eighteenth of its W/L, and 424 kΩ of rppd sets about 1.9 µA through it. No reference noise reaches the tail. What remains is the noise of the diode, the tail and the resistor, which k turns into about 0.9 µVrms at ss_hot and ±50 mV (the tail diode and tail rows of the table above).
 
 The same rule was applied to every line that enters Gm1: the currents of the vb1, vcp and vcn replicas and of the driver's common-mode target come from rppd, not from vbn or vbp copies, and the booster's load copies the quiet vcn branch. The replica devices were given four times the area of a scaled copy where their flicker reached the input.
 
