@@ -13,5 +13,7 @@ The sign-off corners hold slow devices at low supply and fast devices at high su
 | Gmf, gmf_block | current into vint (pA) | ≤ 0.1 | 0.0006 | 0.013 | 0.0056 | 0.017 |
 | Gmf, gmf_block | Gmf (pS) | | 11.4 | 9.5 | 9.2 | 9.4 |
 | reference, bias_block | unit current (uA) | | 0.40 | 0.67 | 0.68 | 0.51 |
+| driver, vcm_loop | phase margin (deg), three electrodes | ≥ 60 | ≥ 81.2 | ≥ 81.2 | not run | not run |
+| driver, vcm_loop | loop gain at 50 Hz (dB), three electrodes | ≥ 40 | ≥ 48.0 | ≥ 48.0 | not run | not run |
 
 Gout1 at the top of the swing misses its limit with fast devices at 1.14 V (110.6 nS) and just misses it with slow devices, hot, at 1.14 V and low-resistance passives (35.2 nS). In both cases the output-side asymmetric device M8 and the pMOS cascode share too little VSD at out = 0.55 V: the replicas of vb1 and vcp track the device thresholds, but their rppd-defined currents and drops do not track the supply, so at 1.14 V the room above out shrinks. Both cases are listed in `signoff/pending` (crossing_gout1_high). Every other figure holds at the crossings.
