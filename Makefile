@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout rules signoff test clean nodeset plots
+.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots
 
 all: deps tables signoff
 
@@ -23,11 +23,18 @@ build/gm1/gm1.gds: layout/gm1.py
 	mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/gm1.py $@
 
+# the extracted core with its parallel fingers merged, which every preamplifier bench simulates
+extracted: build/gm1/gm1_merged.spice
+
+build/gm1/gm1_merged.spice: build/gm1/gm1.gds design/gm1.spice tools/merge_fingers.py
+	signoff extract signoff/gm1.toml gm1
+	$(PYTHON) tools/merge_fingers.py build/extracted/gm1.spice $@
+
 # latch-up tie distance and wide-metal spacing, measured by our own script
 rules: build/gm1/gm1.gds
 	$(PYTHON) tools/rules.py build/gm1/gm1.gds
 
-signoff: tables layout rules
+signoff: tables layout extracted rules
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -38,7 +45,7 @@ clean:
 	rm -rf build
 
 # nodesets that guide the cold operating point; rerun after a change that moves it
-nodeset:
+nodeset: extracted
 	signoff sim signoff/preamp.toml ac --corner tt
 	{ echo "* Typed out by make nodeset from the tt operating point at zero offset"; \
 	  cat build/signoff/preamp.sim.ac/spec/ac/tt/nodeset_zero.inc; } > benches/preamp_start.inc.new

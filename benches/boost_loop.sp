@@ -4,8 +4,9 @@ Malbiq gain-boosted cascode loop phase margin
 .option gmin=1e-15
 
 * PREAMPLIFIER WITH THE BOOSTER LOOP BROKEN FOR AC
-* The same instances and nets as design/preamp.spice. gm1_broken is design/gm1.spice with the
-* booster's gate moved off mirror_n onto a 0 V source, which benches/loop_break.py puts in place.
+* The same instances and nets as design/preamp.spice. gm1_broken is the sign-off netlist of Gm1
+* with the booster's gate moved off mirror_n onto a 0 V source, which benches/loop_break.py puts in
+* place. The booster is found by its nets, since extraction renumbers the devices.
 .subckt preamp_boost inp inn vcm vref out vdd vss
 xbias vbn vbp vdd vss bias
 xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica

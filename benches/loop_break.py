@@ -3,7 +3,8 @@
 
 The terminal is moved to a new net, and a 0 V source with an AC value of 1 joins it back to the
 net it came from, so the operating point is that of the closed loop. The copy is named NAME_broken
-and is placed after the deck's title line.
+and is placed after the deck's title line. In an extracted netlist, whose devices are renumbered,
+the instance is found by its nets instead of its name.
 """
 
 import argparse
@@ -26,6 +27,21 @@ def subcircuit(text, name):
                     return lines[start:end + 1]
             raise ValueError(f"subcircuit {name} has no .ends")
     raise ValueError(f"no subcircuit {name}")
+
+
+def named_by_nets(lines, nets):
+    """The name of the one instance whose nets are exactly nets, in order."""
+    found = []
+    for line in lines[1:]:
+        fields = line.split(";")[0].split()
+        if not fields or fields[0][0] not in "xXmM":
+            continue
+        bare = [field for field in fields[1:] if "=" not in field]
+        if bare[:-1] == nets:
+            found.append(fields[0])
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} instances on nets {' '.join(nets)}, not one")
+    return found[0]
 
 
 def broken(lines, instance, terminal):
@@ -58,7 +74,9 @@ def broken(lines, instance, terminal):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cell", required=True, help="FILE:SUBCIRCUIT")
-    parser.add_argument("--instance", required=True)
+    choice = parser.add_mutually_exclusive_group(required=True)
+    choice.add_argument("--instance")
+    choice.add_argument("--nets", help="the instance's nets in order, comma-separated")
     parser.add_argument("--terminal", type=int, required=True, help="1 for the first net of the instance")
     parser.add_argument("--deck", required=True, help="deck that instantiates SUBCIRCUIT_broken")
     parser.add_argument("--out", required=True, help="deck to write, in the run folder")
@@ -68,7 +86,9 @@ def main(argv=None):
         path, separator, name = args.cell.rpartition(":")
         if not separator or not path:
             raise ValueError(f"cell {args.cell!r} is not FILE:SUBCIRCUIT")
-        cell = broken(subcircuit((ROOT / path).read_text(), name), args.instance, args.terminal)
+        lines = subcircuit((ROOT / path).read_text(), name)
+        instance = args.instance or named_by_nets(lines, args.nets.split(","))
+        cell = broken(lines, instance, args.terminal)
         deck = (ROOT / args.deck).read_text().splitlines()
         if not deck or not deck[0].strip() or deck[0].startswith("."):
             raise ValueError("deck has no title line")

@@ -59,3 +59,33 @@ def test_deck_without_the_broken_cell_fails(tmp_path, monkeypatch):
     assert loop_break.main(arguments) == 0
     written = (tmp_path / "run.sp").read_text().splitlines()
     assert written[0] == "title" and written[1] == ".subckt amp_broken in out vdd vss"
+
+
+def test_instance_found_by_its_nets():
+    lines = loop_break.subcircuit(CELL, "amp")
+    assert loop_break.named_by_nets(lines, ["out", "mid", "vss", "vss"]) == "xsecond"
+    assert loop_break.named_by_nets(lines, ["mid", "in", "vss", "vss"]) == "xfirst"
+
+
+@pytest.mark.parametrize("nets", [["mid", "out", "vss", "vss"], ["out", "mid", "vss"], ["vss", "vss"]])
+def test_nets_that_match_no_instance_fail(nets):
+    with pytest.raises(ValueError):
+        loop_break.named_by_nets(loop_break.subcircuit(CELL, "amp"), nets)
+
+
+def test_nets_that_match_two_instances_fail():
+    twice = CELL.replace("xsecond out mid", "xsecond out mid vss vss sg13_lv_nmos w=2u l=1u\nxthird out mid")
+    with pytest.raises(ValueError):
+        loop_break.named_by_nets(loop_break.subcircuit(twice, "amp"), ["out", "mid", "vss", "vss"])
+
+
+def test_extracted_cell_broken_by_nets(tmp_path, monkeypatch):
+    extracted = CELL.replace("xfirst", "X0").replace("xsecond", "X7")
+    (tmp_path / "cells.spice").write_text(extracted)
+    (tmp_path / "deck.sp").write_text("title\nxdut a b c d amp_broken\n.end\n")
+    monkeypatch.setattr(loop_break, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = ["--cell", f"{tmp_path / 'cells.spice'}:amp", "--nets", "out,mid,vss,vss", "--terminal", "2", "--deck", "deck.sp", "--out", "run.sp"]
+    assert loop_break.main(arguments) == 0
+    assert "X7 out mid_break vss vss sg13_lv_nmos w=2u l=1u" in (tmp_path / "run.sp").read_text()
+    assert loop_break.main(arguments[:2] + ["--nets", "out,in,vss,vss"] + arguments[4:]) == 1
