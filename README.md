@@ -1,6 +1,6 @@
 # Malbiq
 
-Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 within 3% of Gm2 at both ends of the output swing (1.8 to 25.7 nS over the corners, schematic, in the run named under Results), so gain and band edges no longer follow Gm1's output conductance.
+Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 within 3% of Gm2 at both ends of the output swing (1.8 to 25.7 nS over the corners, extracted core, in the run named under Results), so gain and band edges no longer follow Gm1's output conductance.
 
 ## Block diagram
 
@@ -20,42 +20,42 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from the schematic (block netlists with estimated wire loads), in the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit dc23d99 with an empty HOME (SIGNOFF OPEN, 10 min for the whole CI job on 8 cores). The commits after it change only documents. `tools/results_table.py` typed the table out from that run's `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
+Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit 3b57523 with an empty HOME (SIGNOFF OPEN, 5 min 15 s for the whole CI job on 8 cores). The commits after it change only documents. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain_db | ≥ 37 and ≤ 43 | dB | 42 | 41.92 | 41.27 | 41.86 | met |
-| gain_change_db | ≤ 1 | dB | 0.6491 | 0.8719 | 0.8208 | 0.5369 | met |
-| noise_uvrms | ≤ 4 | uVrms | 3.299 | 3.407 | 3.811 | 3.403 | met |
-| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3253 | 0.2426 | 0.217 | 0.429 | met |
-| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.044e+04 | 8578 | 8400 | 1.239e+04 | met |
+| gain_db | ≥ 37 and ≤ 43 | dB | 42 | 41.92 | 41.27 | 41.87 | met |
+| gain_change_db | ≤ 1 | dB | 0.649 | 0.8719 | 0.8205 | 0.5364 | met |
+| noise_uvrms | ≤ 4 | uVrms | 3.298 | 3.407 | 3.81 | 3.402 | met |
+| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3253 | 0.2426 | 0.217 | 0.4291 | met |
+| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.036e+04 | 8517 | 8337 | 1.227e+04 | met |
 | supply_current_ua | ≤ 50 | uA | 44.74 |  |  |  | met |
-| cmrr_db | ≥ 60 | dB | 75.82 to 76.26 |  |  |  | met |
-| thd_pct | ≤ 2 | % | 0.2542 | 0.2717 | 0.4596 | 0.357 | met |
+| cmrr_db | ≥ 60 | dB | 75.88 to 76.27 |  |  |  | met |
+| thd_pct | ≤ 2 | % | 0.2545 | 0.2718 | 0.4605 | 0.3592 | met |
 | function_tt | ≥ 37 and ≤ 43 | dB | 41.33 |  |  |  | met |
-| function | ≥ 37 and ≤ 43 | dB | 41.33 | 41.04 | 40.39 | 41.3 | met |
+| function | ≥ 37 and ≤ 43 | dB | 41.33 | 41.04 | 40.39 | 41.31 | met |
 | gmf_loop_pm_deg | ≥ 60 | deg | 89.85 | 89.88 | 89.91 | 89.84 | met |
-| gm2_loop_pm_deg | ≥ 60 | deg | 87.25 | 87.83 | 87.93 | 86.86 | met |
+| gm2_loop_pm_deg | ≥ 60 | deg | 87.27 | 87.84 | 87.93 | 86.86 | met |
 | startup_us | ≤ 200 | us | 0 to 36.31 | 0 to 33.53 | 0 to 52.9 | 0 to 43.78 | met |
 | model_f_high_error_pct | ≤ 10 | % |  |  |  |  | not measured |
-| thd_stretch | ≤ 0.5 | % | 0.2542 | 0.2717 | 0.4596 | 0.357 | met (stretch) |
-| noise_stretch | ≤ 2.5 | uVrms | 3.299 | 3.407 | 3.811 | 3.403 | missed (stretch) |
-| gout1_low | ≤ 34.5 | nS | 2.74 | 1.791 | 3.95 | 17.14 | met |
-| gout1_high | ≤ 34.5 | nS | 4.747 | 2.744 | 25.66 | 22.05 | met |
+| thd_stretch | ≤ 0.5 | % | 0.2545 | 0.2718 | 0.4605 | 0.3592 | met (stretch) |
+| noise_stretch | ≤ 2.5 | uVrms | 3.298 | 3.407 | 3.81 | 3.402 | missed (stretch) |
+| gout1_low | ≤ 34.5 | nS | 2.685 | 1.781 | 3.934 | 16.81 | met |
+| gout1_high | ≤ 34.5 | nS | 4.688 | 2.731 | 25.72 | 21.71 | met |
 | vint_leakage | ≤ 0.1 | pA |  |  |  | 0.01488 | met |
-| gain_change_single | ≤ 1 | dB | 0.6493 | 0.8717 | 0.8205 | 0.5371 | met |
-| gain_change_bias | ≤ 1 | dB | 0.0006 | 0.0006 | 0.001 | 0.0009 | met |
+| gain_change_single | ≤ 1 | dB | 0.6492 | 0.8717 | 0.8203 | 0.5366 | met |
+| gain_change_bias | ≤ 1 | dB | 0.0006 | 0.0006 | 0.0011 | 0.0009 | met |
 | bias_op_current | ≥ 0.25 | uA | 0.4981 | 0.3933 | 0.5119 | 0.6755 | met |
 | bias_op_drift | ≤ 1 | % | 0.0001807 | 0.0001271 | 7.815e-05 | 0.0002665 | met |
 | bias_dip | ≤ 200 | us | 30.26 | 30.85 | 29.62 | 28.69 | met |
-| boost_loop_pm_deg | ≥ 60 | deg | 88.98 | 89.64 | 88.95 | 87.71 | met |
-| vcm_loop_pm_deg | ≥ 60 | deg | 82.06 to 82.1 | 82.76 to 82.8 | 82.25 to 82.3 | 81.14 to 81.16 | met |
-| vcm_gain_50hz_db | ≥ 40 | dB | 48.68 to 48.95 | 47.72 to 47.94 | 47.67 to 47.88 | 48.28 to 49.61 | met |
-| cmrr_intrinsic | ≥ 30 | dB | 27.18 to 27.45 |  |  |  | missed (stretch) |
+| boost_loop_pm_deg | ≥ 60 | deg | 89.14 | 89.74 | 89.35 | 88.83 | met |
+| vcm_loop_pm_deg | ≥ 60 | deg | 82.06 to 82.1 | 82.77 to 82.81 | 82.26 to 82.31 | 81.14 to 81.17 | met |
+| vcm_gain_50hz_db | ≥ 40 | dB | 48.68 to 48.96 | 47.7 to 47.92 | 47.64 to 47.86 | 48.43 to 49.8 | met |
+| cmrr_intrinsic | ≥ 30 | dB | 27.22 to 27.47 |  |  |  | missed (stretch) |
 
-The extracted Gm1 core inside the whole preamplifier, the other blocks schematic, gives a midband gain of 42.00 dB at tt, 41.92 at ss_cold, 41.27 at ss_hot and 41.87 at ff_hot (`signoff run signoff/gm1.toml` in the same CI job, SIGNOFF PASS with zero DRC errors and an LVS match). The preamplifier's other rows run on the schematic of Gm1, because the transient benches on the extracted netlist ran for more than 20 minutes each. A run in the work tree with the extracted core in every bench (and a Gmf that held a slew boost under design) gave noise of 3.30 to 3.81 uVrms and CMRR of 75.75 dB worst over 30 samples, against 3.30 to 3.81 and 75.82 dB here; `signoff/pending` lists the case.
+`signoff run signoff/gm1.toml` in the same CI job passed with zero DRC errors and an LVS match, and its gain bench gave 42.00 dB at tt, 41.92 at ss_cold, 41.27 at ss_hot and 41.87 at ff_hot (its values.csv marks them as layout). On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s.
 
-The figures below come from the same run and are from the schematic.
+The figures below come from the same run, with the extracted Gm1.
 
 | corner | tail current (uA) | supply current (uA) | noise at -50 / 0 / +50 mV (uVrms) |
 |---|---|---|---|
@@ -64,13 +64,13 @@ The figures below come from the same run and are from the schematic.
 | ss_hot | 26.7 | 37.1 | 3.81 / 3.22 / 3.66 |
 | ff_hot | 42.2 | 56.8 | 3.40 / 3.16 / 3.37 |
 
-The supply limit applies at tt alone. At zero offset the noise density is 500 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). Over the 30 mismatch samples at tt, CMRR with the bias-electrode loop is 76.0 to 76.4 dB at -50 mV, 75.8 to 76.3 dB at +50 mV and 107.7 to 112.7 dB at zero offset and with ±50 mV in the bias electrode. With the loop opened for AC (the intrinsic CMRR, printed beside the row) it is 27.3 to 27.6, 27.2 to 27.5 and 58.3 to 63.1 dB at the same points.
+The supply limit applies at tt alone. At zero offset the noise density is 500 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). Over the 30 mismatch samples at tt, CMRR with the bias-electrode loop is 76.0 to 76.3 dB at -50 mV, 75.9 to 76.3 dB at +50 mV and 107.0 to 111.7 dB at zero offset and with ±50 mV in the bias electrode. With the loop opened for AC (the intrinsic CMRR, printed beside the row) it is 27.3 to 27.6, 27.2 to 27.5 and 57.6 to 61.9 dB at the same points.
 
 The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the whole IP we estimate about 0.40 mm²: the drawn core, Cf and CL (0.086 mm² with 10% for their arrays), the replica biases (0.083 mm², mostly the tail diode, the well-bias capacitors and the long rppd of the replica currents) and the driver, Gm2, Gmf and reference (0.036 mm²). The estimate scales each block's gate and resistor area by the ratio of the drawn core's area to its own (1.57) and adds no routing between blocks.
 
-![Gain against frequency at the four corners, schematic](doc/ac_response.png)
+![Gain against frequency at the four corners, extracted Gm1](doc/ac_response.png)
 
-![Input-referred noise density at tt for three offsets, schematic](doc/noise_density.png)
+![Input-referred noise density at tt for three offsets, extracted Gm1](doc/noise_density.png)
 
 ## Blocks
 
