@@ -76,13 +76,14 @@ Three recorded attempts on the revised circuit, all from the noise bench at the 
 
 ## Slew boost
 
-The boost is not in this version. Three circuits were tried in Gmf, each with comparators on out against vref whose edges are rppd drops at reference-current copies, and nA sg13_hv sources steered onto vint or into a dump. Figures are from single-bench runs while designing, schematic Gmf and reference.
+The boost is not in this version. Four circuits were tried in Gmf, each with comparators on out against vref whose edges are rppd drops at reference-current copies, and nA sg13_hv sources steered onto vint or into a dump. Figures are from single-bench runs while designing, schematic Gmf and reference.
 
 | attempt | circuit | what it reached | what failed |
 |---|---|---|---|
 | 1 | two degenerated-pair comparators whose tail halves switch off once tripped, so they release near half the edge | edges 0.28 to 0.37 V and releases 0.14 to 0.18 V at tt, ss_cold and ss_hot, 3.3 to 3.5 nA of boost | at ff_hot and ss_hot the transient stopped at the first trip with time steps of 1e-18 s, and the block bench's .op fell back to a transient at ss_cold |
 | 2 | four comparators without hysteresis (trip and release on each side) and an OAI or AOI latch on each side, 100 fF MIM caps on the latch and comparator outputs | edges 0.267 to 0.36 V and releases 0.12 to 0.16 V at all four corners in the block bench (with `rshunt=1e15`), THD at ff_hot 0.365% against 0.359% without the boost | the whole preamplifier's .op no longer converged from the old nodesets (it did from nodesets of the idle state), and the power-up and step transients stopped 7 to 9 ms in, at the trip-low comparator's edge |
 | 3 | attempt 2 with the boost sources on a bias branch of their own, away from the Gmf tail diode | none | the power-up transient stopped earlier, at 3.5 ms |
+| 4 | attempt 2 with each latch replaced by a 0.5 pF MIM capacitor that the trip pair charges and the release pair empties at about 50 nA, so nothing regenerates, and later without the dumps beside the switches | edges 0.265 to 0.39 V and releases 0.11 to 0.17 V at three corners in the block bench | the block bench still stopped at one corner (tt with the dumps, ss_hot without), and the power-up transient at 7.4 to 9.5 ms. It ran through 30 ms only with the low switch taken out. Without the dumps, the off switches let 0.48 pA into vint at ff_hot (row at most 0.1 pA), and the step bench's .op fell back to a transient |
 
-- Cause, as far as it was found: each stop came at a comparator or latch edge. Breaking the latch feedback let the .op converge; slowing the edges with 100 fF, `method=gear reltol=1e-4` and a 1 fS shunt on every node (PSP through OSDI takes no gmin) let the block bench pass at every corner, but not the whole preamplifier, whose picoampere Gmf nodes sit beside the edges. Isolating vref from the comparator gates through 1 Mohm and replacing the rppd drops with ideal resistors did not move the stop.
-- Next: a boost whose memory does not regenerate in nanoseconds, such as current-starved latches biased at tens of nA, or a hysteresis that switches a comparator's offset current through a slow RC. Power-up and step decks need a supply ramp and an electrode step in the fixture, which this version does not hold either.
+- Cause, as far as it was found: each stop came at a comparator or latch edge. In attempt 4 the power-up stop went away only with the low switch off vint; taking the dumps out, which conduct together with the switches while a gate ramps, did not remove it. Breaking the latch feedback let the .op converge; slowing the edges with 100 fF, `method=gear reltol=1e-4` and a 1 fS shunt on every node (PSP through OSDI takes no gmin) let the block bench pass at every corner, but not the whole preamplifier, whose picoampere Gmf nodes sit beside the edges. Isolating vref from the comparator gates through 1 Mohm and replacing the rppd drops with ideal resistors did not move the stop.
+- Next: look at the low switch's edge on vint in the whole preamplifier first (its drive, a break-before-make drive for switch and dump, or an sg13_hv cascode between them), with the capacitor memory of attempt 4. Power-up and step decks need a supply ramp and an electrode step in the fixture, which this version does not hold either.
