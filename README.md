@@ -20,7 +20,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit 3b57523 with an empty HOME (SIGNOFF OPEN, 5 min 15 s for the whole CI job on 8 cores). The commits after it change only documents and the wording of a reason in `signoff/pending`. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
+Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit 3b57523 with an empty HOME (SIGNOFF OPEN, 5 min 15 s for the whole CI job on 8 cores). The commits after it change only documents and `signoff/pending` (the wording of a reason and two rows for the missed stretch figures). Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|

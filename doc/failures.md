@@ -76,7 +76,7 @@ Three recorded attempts on the revised circuit, all from the noise bench at the 
 
 ## Slew boost
 
-The boost is not in this version. Four circuits were tried in Gmf, each with comparators on out against vref whose edges are rppd drops at reference-current copies, and nA sg13_hv sources steered onto vint or into a dump. Figures are from single-bench runs while designing, schematic Gmf and reference.
+The boost is not in this version. Four circuits were tried in Gmf, each with comparators on out against vref whose edges are rppd drops at reference-current copies, and nA sg13_hv sources steered onto vint or into a dump. Figures are from single-bench runs in the work tree while designing. The edges, releases, boost currents and the leakage into vint come from Gmf block benches (schematic Gmf, with ideal bias currents in attempt 1 and the schematic reference in attempts 2 to 4). The .op, power-up, step and THD runs are of the whole preamplifier with the extracted Gm1 and the other blocks schematic.
 
 | attempt | circuit | what it reached | what failed |
 |---|---|---|---|
