@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots
+.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step
 
 all: deps tables signoff
 
@@ -50,6 +50,11 @@ nodeset: extracted
 	{ echo "* Typed out by make nodeset from the tt operating point at zero offset"; \
 	  cat build/signoff/preamp.sim.ac/spec/ac/tt/nodeset_zero.inc; } > benches/preamp_start.inc.new
 	mv benches/preamp_start.inc.new benches/preamp_start.inc
+
+# power-up and step recovery of the whole preamplifier at every corner, records too long for CI;
+# each writes doc/recovery/BENCH.md, misses and failed runs too
+powerup step: tables extracted
+	$(PYTHON) tools/recovery.py $@
 
 # curves of the last signoff run for the README
 plots:

@@ -25,7 +25,13 @@ cn source_n inn {celectrode}
 voffset_split offset_split 0 dc {offset_split}
 voffset_single offset_single 0 dc {offset_single}
 esplit_p split_p signal_p offset_split 0 0.5
-esingle_p source_p split_p offset_single 0 1
+esingle_p source_p step_p offset_single 0 1
+
+* ELECTRODE STEP
+* A step on one electrode in transient, of step_size at step_time. A deck that steps sets
+* both again after this file.
+.param step_size=0 step_time=1m
+vstep_p step_p split_p dc 0 pwl(0 0 {step_time} 0 {step_time + 1u} {step_size})
 esplit_n source_n signal_n offset_split 0 -0.5
 
 * NEXT STAGE INPUT PAIR

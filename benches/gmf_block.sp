@@ -50,15 +50,17 @@ echo "ileak_vint_pa = $&ileak_vint_pa"
 echo "vint_v = $&vint_op"
 
 * TRANSCONDUCTANCE AND FULL SCALE
-dc vinp 0.28 0.68 0.005
+* The sweep stays inside the boost's release edges. Between release and trip its memory node
+* floats in a DC sweep and can settle either way.
+dc vinp 0.39 0.57 0.005
 let iout = -i(vhold)
 let gmf = deriv(iout)
 let gmf_s = -1
 let i_high = -1
 let i_low = 1
 meas dc gmf_s find gmf at=0.48
-meas dc i_high find iout at=0.68
-meas dc i_low find iout at=0.28
+meas dc i_high find iout at=0.57
+meas dc i_low find iout at=0.39
 if gmf_s <= 0
   echo "error: Gmf not positive"
   quit 1

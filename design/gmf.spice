@@ -127,6 +127,95 @@ xcs vf vint vss vss sg13_hv_nmos w=400u l=20u ng=40
 * stage's shot noise. 300 kohm gives 1.6 uA at vf = 0.72 V and a gain of (VDD - vf)/(n UT).
 xload vdd vf vss rppd w=1u l=115u b=9
 
+* SLEW BOOST
+* Outside a window about vref a few nA charge vint in place of Gmf's picoamperes. Four
+* comparators see out (inp) against vref (inn), each offset by a reference current times
+* rppd. One pair of each side trips the boost and one releases it once out is back near vref.
+* A capacitor holds the state between the two, so nothing regenerates, and vint sees only
+* the drains of two hv mirror outputs.
+
+* BOOST BIAS
+* Stage loads, limiters and memory switches hang on local diodes, not on vbn and vbp. Their
+* drains swing rail to rail, and through the gates of long devices on the reference lines
+* each edge kicked a fraction of a pC into the reference.
+xboost_feed boost_bias_p vbn vss vss sg13_lv_nmos w=1u l=50u ; about 65 nA
+xboost_diode_p boost_bias_p boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xboost_copy_p boost_bias_n boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xboost_diode_n boost_bias_n boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
+
+* HIGH TRIP AND RELEASE
+* nMOS pairs with R under the out side. The sense source sits I R above the tail, so the
+* body effect adds about a tenth to each edge.
+xtrip_high_sense trip_high_mirror inp trip_high_sense vss sg13_lv_nmos w=8u l=2u
+xtrip_high_drop trip_high_sense trip_high_tail vss rppd w=0.5u l=12400u ; 6.2 Mohm
+xtrip_high_reference trip_high_out inn trip_high_tail vss sg13_lv_nmos w=8u l=2u
+xtrip_high_diode trip_high_mirror trip_high_mirror vdd vdd sg13_lv_pmos w=2u l=5u
+xtrip_high_copy trip_high_out trip_high_mirror vdd vdd sg13_lv_pmos w=2u l=5u
+xtrip_high_tail trip_high_tail vbn vss vss sg13_lv_nmos w=1u l=50u ; about 65 nA
+xtrip_high_stage trip_high_idle trip_high_out trip_high_supply vdd sg13_lv_pmos w=1u l=2u
+xtrip_high_limit trip_high_supply boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xtrip_high_load trip_high_idle boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
+xrelease_high_sense release_high_mirror inp release_high_sense vss sg13_lv_nmos w=8u l=2u
+xrelease_high_drop release_high_sense release_high_tail vss rppd w=0.5u l=5600u ; 2.8 Mohm
+xrelease_high_reference release_high_out inn release_high_tail vss sg13_lv_nmos w=8u l=2u
+xrelease_high_diode release_high_mirror release_high_mirror vdd vdd sg13_lv_pmos w=2u l=5u
+xrelease_high_copy release_high_out release_high_mirror vdd vdd sg13_lv_pmos w=2u l=5u
+xrelease_high_tail release_high_tail vbn vss vss sg13_lv_nmos w=1u l=50u
+xrelease_high_stage release_high_idle release_high_out release_high_supply vdd sg13_lv_pmos w=1u l=2u
+xrelease_high_limit release_high_supply boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xrelease_high_load release_high_idle boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
+
+* HIGH MEMORY
+* Set through an hv pMOS while tripped and emptied through an hv nMOS once released.
+* Thin-oxide switches would leak the state away at ff_hot within a millisecond.
+xhigh_set_limit high_set boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
+xhigh_set high_memory trip_high_idle high_set vdd sg13_hv_pmos w=0.5u l=1u
+xhigh_reset high_memory release_high_idle high_reset vss sg13_hv_nmos w=0.5u l=1u
+xhigh_reset_limit high_reset boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
+xhigh_hold high_memory vss cap_cmim w=18u l=18u ; 0.5 pF
+
+* HIGH BOOST
+* About 65 nA into an hv diode of 18 units, one unit sources 3.6 nA into vint
+xhigh_limit high_limit boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
+xhigh_enable high_diode high_memory high_limit vss sg13_hv_nmos w=1u l=5u
+xhigh_diode high_diode high_diode vdd vdd sg13_hv_pmos w=9u l=5u
+xhigh_boost vint high_diode vdd vdd sg13_hv_pmos w=0.5u l=5u
+
+* LOW TRIP AND RELEASE
+* pMOS pairs in wells on their sources, with R under the out side
+xtrip_low_sense trip_low_mirror inp trip_low_sense trip_low_sense sg13_lv_pmos w=8u l=2u
+xtrip_low_drop trip_low_tail trip_low_sense vss rppd w=0.5u l=12800u ; 6.4 Mohm
+xtrip_low_reference trip_low_out inn trip_low_tail trip_low_tail sg13_lv_pmos w=8u l=2u
+xtrip_low_diode trip_low_mirror trip_low_mirror vss vss sg13_lv_nmos w=1u l=5u
+xtrip_low_copy trip_low_out trip_low_mirror vss vss sg13_lv_nmos w=1u l=5u
+xtrip_low_tail trip_low_tail vbp vdd vdd sg13_lv_pmos w=10u l=50u ; about 100 nA
+xtrip_low_stage trip_low_on trip_low_out trip_low_return vss sg13_lv_nmos w=1u l=2u
+xtrip_low_limit trip_low_return boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
+xtrip_low_load trip_low_on boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
+xrelease_low_sense release_low_mirror inp release_low_sense release_low_sense sg13_lv_pmos w=8u l=2u
+xrelease_low_drop release_low_tail release_low_sense vss rppd w=0.5u l=5200u ; 2.6 Mohm
+xrelease_low_reference release_low_out inn release_low_tail release_low_tail sg13_lv_pmos w=8u l=2u
+xrelease_low_diode release_low_mirror release_low_mirror vss vss sg13_lv_nmos w=1u l=5u
+xrelease_low_copy release_low_out release_low_mirror vss vss sg13_lv_nmos w=1u l=5u
+xrelease_low_tail release_low_tail vbp vdd vdd sg13_lv_pmos w=10u l=50u
+xrelease_low_stage release_low_on release_low_out release_low_return vss sg13_lv_nmos w=1u l=2u
+xrelease_low_limit release_low_return boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
+xrelease_low_load release_low_on boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
+
+* LOW MEMORY
+* Low while the low boost is on
+xlow_set_limit low_set boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
+xlow_set low_memory trip_low_on low_set vss sg13_hv_nmos w=0.5u l=1u
+xlow_reset low_memory release_low_on low_reset vdd sg13_hv_pmos w=0.5u l=1u
+xlow_reset_limit low_reset boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
+xlow_hold low_memory vss cap_cmim w=18u l=18u
+
+* LOW BOOST
+xlow_limit low_limit boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xlow_enable low_diode low_memory low_limit vdd sg13_hv_pmos w=1u l=5u
+xlow_diode low_diode low_diode vss vss sg13_hv_nmos w=9u l=5u
+xlow_boost vint low_diode vss vss sg13_hv_nmos w=0.5u l=5u
+
 * WIRE LOADS
 xwire_tail tail vss cparasitic c=5f
 xwire_d_p d_p vss cparasitic c=5f
@@ -135,4 +224,10 @@ xwire_mirror mirror vss cparasitic c=2f
 xwire_vint vint vss cparasitic c=10f
 xwire_vf vf vss cparasitic c=20f
 xwire_bias_feed bias_feed vss cparasitic c=5f
+xwire_trip_high_idle trip_high_idle vss cparasitic c=2f
+xwire_release_high_idle release_high_idle vss cparasitic c=2f
+xwire_high_diode high_diode vss cparasitic c=2f
+xwire_trip_low_on trip_low_on vss cparasitic c=2f
+xwire_release_low_on release_low_on vss cparasitic c=2f
+xwire_low_diode low_diode vss cparasitic c=2f
 .ends gmf

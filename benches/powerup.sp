@@ -1,0 +1,65 @@
+Malbiq power-up from 10 us and 10 ms supply ramps
+.include design/preamp.spice
+.param offset_bias=0 ac_common=0 offset_split=0 offset_single=0 ac_p=0 ac_n=0 amplitude_p=0 amplitude_n=0 frequency=600
+.include benches/fixture.inc
+.include benches/pace.inc
+.option gmin=1e-15 method=gear reltol=1e-4
+
+* RAMPED SUPPLY
+* The preamplifier has a supply of its own that starts at 0 V, so the operating point at the
+* start of each run is the unpowered one
+vramp vdd_ramp 0 pwl(0 0 10u {vdd})
+rramp vdd_ramp vdd_dut 1
+xdut inp inn vcm vref out vdd_dut 0 preamp
+
+.control
+set num_threads=1
+save out vref xdut.vf vdd_dut vdd_source
+op
+let supply = v(vdd_source)
+set supply = "$&supply"
+echo "supply_v = $supply"
+
+* FAST RAMP
+* The power-up time is the last time that out comes back within vref +- 0.1 V
+tran 10u 600m 0 200u
+let deviation = abs(v(out) - v(vref))
+if time[length(time) - 1] < 0.599
+  echo "error: the 10 us ramp run stopped early"
+  quit 1
+end
+if deviation[length(deviation) - 1] > 0.1
+  echo "error: out is outside its swing at the end of the 10 us ramp run"
+  quit 1
+end
+let powerup_fast_s = -1
+meas tran powerup_fast_s when deviation=0.1 cross=last
+if powerup_fast_s <= 0
+  echo "error: out never left its swing in the 10 us ramp run"
+  quit 1
+end
+wrdata powerup_fast.txt v(out) v(xdut.vf) v(vdd_dut)
+
+* SLOW RAMP
+alter @vramp[pwl] = [ 0 0 10m $supply ]
+tran 10u 600m 0 200u
+let deviation = abs(v(out) - v(vref))
+if time[length(time) - 1] < 0.599
+  echo "error: the 10 ms ramp run stopped early"
+  quit 1
+end
+if deviation[length(deviation) - 1] > 0.1
+  echo "error: out is outside its swing at the end of the 10 ms ramp run"
+  quit 1
+end
+let powerup_slow_s = -1
+meas tran powerup_slow_s when deviation=0.1 cross=last
+if powerup_slow_s <= 0
+  echo "error: out never left its swing in the 10 ms ramp run"
+  quit 1
+end
+wrdata powerup_slow.txt v(out) v(xdut.vf) v(vdd_dut)
+echo "powerup_fast_s = $&powerup_fast_s"
+echo "powerup_slow_s = $&powerup_slow_s"
+.endc
+.end
