@@ -1,9 +1,7 @@
 Gmf slew boost: edges, releases and current
 .include design/bias.spice
 .include design/gmf.spice
-* PSP runs through OSDI and takes no gmin, so rshunt gives every node 1 fS (0.5 fA on vint)
-* to keep the nodes between off devices defined when a latch switches.
-.option gmin=1e-15 method=gear reltol=1e-4 rshunt=1e15
+.option gmin=1e-15 method=gear reltol=1e-4
 
 * SUPPLY AND BIAS
 * The edges are rppd drops at copies of the reference current, so the bench takes vbn and
@@ -37,7 +35,8 @@ cboost boost 0 10f
 .control
 set num_threads=1
 save inp boost
-tran 2u 22m
+* A 1 us step limit keeps ngspice from stepping across a comparator edge
+tran 1u 22m 0 1u
 let excursion = v(inp) - 0.48
 let boost_high = 0
 let boost_low = 0

@@ -38,6 +38,7 @@ if powerup_fast_s <= 0
   echo "error: out never left its swing in the 10 us ramp run"
   quit 1
 end
+set powerup_fast = "$&powerup_fast_s"
 wrdata powerup_fast.txt v(out) v(xdut.vf) v(vdd_dut)
 
 * SLOW RAMP
@@ -58,8 +59,10 @@ if powerup_slow_s <= 0
   echo "error: out never left its swing in the 10 ms ramp run"
   quit 1
 end
+set powerup_slow = "$&powerup_slow_s"
 wrdata powerup_slow.txt v(out) v(xdut.vf) v(vdd_dut)
-echo "powerup_fast_s = $&powerup_fast_s"
-echo "powerup_slow_s = $&powerup_slow_s"
+* Vectors of the first run are gone once the second one starts, so the figures travel in variables
+echo "powerup_fast_s = $powerup_fast"
+echo "powerup_slow_s = $powerup_slow"
 .endc
 .end

@@ -19,177 +19,177 @@
 .nodeset v(step_p) = 0.706181
 .nodeset v(next_supply) = 1.2
 .nodeset v(next_bias) = 0.820302
-.nodeset v(next_tail) = 0.859177
-.nodeset v(next_dp) = 0.0415604
-.nodeset v(out) = 0.45538
-.nodeset v(next_dn) = 0.0481551
-.nodeset v(xdut.xbias.mpd_1_1) = 1.18451
-.nodeset v(xdut.vbp) = 0.767296
-.nodeset v(xdut.xbias.mpd_1_2) = 1.16501
-.nodeset v(xdut.xbias.mpd_1_3) = 1.13649
-.nodeset v(xdut.xbias.mpd_2_1) = 1.18451
-.nodeset v(xdut.xbias.mpd_2_2) = 1.16501
-.nodeset v(xdut.xbias.mpd_2_3) = 1.13649
-.nodeset v(xdut.xbias.mpd_3_1) = 1.18451
-.nodeset v(xdut.xbias.mpd_3_2) = 1.16501
-.nodeset v(xdut.xbias.mpd_3_3) = 1.13649
-.nodeset v(xdut.xbias.mpd_4_1) = 1.18451
-.nodeset v(xdut.xbias.mpd_4_2) = 1.16501
-.nodeset v(xdut.xbias.mpd_4_3) = 1.13649
-.nodeset v(xdut.xbias.mpm_1_1) = 1.18446
-.nodeset v(xdut.xbias.mpm_1_2) = 1.16489
-.nodeset v(xdut.xbias.mpm_1_3) = 1.13619
-.nodeset v(xdut.vbn) = 0.317198
-.nodeset v(xdut.xbias.mpm_2_1) = 1.18446
-.nodeset v(xdut.xbias.mpm_2_2) = 1.16489
-.nodeset v(xdut.xbias.mpm_2_3) = 1.13619
-.nodeset v(xdut.xbias.mpm_3_1) = 1.18446
-.nodeset v(xdut.xbias.mpm_3_2) = 1.16489
-.nodeset v(xdut.xbias.mpm_3_3) = 1.13619
-.nodeset v(xdut.xbias.mpm_4_1) = 1.18446
-.nodeset v(xdut.xbias.mpm_4_2) = 1.16489
-.nodeset v(xdut.xbias.mpm_4_3) = 1.13619
-.nodeset v(xdut.xbias.mnd_1_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_1_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_1_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_1_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_1_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_1_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_1_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_2_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_2_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_2_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_2_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_2_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_2_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_2_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_3_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_3_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_3_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_3_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_3_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_3_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_3_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_4_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_4_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_4_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_4_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_4_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_4_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_4_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_5_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_5_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_5_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_5_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_5_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_5_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_5_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_6_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_6_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_6_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_6_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_6_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_6_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_6_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_7_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_7_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_7_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_7_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_7_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_7_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_7_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_8_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_8_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_8_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_8_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_8_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_8_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_8_7) = 0.00800003
-.nodeset v(xdut.xbias.mnd_9_1) = 0.0967291
-.nodeset v(xdut.xbias.mnd_9_2) = 0.0694572
-.nodeset v(xdut.xbias.mnd_9_3) = 0.0517575
-.nodeset v(xdut.xbias.mnd_9_4) = 0.0380823
-.nodeset v(xdut.xbias.mnd_9_5) = 0.0266958
-.nodeset v(xdut.xbias.mnd_9_6) = 0.0168113
-.nodeset v(xdut.xbias.mnd_9_7) = 0.00800003
-.nodeset v(xdut.xbias.mns_1_1) = 0.127594
-.nodeset v(xdut.xbias.mns_1_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_1_3) = 0.0828617
-.nodeset v(xdut.xbias.source) = 0.0707911
-.nodeset v(xdut.xbias.mns_2_1) = 0.127594
-.nodeset v(xdut.xbias.mns_2_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_2_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_3_1) = 0.127594
-.nodeset v(xdut.xbias.mns_3_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_3_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_4_1) = 0.127594
-.nodeset v(xdut.xbias.mns_4_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_4_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_5_1) = 0.127594
-.nodeset v(xdut.xbias.mns_5_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_5_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_6_1) = 0.127594
-.nodeset v(xdut.xbias.mns_6_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_6_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_7_1) = 0.127594
-.nodeset v(xdut.xbias.mns_7_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_7_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_8_1) = 0.127594
-.nodeset v(xdut.xbias.mns_8_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_8_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_9_1) = 0.127594
-.nodeset v(xdut.xbias.mns_9_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_9_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_10_1) = 0.127594
-.nodeset v(xdut.xbias.mns_10_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_10_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_11_1) = 0.127594
-.nodeset v(xdut.xbias.mns_11_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_11_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_12_1) = 0.127594
-.nodeset v(xdut.xbias.mns_12_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_12_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_13_1) = 0.127594
-.nodeset v(xdut.xbias.mns_13_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_13_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_14_1) = 0.127594
-.nodeset v(xdut.xbias.mns_14_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_14_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_15_1) = 0.127594
-.nodeset v(xdut.xbias.mns_15_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_15_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_16_1) = 0.127594
-.nodeset v(xdut.xbias.mns_16_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_16_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_17_1) = 0.127594
-.nodeset v(xdut.xbias.mns_17_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_17_3) = 0.0828617
-.nodeset v(xdut.xbias.mns_18_1) = 0.127594
-.nodeset v(xdut.xbias.mns_18_2) = 0.0992573
-.nodeset v(xdut.xbias.mns_18_3) = 0.0828617
-.nodeset v(xdut.xbias.resistor_1) = 0.0619422
+.nodeset v(next_tail) = 0.859173
+.nodeset v(next_dp) = 0.0415665
+.nodeset v(out) = 0.45537
+.nodeset v(next_dn) = 0.0481491
+.nodeset v(xdut.xbias.mpd_1_1) = 1.1845
+.nodeset v(xdut.vbp) = 0.767165
+.nodeset v(xdut.xbias.mpd_1_2) = 1.16499
+.nodeset v(xdut.xbias.mpd_1_3) = 1.13645
+.nodeset v(xdut.xbias.mpd_2_1) = 1.1845
+.nodeset v(xdut.xbias.mpd_2_2) = 1.16499
+.nodeset v(xdut.xbias.mpd_2_3) = 1.13645
+.nodeset v(xdut.xbias.mpd_3_1) = 1.1845
+.nodeset v(xdut.xbias.mpd_3_2) = 1.16499
+.nodeset v(xdut.xbias.mpd_3_3) = 1.13645
+.nodeset v(xdut.xbias.mpd_4_1) = 1.1845
+.nodeset v(xdut.xbias.mpd_4_2) = 1.16499
+.nodeset v(xdut.xbias.mpd_4_3) = 1.13645
+.nodeset v(xdut.xbias.mpm_1_1) = 1.18445
+.nodeset v(xdut.xbias.mpm_1_2) = 1.16487
+.nodeset v(xdut.xbias.mpm_1_3) = 1.13615
+.nodeset v(xdut.vbn) = 0.317333
+.nodeset v(xdut.xbias.mpm_2_1) = 1.18445
+.nodeset v(xdut.xbias.mpm_2_2) = 1.16487
+.nodeset v(xdut.xbias.mpm_2_3) = 1.13615
+.nodeset v(xdut.xbias.mpm_3_1) = 1.18445
+.nodeset v(xdut.xbias.mpm_3_2) = 1.16487
+.nodeset v(xdut.xbias.mpm_3_3) = 1.13615
+.nodeset v(xdut.xbias.mpm_4_1) = 1.18445
+.nodeset v(xdut.xbias.mpm_4_2) = 1.16487
+.nodeset v(xdut.xbias.mpm_4_3) = 1.13615
+.nodeset v(xdut.xbias.mnd_1_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_1_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_1_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_1_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_1_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_1_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_1_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_2_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_2_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_2_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_2_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_2_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_2_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_2_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_3_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_3_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_3_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_3_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_3_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_3_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_3_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_4_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_4_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_4_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_4_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_4_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_4_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_4_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_5_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_5_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_5_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_5_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_5_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_5_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_5_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_6_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_6_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_6_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_6_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_6_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_6_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_6_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_7_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_7_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_7_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_7_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_7_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_7_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_7_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_8_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_8_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_8_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_8_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_8_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_8_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_8_7) = 0.0080054
+.nodeset v(xdut.xbias.mnd_9_1) = 0.096781
+.nodeset v(xdut.xbias.mnd_9_2) = 0.0694979
+.nodeset v(xdut.xbias.mnd_9_3) = 0.0517893
+.nodeset v(xdut.xbias.mnd_9_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_9_5) = 0.0267131
+.nodeset v(xdut.xbias.mnd_9_6) = 0.0168225
+.nodeset v(xdut.xbias.mnd_9_7) = 0.0080054
+.nodeset v(xdut.xbias.mns_1_1) = 0.127677
+.nodeset v(xdut.xbias.mns_1_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_1_3) = 0.0829398
+.nodeset v(xdut.xbias.source) = 0.0708667
+.nodeset v(xdut.xbias.mns_2_1) = 0.127677
+.nodeset v(xdut.xbias.mns_2_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_2_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_3_1) = 0.127677
+.nodeset v(xdut.xbias.mns_3_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_3_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_4_1) = 0.127677
+.nodeset v(xdut.xbias.mns_4_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_4_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_5_1) = 0.127677
+.nodeset v(xdut.xbias.mns_5_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_5_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_6_1) = 0.127677
+.nodeset v(xdut.xbias.mns_6_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_6_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_7_1) = 0.127677
+.nodeset v(xdut.xbias.mns_7_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_7_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_8_1) = 0.127677
+.nodeset v(xdut.xbias.mns_8_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_8_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_9_1) = 0.127677
+.nodeset v(xdut.xbias.mns_9_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_9_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_10_1) = 0.127677
+.nodeset v(xdut.xbias.mns_10_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_10_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_11_1) = 0.127677
+.nodeset v(xdut.xbias.mns_11_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_11_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_12_1) = 0.127677
+.nodeset v(xdut.xbias.mns_12_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_12_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_13_1) = 0.127677
+.nodeset v(xdut.xbias.mns_13_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_13_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_14_1) = 0.127677
+.nodeset v(xdut.xbias.mns_14_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_14_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_15_1) = 0.127677
+.nodeset v(xdut.xbias.mns_15_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_15_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_16_1) = 0.127677
+.nodeset v(xdut.xbias.mns_16_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_16_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_17_1) = 0.127677
+.nodeset v(xdut.xbias.mns_17_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_17_3) = 0.0829398
+.nodeset v(xdut.xbias.mns_18_1) = 0.127677
+.nodeset v(xdut.xbias.mns_18_2) = 0.0993381
+.nodeset v(xdut.xbias.mns_18_3) = 0.0829398
+.nodeset v(xdut.xbias.resistor_1) = 0.0620083
 .nodeset v(xdut.xbias.xr1.dt) = 0
-.nodeset v(xdut.xbias.resistor_2) = 0.0530933
+.nodeset v(xdut.xbias.resistor_2) = 0.05315
 .nodeset v(xdut.xbias.xr2.dt) = 0
-.nodeset v(xdut.xbias.resistor_3) = 0.0442445
+.nodeset v(xdut.xbias.resistor_3) = 0.0442917
 .nodeset v(xdut.xbias.xr3.dt) = 0
-.nodeset v(xdut.xbias.resistor_4) = 0.0353956
+.nodeset v(xdut.xbias.resistor_4) = 0.0354333
 .nodeset v(xdut.xbias.xr4.dt) = 0
-.nodeset v(xdut.xbias.resistor_5) = 0.0265467
+.nodeset v(xdut.xbias.resistor_5) = 0.026575
 .nodeset v(xdut.xbias.xr5.dt) = 0
-.nodeset v(xdut.xbias.resistor_6) = 0.0176978
+.nodeset v(xdut.xbias.resistor_6) = 0.0177167
 .nodeset v(xdut.xbias.xr6.dt) = 0
-.nodeset v(xdut.xbias.resistor_7) = 0.00884889
+.nodeset v(xdut.xbias.resistor_7) = 0.00885833
 .nodeset v(xdut.xbias.xr7.dt) = 0
 .nodeset v(xdut.xbias.xr8.dt) = 0
-.nodeset v(xdut.xbias.start) = 1.1839
+.nodeset v(xdut.xbias.start) = 1.18393
 .nodeset v(xdut.xbias.pull) = 0.281764
-.nodeset v(xdut.xbias.xcstart.1) = 1.1839
+.nodeset v(xdut.xbias.xcstart.1) = 1.18393
 .nodeset v(xdut.vtail) = 0.822776
 .nodeset v(xdut.xreplica.xtail_set.dt) = 0
-.nodeset v(xdut.xreplica.b1_source) = 0.830956
+.nodeset v(xdut.xreplica.b1_source) = 0.830952
 .nodeset v(xdut.xreplica.xb1_drop.dt) = 0
-.nodeset v(xdut.vb1) = 0.513366
+.nodeset v(xdut.vb1) = 0.513361
 .nodeset v(xdut.xreplica.xb1_sink.dt) = 0
 .nodeset v(xdut.xreplica.cp_source) = 0.765959
 .nodeset v(xdut.xreplica.xcp_drop.dt) = 0
@@ -216,19 +216,19 @@
 .nodeset v(xdut.xdriver.xtarget_drop.dt) = 0
 .nodeset v(xdut.xdriver.target) = 0.705845
 .nodeset v(xdut.xdriver.xtarget_sink.dt) = 0
-.nodeset v(xdut.xdriver.tail_p) = 1.01597
-.nodeset v(xdut.xdriver.tail_p_mid) = 1.16545
-.nodeset v(xdut.xdriver.tail_n) = 1.01597
-.nodeset v(xdut.xdriver.tail_n_mid) = 1.16545
-.nodeset v(xdut.xdriver.ref_drain) = 0.241313
-.nodeset v(xdut.xdriver.mirror_copy) = 0.197994
+.nodeset v(xdut.xdriver.tail_p) = 1.01604
+.nodeset v(xdut.xdriver.tail_p_mid) = 1.16543
+.nodeset v(xdut.xdriver.tail_n) = 1.01604
+.nodeset v(xdut.xdriver.tail_n_mid) = 1.16543
+.nodeset v(xdut.xdriver.ref_drain) = 0.241435
+.nodeset v(xdut.xdriver.mirror_copy) = 0.198059
 .nodeset v(xdut.xgm1.source_p) = 1.06317
 .nodeset v(xdut.tail) = 1.10983
 .nodeset v(xdut.xgm1.x0.dt) = 0
-.nodeset v(xdut.xgm1.drain_n) = 0.835818
+.nodeset v(xdut.xgm1.drain_n) = 0.835814
 .nodeset v(xdut.xgm1.source_n) = 1.06317
 .nodeset v(xdut.xgm1.cascode_p) = 0.679411
-.nodeset v(xdut.xgm1.drain_p) = 0.835862
+.nodeset v(xdut.xgm1.drain_p) = 0.835858
 .nodeset v(xdut.vf) = 0.87621
 .nodeset v(xdut.xgm1.mirror_n) = 0.226496
 .nodeset v(xdut.xgm1.boost) = 0.459857
@@ -239,90 +239,90 @@
 .nodeset v(xdut.xgm1.net_339_31_489_06) = 0
 .nodeset v(xdut.xgm1.net_345_31_489_06) = 0
 .nodeset v(xdut.xgm2.tail_p1_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_p1_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_p1_3) = 1.15524
-.nodeset v(xdut.xgm2.tail_p1_4) = 1.12831
-.nodeset v(xdut.xgm2.s_p) = 0.772181
+.nodeset v(xdut.xgm2.tail_p1_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_p1_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_p1_4) = 1.12827
+.nodeset v(xdut.xgm2.s_p) = 0.772253
 .nodeset v(xdut.xgm2.tail_p2_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_p2_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_p2_3) = 1.15524
-.nodeset v(xdut.xgm2.tail_p2_4) = 1.12831
+.nodeset v(xdut.xgm2.tail_p2_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_p2_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_p2_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_p3_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_p3_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_p3_3) = 1.15524
-.nodeset v(xdut.xgm2.tail_p3_4) = 1.12831
+.nodeset v(xdut.xgm2.tail_p3_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_p3_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_p3_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_p4_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_p4_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_p4_3) = 1.15524
-.nodeset v(xdut.xgm2.tail_p4_4) = 1.12831
+.nodeset v(xdut.xgm2.tail_p4_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_p4_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_p4_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_p5_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_p5_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_p5_3) = 1.15524
-.nodeset v(xdut.xgm2.tail_p5_4) = 1.12831
+.nodeset v(xdut.xgm2.tail_p5_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_p5_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_p5_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_n1_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_n1_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_n1_3) = 1.15525
-.nodeset v(xdut.xgm2.tail_n1_4) = 1.12832
-.nodeset v(xdut.xgm2.s_n) = 0.776614
+.nodeset v(xdut.xgm2.tail_n1_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_n1_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n1_4) = 1.12828
+.nodeset v(xdut.xgm2.s_n) = 0.776679
 .nodeset v(xdut.xgm2.tail_n2_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_n2_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_n2_3) = 1.15525
-.nodeset v(xdut.xgm2.tail_n2_4) = 1.12832
+.nodeset v(xdut.xgm2.tail_n2_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_n2_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n2_4) = 1.12828
 .nodeset v(xdut.xgm2.tail_n3_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_n3_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_n3_3) = 1.15525
-.nodeset v(xdut.xgm2.tail_n3_4) = 1.12832
+.nodeset v(xdut.xgm2.tail_n3_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_n3_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n3_4) = 1.12828
 .nodeset v(xdut.xgm2.tail_n4_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_n4_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_n4_3) = 1.15525
-.nodeset v(xdut.xgm2.tail_n4_4) = 1.12832
+.nodeset v(xdut.xgm2.tail_n4_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_n4_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n4_4) = 1.12828
 .nodeset v(xdut.xgm2.tail_n5_1) = 1.18784
-.nodeset v(xdut.xgm2.tail_n5_2) = 1.17348
-.nodeset v(xdut.xgm2.tail_n5_3) = 1.15525
-.nodeset v(xdut.xgm2.tail_n5_4) = 1.12832
-.nodeset v(xdut.xgm2.d_p) = 0.385447
-.nodeset v(xdut.xgm2.d_n) = 0.382617
-.nodeset v(xdut.xgm2.mid) = 0.774398
+.nodeset v(xdut.xgm2.tail_n5_2) = 1.17346
+.nodeset v(xdut.xgm2.tail_n5_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n5_4) = 1.12828
+.nodeset v(xdut.xgm2.d_p) = 0.385663
+.nodeset v(xdut.xgm2.d_n) = 0.382842
+.nodeset v(xdut.xgm2.mid) = 0.774466
 .nodeset v(xdut.xgm2.xdegen_p.dt) = 0
 .nodeset v(xdut.xgm2.xdegen_n.dt) = 0
-.nodeset v(xdut.xgm2.cross) = 0.496297
-.nodeset v(xdut.xgmf.feed1) = 0.00642057
-.nodeset v(xdut.xgmf.feed2) = 0.0133462
-.nodeset v(xdut.xgmf.feed3) = 0.0208982
-.nodeset v(xdut.xgmf.feed4) = 0.0292518
-.nodeset v(xdut.xgmf.feed5) = 0.0386763
-.nodeset v(xdut.xgmf.feed6) = 0.0496198
-.nodeset v(xdut.xgmf.feed7) = 0.0629249
-.nodeset v(xdut.xgmf.feed8) = 0.0805288
-.nodeset v(xdut.xgmf.feed9) = 0.109229
-.nodeset v(xdut.xgmf.bias_feed) = 0.583041
+.nodeset v(xdut.xgm2.cross) = 0.495934
+.nodeset v(xdut.xgmf.feed1) = 0.0064248
+.nodeset v(xdut.xgmf.feed2) = 0.0133549
+.nodeset v(xdut.xgmf.feed3) = 0.0209116
+.nodeset v(xdut.xgmf.feed4) = 0.0292702
+.nodeset v(xdut.xgmf.feed5) = 0.0387001
+.nodeset v(xdut.xgmf.feed6) = 0.0496495
+.nodeset v(xdut.xgmf.feed7) = 0.0629611
+.nodeset v(xdut.xgmf.feed8) = 0.0805722
+.nodeset v(xdut.xgmf.feed9) = 0.10928
+.nodeset v(xdut.xgmf.bias_feed) = 0.582947
 .nodeset v(xdut.xgmf.tail1) = 1.19791
-.nodeset v(xdut.xgmf.tail2) = 1.19576
+.nodeset v(xdut.xgmf.tail2) = 1.19575
 .nodeset v(xdut.xgmf.tail3) = 1.19346
 .nodeset v(xdut.xgmf.tail4) = 1.19101
 .nodeset v(xdut.xgmf.tail5) = 1.18837
-.nodeset v(xdut.xgmf.tail6) = 1.18552
-.nodeset v(xdut.xgmf.tail7) = 1.1824
+.nodeset v(xdut.xgmf.tail6) = 1.18551
+.nodeset v(xdut.xgmf.tail7) = 1.18239
 .nodeset v(xdut.xgmf.tail8) = 1.17895
-.nodeset v(xdut.xgmf.tail9) = 1.1751
-.nodeset v(xdut.xgmf.tail10) = 1.17071
-.nodeset v(xdut.xgmf.tail11) = 1.16559
-.nodeset v(xdut.xgmf.tail12) = 1.15941
-.nodeset v(xdut.xgmf.tail13) = 1.15157
-.nodeset v(xdut.xgmf.tail14) = 1.14072
-.nodeset v(xdut.xgmf.tail15) = 1.12256
-.nodeset v(xdut.xgmf.tail) = 0.82116
-.nodeset v(xdut.xgmf.d_p) = 0.297384
-.nodeset v(xdut.xgmf.d_n) = 0.302094
-.nodeset v(xdut.xgmf.div_p1) = 0.00166922
-.nodeset v(xdut.xgmf.div_p2) = 0.0034535
-.nodeset v(xdut.xgmf.div_p3) = 0.00536989
-.nodeset v(xdut.xgmf.div_p4) = 0.00743955
-.nodeset v(xdut.xgmf.div_p5) = 0.00968917
+.nodeset v(xdut.xgmf.tail9) = 1.17509
+.nodeset v(xdut.xgmf.tail10) = 1.1707
+.nodeset v(xdut.xgmf.tail11) = 1.16558
+.nodeset v(xdut.xgmf.tail12) = 1.1594
+.nodeset v(xdut.xgmf.tail13) = 1.15156
+.nodeset v(xdut.xgmf.tail14) = 1.14071
+.nodeset v(xdut.xgmf.tail15) = 1.12255
+.nodeset v(xdut.xgmf.tail) = 0.821234
+.nodeset v(xdut.xgmf.d_p) = 0.297457
+.nodeset v(xdut.xgmf.d_n) = 0.302158
+.nodeset v(xdut.xgmf.div_p1) = 0.00166923
+.nodeset v(xdut.xgmf.div_p2) = 0.00345351
+.nodeset v(xdut.xgmf.div_p3) = 0.0053699
+.nodeset v(xdut.xgmf.div_p4) = 0.00743956
+.nodeset v(xdut.xgmf.div_p5) = 0.00968918
 .nodeset v(xdut.xgmf.div_p6) = 0.0121531
 .nodeset v(xdut.xgmf.div_p7) = 0.0148764
 .nodeset v(xdut.xgmf.div_p8) = 0.0179204
-.nodeset v(xdut.xgmf.div_p9) = 0.0213707
+.nodeset v(xdut.xgmf.div_p9) = 0.0213708
 .nodeset v(xdut.xgmf.div_p10) = 0.0253529
 .nodeset v(xdut.xgmf.div_p11) = 0.0300614
 .nodeset v(xdut.xgmf.div_p12) = 0.0358214
@@ -333,9 +333,9 @@
 .nodeset v(xdut.xgmf.div_n1) = 0.0016703
 .nodeset v(xdut.xgmf.div_n2) = 0.00345579
 .nodeset v(xdut.xgmf.div_n3) = 0.00537357
-.nodeset v(xdut.xgmf.div_n4) = 0.00744483
+.nodeset v(xdut.xgmf.div_n4) = 0.00744484
 .nodeset v(xdut.xgmf.div_n5) = 0.00969633
-.nodeset v(xdut.xgmf.div_n6) = 0.0121624
+.nodeset v(xdut.xgmf.div_n6) = 0.0121625
 .nodeset v(xdut.xgmf.div_n7) = 0.0148885
 .nodeset v(xdut.xgmf.div_n8) = 0.0179358
 .nodeset v(xdut.xgmf.div_n9) = 0.0213904
@@ -344,62 +344,62 @@
 .nodeset v(xdut.xgmf.div_n12) = 0.0358658
 .nodeset v(xdut.xgmf.div_n13) = 0.0433053
 .nodeset v(xdut.xgmf.div_n14) = 0.0537876
-.nodeset v(xdut.xgmf.div_n15) = 0.0716924
-.nodeset v(xdut.xgmf.mirror) = 0.920871
+.nodeset v(xdut.xgmf.div_n15) = 0.0716923
+.nodeset v(xdut.xgmf.mirror) = 0.920798
 .nodeset v(xdut.xgmf.xload.dt) = 0
-.nodeset v(xdut.xgmf.boost_bias_p) = 0.787365
-.nodeset v(xdut.xgmf.boost_bias_n) = 0.241345
-.nodeset v(xdut.xgmf.trip_high_mirror) = 0.862078
-.nodeset v(xdut.xgmf.trip_high_sense) = 0.339973
-.nodeset v(xdut.xgmf.trip_high_tail) = 0.128387
+.nodeset v(xdut.xgmf.boost_bias_p) = 0.787281
+.nodeset v(xdut.xgmf.boost_bias_n) = 0.241413
+.nodeset v(xdut.xgmf.trip_high_mirror) = 0.86204
+.nodeset v(xdut.xgmf.trip_high_sense) = 0.339938
+.nodeset v(xdut.xgmf.trip_high_tail) = 0.128153
 .nodeset v(xdut.xgmf.xtrip_high_drop.dt) = 0
-.nodeset v(xdut.xgmf.trip_high_out) = 0.128639
+.nodeset v(xdut.xgmf.trip_high_out) = 0.128405
 .nodeset v(xdut.xgmf.trip_high_idle) = 1.14035
-.nodeset v(xdut.xgmf.trip_high_supply) = 1.14215
-.nodeset v(xdut.xgmf.release_high_mirror) = 0.859125
-.nodeset v(xdut.xgmf.release_high_sense) = 0.337936
-.nodeset v(xdut.xgmf.release_high_tail) = 0.235202
+.nodeset v(xdut.xgmf.trip_high_supply) = 1.14214
+.nodeset v(xdut.xgmf.release_high_mirror) = 0.859061
+.nodeset v(xdut.xgmf.release_high_sense) = 0.337884
+.nodeset v(xdut.xgmf.release_high_tail) = 0.23499
 .nodeset v(xdut.xgmf.xrelease_high_drop.dt) = 0
-.nodeset v(xdut.xgmf.release_high_out) = 0.237074
-.nodeset v(xdut.xgmf.release_high_idle) = 1.14012
+.nodeset v(xdut.xgmf.release_high_out) = 0.236854
+.nodeset v(xdut.xgmf.release_high_idle) = 1.14011
 .nodeset v(xdut.xgmf.release_high_supply) = 1.1422
 .nodeset v(xdut.xgmf.high_set) = 1.19994
-.nodeset v(xdut.xgmf.high_memory) = 2.20689e-06
-.nodeset v(xdut.xgmf.high_reset) = 2.20583e-06
-.nodeset v(xdut.xgmf.xhigh_hold.1) = 2.20689e-06
-.nodeset v(xdut.xgmf.high_limit) = 6.27425e-07
-.nodeset v(xdut.xgmf.high_diode) = 1.18897
-.nodeset v(xdut.xgmf.trip_low_mirror) = 0.194025
-.nodeset v(xdut.xgmf.trip_low_sense) = 0.72358
-.nodeset v(xdut.xgmf.trip_low_tail) = 0.974256
+.nodeset v(xdut.xgmf.high_memory) = 2.20753e-06
+.nodeset v(xdut.xgmf.high_reset) = 2.20646e-06
+.nodeset v(xdut.xgmf.xhigh_hold.1) = 2.20753e-06
+.nodeset v(xdut.xgmf.high_limit) = 6.276e-07
+.nodeset v(xdut.xgmf.high_diode) = 1.18895
+.nodeset v(xdut.xgmf.trip_low_mirror) = 0.187022
+.nodeset v(xdut.xgmf.trip_low_sense) = 0.717366
+.nodeset v(xdut.xgmf.trip_low_tail) = 0.943683
 .nodeset v(xdut.xgmf.xtrip_low_drop.dt) = 0
-.nodeset v(xdut.xgmf.trip_low_out) = 0.973419
-.nodeset v(xdut.xgmf.trip_low_on) = 0.0300392
-.nodeset v(xdut.xgmf.trip_low_return) = 0.0297403
-.nodeset v(xdut.xgmf.release_low_mirror) = 0.195238
-.nodeset v(xdut.xgmf.release_low_sense) = 0.724641
-.nodeset v(xdut.xgmf.release_low_tail) = 0.829866
+.nodeset v(xdut.xgmf.trip_low_out) = 0.942843
+.nodeset v(xdut.xgmf.trip_low_on) = 0.030017
+.nodeset v(xdut.xgmf.trip_low_return) = 0.0297063
+.nodeset v(xdut.xgmf.release_low_mirror) = 0.188196
+.nodeset v(xdut.xgmf.release_low_sense) = 0.718415
+.nodeset v(xdut.xgmf.release_low_tail) = 0.815277
 .nodeset v(xdut.xgmf.xrelease_low_drop.dt) = 0
-.nodeset v(xdut.xgmf.release_low_out) = 0.826647
-.nodeset v(xdut.xgmf.release_low_on) = 0.0299532
-.nodeset v(xdut.xgmf.release_low_return) = 0.0295854
-.nodeset v(xdut.xgmf.low_set) = 2.17388e-06
+.nodeset v(xdut.xgmf.release_low_out) = 0.811898
+.nodeset v(xdut.xgmf.release_low_on) = 0.0299624
+.nodeset v(xdut.xgmf.release_low_return) = 0.0295846
+.nodeset v(xdut.xgmf.low_set) = 2.17453e-06
 .nodeset v(xdut.xgmf.low_memory) = 1.19994
 .nodeset v(xdut.xgmf.low_reset) = 1.19994
 .nodeset v(xdut.xgmf.xlow_hold.1) = 1.19994
 .nodeset v(xdut.xgmf.low_limit) = 1.19995
 .nodeset v(xdut.xgmf.low_diode) = 0.00163213
-.nodeset v(xdut.xcaps.xcl1.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl2.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl3.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl4.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl5.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl6.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl7.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl8.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl9.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl10.1) = 0.45538
-.nodeset v(xdut.xcaps.xcl11.1) = 0.45538
+.nodeset v(xdut.xcaps.xcl1.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl2.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl3.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl4.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl5.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl6.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl7.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl8.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl9.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl10.1) = 0.45537
+.nodeset v(xdut.xcaps.xcl11.1) = 0.45537
 .nodeset v(xdut.xcaps.xcf1.1) = 0.518376
 .nodeset v(xdut.xcaps.xcf2.1) = 0.518376
 .nodeset v(xdut.xcaps.xcf3.1) = 0.518376

@@ -34,6 +34,7 @@ if step_end <= 1m
   quit 1
 end
 let step_up_s = step_end - 1m
+set step_up = "$&step_up_s"
 wrdata step_up.txt v(out) v(xdut.vf)
 
 * STEP DOWN
@@ -59,8 +60,10 @@ if step_end <= 1m
   quit 1
 end
 let step_down_s = step_end - 1m
+set step_down = "$&step_down_s"
 wrdata step_down.txt v(out) v(xdut.vf)
-echo "step_up_s = $&step_up_s"
-echo "step_down_s = $&step_down_s"
+* Vectors of the first run are gone once the second one starts, so the figures travel in variables
+echo "step_up_s = $step_up"
+echo "step_down_s = $step_down"
 .endc
 .end

@@ -184,20 +184,20 @@ xhigh_boost vint high_diode vdd vdd sg13_hv_pmos w=0.5u l=5u
 * LOW TRIP AND RELEASE
 * pMOS pairs in wells on their sources, with R under the out side
 xtrip_low_sense trip_low_mirror inp trip_low_sense trip_low_sense sg13_lv_pmos w=8u l=2u
-xtrip_low_drop trip_low_tail trip_low_sense vss rppd w=0.5u l=12800u ; 6.4 Mohm
+xtrip_low_drop trip_low_tail trip_low_sense vss rppd w=0.5u l=14000u ; 7.0 Mohm
 xtrip_low_reference trip_low_out inn trip_low_tail trip_low_tail sg13_lv_pmos w=8u l=2u
 xtrip_low_diode trip_low_mirror trip_low_mirror vss vss sg13_lv_nmos w=1u l=5u
 xtrip_low_copy trip_low_out trip_low_mirror vss vss sg13_lv_nmos w=1u l=5u
-xtrip_low_tail trip_low_tail vbp vdd vdd sg13_lv_pmos w=10u l=50u ; about 100 nA
+xtrip_low_tail trip_low_tail boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xtrip_low_stage trip_low_on trip_low_out trip_low_return vss sg13_lv_nmos w=1u l=2u
 xtrip_low_limit trip_low_return boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
 xtrip_low_load trip_low_on boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
 xrelease_low_sense release_low_mirror inp release_low_sense release_low_sense sg13_lv_pmos w=8u l=2u
-xrelease_low_drop release_low_tail release_low_sense vss rppd w=0.5u l=5200u ; 2.6 Mohm
+xrelease_low_drop release_low_tail release_low_sense vss rppd w=0.5u l=5800u ; 2.9 Mohm
 xrelease_low_reference release_low_out inn release_low_tail release_low_tail sg13_lv_pmos w=8u l=2u
 xrelease_low_diode release_low_mirror release_low_mirror vss vss sg13_lv_nmos w=1u l=5u
 xrelease_low_copy release_low_out release_low_mirror vss vss sg13_lv_nmos w=1u l=5u
-xrelease_low_tail release_low_tail vbp vdd vdd sg13_lv_pmos w=10u l=50u
+xrelease_low_tail release_low_tail boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xrelease_low_stage release_low_on release_low_out release_low_return vss sg13_lv_nmos w=1u l=2u
 xrelease_low_limit release_low_return boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
 xrelease_low_load release_low_on boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u

@@ -47,4 +47,4 @@ def test_page_marks_a_miss_and_a_failed_run():
     assert failed and "600.0 ms (missed)" in text
     results["ss_cold"] = (None, "ngspice: timestep too small")
     text, failed = recovery.page("step", results, "abc1234")
-    assert failed and "not run: ngspice" in text and "unknown" in text
+    assert failed and "| not run |" in text and "- ss_cold: ngspice" in text and "unknown" in text

@@ -64,10 +64,12 @@ def page(bench, results, commit):
         "|---|" + "---|" * len(names),
     ]
     failed = False
+    reasons = []
     for corner in CORNERS:
         figures, reason = results[corner]
         if figures is None:
-            lines.append(f"| {corner} | " + " | ".join(["not run: " + reason.replace("|", "/")] * len(names)) + " |")
+            lines.append(f"| {corner} | " + " | ".join(["not run"] * len(names)) + " |")
+            reasons.append(f"- {corner}: {reason}")
             failed = True
             continue
         cells = []
@@ -79,7 +81,10 @@ def page(bench, results, commit):
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     values = [results[corner][0][name] if results[corner][0] else None for corner in CORNERS for name in names]
     longest = worst(values)
-    lines += ["", f"Longest: {longest * 1e3:.1f} ms." if longest is not None else "Longest: unknown, a run gave no figure.", ""]
+    lines += ["", f"Longest: {longest * 1e3:.1f} ms." if longest is not None else "Longest: unknown, a run gave no figure."]
+    if reasons:
+        lines += ["", "Runs that gave no figure:", ""] + reasons
+    lines.append("")
     return "\n".join(lines), failed
 
 
