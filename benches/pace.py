@@ -20,8 +20,8 @@ def pace_source(step, end, per_line=8):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=Path)
-    parser.add_argument("--step", type=float, default=5e-6)
-    parser.add_argument("--end", type=float, default=60e-3)
+    parser.add_argument("--step", type=float, default=2.5e-6)
+    parser.add_argument("--end", type=float, default=40e-3)
     args = parser.parse_args(argv)
     if args.step <= 0 or args.end <= args.step:
         parser.error("the step must be positive and shorter than the end")

@@ -32,13 +32,13 @@ if deviation[length(deviation) - 1] > 0.1
   echo "error: out is outside its swing at the end of the 10 us ramp run"
   quit 1
 end
-let powerup_fast_s = -1
-meas tran powerup_fast_s when deviation=0.1 cross=last
-if powerup_fast_s <= 0
+let fast_end = -1
+meas tran fast_end when deviation=0.1 cross=last
+if fast_end <= 0
   echo "error: out never left its swing in the 10 us ramp run"
   quit 1
 end
-set powerup_fast = "$&powerup_fast_s"
+set powerup_fast = "$&fast_end"
 wrdata powerup_fast.txt v(out) v(xdut.vf) v(vdd_dut)
 
 * SLOW RAMP
@@ -53,13 +53,13 @@ if deviation[length(deviation) - 1] > 0.1
   echo "error: out is outside its swing at the end of the 10 ms ramp run"
   quit 1
 end
-let powerup_slow_s = -1
-meas tran powerup_slow_s when deviation=0.1 cross=last
-if powerup_slow_s <= 0
+let slow_end = -1
+meas tran slow_end when deviation=0.1 cross=last
+if slow_end <= 0
   echo "error: out never left its swing in the 10 ms ramp run"
   quit 1
 end
-set powerup_slow = "$&powerup_slow_s"
+set powerup_slow = "$&slow_end"
 wrdata powerup_slow.txt v(out) v(xdut.vf) v(vdd_dut)
 * Vectors of the first run are gone once the second one starts, so the figures travel in variables
 echo "powerup_fast_s = $powerup_fast"

@@ -20,7 +20,7 @@
 .nodeset v(next_supply) = 1.2
 .nodeset v(next_bias) = 0.820302
 .nodeset v(next_tail) = 0.859173
-.nodeset v(next_dp) = 0.0415665
+.nodeset v(next_dp) = 0.0415664
 .nodeset v(out) = 0.45537
 .nodeset v(next_dn) = 0.0481491
 .nodeset v(xdut.xbias.mpd_1_1) = 1.1845
@@ -39,7 +39,7 @@
 .nodeset v(xdut.xbias.mpm_1_1) = 1.18445
 .nodeset v(xdut.xbias.mpm_1_2) = 1.16487
 .nodeset v(xdut.xbias.mpm_1_3) = 1.13615
-.nodeset v(xdut.vbn) = 0.317333
+.nodeset v(xdut.vbn) = 0.317332
 .nodeset v(xdut.xbias.mpm_2_1) = 1.18445
 .nodeset v(xdut.xbias.mpm_2_2) = 1.16487
 .nodeset v(xdut.xbias.mpm_2_3) = 1.13615
@@ -49,137 +49,137 @@
 .nodeset v(xdut.xbias.mpm_4_1) = 1.18445
 .nodeset v(xdut.xbias.mpm_4_2) = 1.16487
 .nodeset v(xdut.xbias.mpm_4_3) = 1.13615
-.nodeset v(xdut.xbias.mnd_1_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_1_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_1_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_1_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_1_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_1_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_1_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_1_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_1_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_1_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_1_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_2_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_2_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_2_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_2_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_1_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_1_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_2_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_2_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_2_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_2_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_2_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_2_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_2_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_3_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_3_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_3_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_3_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_2_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_2_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_3_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_3_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_3_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_3_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_3_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_3_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_3_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_4_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_4_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_4_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_4_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_3_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_3_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_4_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_4_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_4_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_4_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_4_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_4_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_4_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_5_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_5_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_5_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_5_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_4_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_4_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_5_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_5_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_5_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_5_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_5_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_5_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_5_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_6_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_6_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_6_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_6_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_5_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_5_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_6_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_6_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_6_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_6_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_6_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_6_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_6_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_7_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_7_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_7_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_7_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_6_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_6_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_7_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_7_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_7_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_7_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_7_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_7_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_7_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_8_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_8_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_8_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_8_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_7_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_7_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_8_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_8_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_8_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_8_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_8_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_8_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_8_7) = 0.0080054
-.nodeset v(xdut.xbias.mnd_9_1) = 0.096781
-.nodeset v(xdut.xbias.mnd_9_2) = 0.0694979
-.nodeset v(xdut.xbias.mnd_9_3) = 0.0517893
-.nodeset v(xdut.xbias.mnd_9_4) = 0.0381065
+.nodeset v(xdut.xbias.mnd_8_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_8_7) = 0.00800538
+.nodeset v(xdut.xbias.mnd_9_1) = 0.0967808
+.nodeset v(xdut.xbias.mnd_9_2) = 0.0694978
+.nodeset v(xdut.xbias.mnd_9_3) = 0.0517892
+.nodeset v(xdut.xbias.mnd_9_4) = 0.0381064
 .nodeset v(xdut.xbias.mnd_9_5) = 0.0267131
-.nodeset v(xdut.xbias.mnd_9_6) = 0.0168225
-.nodeset v(xdut.xbias.mnd_9_7) = 0.0080054
-.nodeset v(xdut.xbias.mns_1_1) = 0.127677
-.nodeset v(xdut.xbias.mns_1_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_1_3) = 0.0829398
-.nodeset v(xdut.xbias.source) = 0.0708667
-.nodeset v(xdut.xbias.mns_2_1) = 0.127677
-.nodeset v(xdut.xbias.mns_2_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_2_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_3_1) = 0.127677
-.nodeset v(xdut.xbias.mns_3_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_3_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_4_1) = 0.127677
-.nodeset v(xdut.xbias.mns_4_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_4_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_5_1) = 0.127677
-.nodeset v(xdut.xbias.mns_5_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_5_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_6_1) = 0.127677
-.nodeset v(xdut.xbias.mns_6_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_6_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_7_1) = 0.127677
-.nodeset v(xdut.xbias.mns_7_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_7_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_8_1) = 0.127677
-.nodeset v(xdut.xbias.mns_8_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_8_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_9_1) = 0.127677
-.nodeset v(xdut.xbias.mns_9_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_9_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_10_1) = 0.127677
-.nodeset v(xdut.xbias.mns_10_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_10_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_11_1) = 0.127677
-.nodeset v(xdut.xbias.mns_11_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_11_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_12_1) = 0.127677
-.nodeset v(xdut.xbias.mns_12_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_12_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_13_1) = 0.127677
-.nodeset v(xdut.xbias.mns_13_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_13_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_14_1) = 0.127677
-.nodeset v(xdut.xbias.mns_14_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_14_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_15_1) = 0.127677
-.nodeset v(xdut.xbias.mns_15_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_15_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_16_1) = 0.127677
-.nodeset v(xdut.xbias.mns_16_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_16_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_17_1) = 0.127677
-.nodeset v(xdut.xbias.mns_17_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_17_3) = 0.0829398
-.nodeset v(xdut.xbias.mns_18_1) = 0.127677
-.nodeset v(xdut.xbias.mns_18_2) = 0.0993381
-.nodeset v(xdut.xbias.mns_18_3) = 0.0829398
-.nodeset v(xdut.xbias.resistor_1) = 0.0620083
+.nodeset v(xdut.xbias.mnd_9_6) = 0.0168224
+.nodeset v(xdut.xbias.mnd_9_7) = 0.00800538
+.nodeset v(xdut.xbias.mns_1_1) = 0.127676
+.nodeset v(xdut.xbias.mns_1_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_1_3) = 0.0829395
+.nodeset v(xdut.xbias.source) = 0.0708664
+.nodeset v(xdut.xbias.mns_2_1) = 0.127676
+.nodeset v(xdut.xbias.mns_2_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_2_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_3_1) = 0.127676
+.nodeset v(xdut.xbias.mns_3_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_3_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_4_1) = 0.127676
+.nodeset v(xdut.xbias.mns_4_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_4_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_5_1) = 0.127676
+.nodeset v(xdut.xbias.mns_5_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_5_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_6_1) = 0.127676
+.nodeset v(xdut.xbias.mns_6_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_6_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_7_1) = 0.127676
+.nodeset v(xdut.xbias.mns_7_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_7_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_8_1) = 0.127676
+.nodeset v(xdut.xbias.mns_8_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_8_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_9_1) = 0.127676
+.nodeset v(xdut.xbias.mns_9_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_9_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_10_1) = 0.127676
+.nodeset v(xdut.xbias.mns_10_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_10_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_11_1) = 0.127676
+.nodeset v(xdut.xbias.mns_11_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_11_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_12_1) = 0.127676
+.nodeset v(xdut.xbias.mns_12_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_12_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_13_1) = 0.127676
+.nodeset v(xdut.xbias.mns_13_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_13_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_14_1) = 0.127676
+.nodeset v(xdut.xbias.mns_14_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_14_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_15_1) = 0.127676
+.nodeset v(xdut.xbias.mns_15_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_15_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_16_1) = 0.127676
+.nodeset v(xdut.xbias.mns_16_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_16_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_17_1) = 0.127676
+.nodeset v(xdut.xbias.mns_17_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_17_3) = 0.0829395
+.nodeset v(xdut.xbias.mns_18_1) = 0.127676
+.nodeset v(xdut.xbias.mns_18_2) = 0.0993378
+.nodeset v(xdut.xbias.mns_18_3) = 0.0829395
+.nodeset v(xdut.xbias.resistor_1) = 0.0620081
 .nodeset v(xdut.xbias.xr1.dt) = 0
-.nodeset v(xdut.xbias.resistor_2) = 0.05315
+.nodeset v(xdut.xbias.resistor_2) = 0.0531498
 .nodeset v(xdut.xbias.xr2.dt) = 0
-.nodeset v(xdut.xbias.resistor_3) = 0.0442917
+.nodeset v(xdut.xbias.resistor_3) = 0.0442915
 .nodeset v(xdut.xbias.xr3.dt) = 0
-.nodeset v(xdut.xbias.resistor_4) = 0.0354333
+.nodeset v(xdut.xbias.resistor_4) = 0.0354332
 .nodeset v(xdut.xbias.xr4.dt) = 0
-.nodeset v(xdut.xbias.resistor_5) = 0.026575
+.nodeset v(xdut.xbias.resistor_5) = 0.0265749
 .nodeset v(xdut.xbias.xr5.dt) = 0
-.nodeset v(xdut.xbias.resistor_6) = 0.0177167
+.nodeset v(xdut.xbias.resistor_6) = 0.0177166
 .nodeset v(xdut.xbias.xr6.dt) = 0
-.nodeset v(xdut.xbias.resistor_7) = 0.00885833
+.nodeset v(xdut.xbias.resistor_7) = 0.0088583
 .nodeset v(xdut.xbias.xr7.dt) = 0
 .nodeset v(xdut.xbias.xr8.dt) = 0
 .nodeset v(xdut.xbias.start) = 1.18393
@@ -228,11 +228,11 @@
 .nodeset v(xdut.xgm1.drain_n) = 0.835814
 .nodeset v(xdut.xgm1.source_n) = 1.06317
 .nodeset v(xdut.xgm1.cascode_p) = 0.679411
-.nodeset v(xdut.xgm1.drain_p) = 0.835858
+.nodeset v(xdut.xgm1.drain_p) = 0.835859
 .nodeset v(xdut.vf) = 0.87621
 .nodeset v(xdut.xgm1.mirror_n) = 0.226496
 .nodeset v(xdut.xgm1.boost) = 0.459857
-.nodeset v(xdut.xgm1.cascode_n) = 0.679836
+.nodeset v(xdut.xgm1.cascode_n) = 0.679835
 .nodeset v(xdut.xgm1.mirror_p) = 0.221143
 .nodeset v(xdut.xgm1.mirror_in) = 0.311745
 .nodeset v(xdut.xgm1.x899.dt) = 0
@@ -242,7 +242,7 @@
 .nodeset v(xdut.xgm2.tail_p1_2) = 1.17346
 .nodeset v(xdut.xgm2.tail_p1_3) = 1.15522
 .nodeset v(xdut.xgm2.tail_p1_4) = 1.12827
-.nodeset v(xdut.xgm2.s_p) = 0.772253
+.nodeset v(xdut.xgm2.s_p) = 0.772252
 .nodeset v(xdut.xgm2.tail_p2_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_p2_2) = 1.17346
 .nodeset v(xdut.xgm2.tail_p2_3) = 1.15522
@@ -281,21 +281,21 @@
 .nodeset v(xdut.xgm2.tail_n5_3) = 1.15522
 .nodeset v(xdut.xgm2.tail_n5_4) = 1.12828
 .nodeset v(xdut.xgm2.d_p) = 0.385663
-.nodeset v(xdut.xgm2.d_n) = 0.382842
+.nodeset v(xdut.xgm2.d_n) = 0.382841
 .nodeset v(xdut.xgm2.mid) = 0.774466
 .nodeset v(xdut.xgm2.xdegen_p.dt) = 0
 .nodeset v(xdut.xgm2.xdegen_n.dt) = 0
-.nodeset v(xdut.xgm2.cross) = 0.495934
-.nodeset v(xdut.xgmf.feed1) = 0.0064248
+.nodeset v(xdut.xgm2.cross) = 0.495935
+.nodeset v(xdut.xgmf.feed1) = 0.00642479
 .nodeset v(xdut.xgmf.feed2) = 0.0133549
-.nodeset v(xdut.xgmf.feed3) = 0.0209116
+.nodeset v(xdut.xgmf.feed3) = 0.0209115
 .nodeset v(xdut.xgmf.feed4) = 0.0292702
-.nodeset v(xdut.xgmf.feed5) = 0.0387001
-.nodeset v(xdut.xgmf.feed6) = 0.0496495
-.nodeset v(xdut.xgmf.feed7) = 0.0629611
-.nodeset v(xdut.xgmf.feed8) = 0.0805722
+.nodeset v(xdut.xgmf.feed5) = 0.0387
+.nodeset v(xdut.xgmf.feed6) = 0.0496494
+.nodeset v(xdut.xgmf.feed7) = 0.0629609
+.nodeset v(xdut.xgmf.feed8) = 0.080572
 .nodeset v(xdut.xgmf.feed9) = 0.10928
-.nodeset v(xdut.xgmf.bias_feed) = 0.582947
+.nodeset v(xdut.xgmf.bias_feed) = 0.582948
 .nodeset v(xdut.xgmf.tail1) = 1.19791
 .nodeset v(xdut.xgmf.tail2) = 1.19575
 .nodeset v(xdut.xgmf.tail3) = 1.19346
@@ -347,42 +347,42 @@
 .nodeset v(xdut.xgmf.div_n15) = 0.0716923
 .nodeset v(xdut.xgmf.mirror) = 0.920798
 .nodeset v(xdut.xgmf.xload.dt) = 0
-.nodeset v(xdut.xgmf.boost_bias_p) = 0.787281
+.nodeset v(xdut.xgmf.boost_bias_p) = 0.787282
 .nodeset v(xdut.xgmf.boost_bias_n) = 0.241413
 .nodeset v(xdut.xgmf.trip_high_mirror) = 0.86204
 .nodeset v(xdut.xgmf.trip_high_sense) = 0.339938
-.nodeset v(xdut.xgmf.trip_high_tail) = 0.128153
+.nodeset v(xdut.xgmf.trip_high_tail) = 0.128154
 .nodeset v(xdut.xgmf.xtrip_high_drop.dt) = 0
-.nodeset v(xdut.xgmf.trip_high_out) = 0.128405
+.nodeset v(xdut.xgmf.trip_high_out) = 0.128406
 .nodeset v(xdut.xgmf.trip_high_idle) = 1.14035
 .nodeset v(xdut.xgmf.trip_high_supply) = 1.14214
 .nodeset v(xdut.xgmf.release_high_mirror) = 0.859061
 .nodeset v(xdut.xgmf.release_high_sense) = 0.337884
 .nodeset v(xdut.xgmf.release_high_tail) = 0.23499
 .nodeset v(xdut.xgmf.xrelease_high_drop.dt) = 0
-.nodeset v(xdut.xgmf.release_high_out) = 0.236854
+.nodeset v(xdut.xgmf.release_high_out) = 0.236855
 .nodeset v(xdut.xgmf.release_high_idle) = 1.14011
 .nodeset v(xdut.xgmf.release_high_supply) = 1.1422
 .nodeset v(xdut.xgmf.high_set) = 1.19994
-.nodeset v(xdut.xgmf.high_memory) = 2.20753e-06
+.nodeset v(xdut.xgmf.high_memory) = 2.20752e-06
 .nodeset v(xdut.xgmf.high_reset) = 2.20646e-06
-.nodeset v(xdut.xgmf.xhigh_hold.1) = 2.20753e-06
-.nodeset v(xdut.xgmf.high_limit) = 6.276e-07
+.nodeset v(xdut.xgmf.xhigh_hold.1) = 2.20752e-06
+.nodeset v(xdut.xgmf.high_limit) = 6.27599e-07
 .nodeset v(xdut.xgmf.high_diode) = 1.18895
-.nodeset v(xdut.xgmf.trip_low_mirror) = 0.187022
-.nodeset v(xdut.xgmf.trip_low_sense) = 0.717366
-.nodeset v(xdut.xgmf.trip_low_tail) = 0.943683
+.nodeset v(xdut.xgmf.trip_low_mirror) = 0.187021
+.nodeset v(xdut.xgmf.trip_low_sense) = 0.717365
+.nodeset v(xdut.xgmf.trip_low_tail) = 0.943682
 .nodeset v(xdut.xgmf.xtrip_low_drop.dt) = 0
-.nodeset v(xdut.xgmf.trip_low_out) = 0.942843
+.nodeset v(xdut.xgmf.trip_low_out) = 0.942842
 .nodeset v(xdut.xgmf.trip_low_on) = 0.030017
 .nodeset v(xdut.xgmf.trip_low_return) = 0.0297063
-.nodeset v(xdut.xgmf.release_low_mirror) = 0.188196
-.nodeset v(xdut.xgmf.release_low_sense) = 0.718415
-.nodeset v(xdut.xgmf.release_low_tail) = 0.815277
+.nodeset v(xdut.xgmf.release_low_mirror) = 0.188381
+.nodeset v(xdut.xgmf.release_low_sense) = 0.718579
+.nodeset v(xdut.xgmf.release_low_tail) = 0.795795
 .nodeset v(xdut.xgmf.xrelease_low_drop.dt) = 0
-.nodeset v(xdut.xgmf.release_low_out) = 0.811898
-.nodeset v(xdut.xgmf.release_low_on) = 0.0299624
-.nodeset v(xdut.xgmf.release_low_return) = 0.0295846
+.nodeset v(xdut.xgmf.release_low_out) = 0.790902
+.nodeset v(xdut.xgmf.release_low_on) = 0.0299644
+.nodeset v(xdut.xgmf.release_low_return) = 0.029572
 .nodeset v(xdut.xgmf.low_set) = 2.17453e-06
 .nodeset v(xdut.xgmf.low_memory) = 1.19994
 .nodeset v(xdut.xgmf.low_reset) = 1.19994

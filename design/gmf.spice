@@ -193,7 +193,7 @@ xtrip_low_stage trip_low_on trip_low_out trip_low_return vss sg13_lv_nmos w=1u l
 xtrip_low_limit trip_low_return boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
 xtrip_low_load trip_low_on boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
 xrelease_low_sense release_low_mirror inp release_low_sense release_low_sense sg13_lv_pmos w=8u l=2u
-xrelease_low_drop release_low_tail release_low_sense vss rppd w=0.5u l=5800u ; 2.9 Mohm
+xrelease_low_drop release_low_tail release_low_sense vss rppd w=0.5u l=4600u ; 2.3 Mohm
 xrelease_low_reference release_low_out inn release_low_tail release_low_tail sg13_lv_pmos w=8u l=2u
 xrelease_low_diode release_low_mirror release_low_mirror vss vss sg13_lv_nmos w=1u l=5u
 xrelease_low_copy release_low_out release_low_mirror vss vss sg13_lv_nmos w=1u l=5u

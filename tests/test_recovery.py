@@ -15,6 +15,15 @@ def test_figures_of_the_result_line():
     assert figures == {"step_up_s": pytest.approx(0.0125), "step_down_s": pytest.approx(0.25)}
 
 
+def test_a_range_counts_as_its_longer_end():
+    output = "powerup tt: supply_v=1.2, powerup_fast_s=0.02..0.0097, powerup_slow_s=0.0166\n"
+    figures, _ = recovery.parse_result("powerup", "tt", output)
+    assert figures["powerup_fast_s"] == pytest.approx(0.02)
+    output = "powerup tt: supply_v=1.2, powerup_fast_s=0.0097..0.02, powerup_slow_s=0.0166\n"
+    figures, _ = recovery.parse_result("powerup", "tt", output)
+    assert figures["powerup_fast_s"] == pytest.approx(0.02)
+
+
 def test_a_failed_run_gives_its_reason():
     output = "powerup tt: ngspice: error: the 10 ms ramp run stopped early; see run.log\n"
     figures, reason = recovery.parse_result("powerup", "tt", output)

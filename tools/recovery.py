@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LIMIT_S = 0.5
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = {
     "powerup": {"powerup_fast_s": "10 us supply ramp", "powerup_slow_s": "10 ms supply ramp"},
     "step": {"step_up_s": "+50 mV on one electrode", "step_down_s": "-50 mV on one electrode"},
@@ -26,10 +27,12 @@ def parse_result(bench, corner, output):
         raise ValueError(f"{len(lines)} result lines for {bench} at {corner}")
     figures = {}
     for field in lines[0].split(", "):
-        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+)", field.strip())
+        # a figure printed more than once comes as a range, of which the longer time counts
+        match = re.fullmatch(rf"([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})(?:\.\.({NUMBER}))?", field.strip())
         if not match:
             return None, lines[0].strip()
-        figures[match.group(1)] = float(match.group(2))
+        values = [float(text) for text in match.groups()[1:] if text is not None]
+        figures[match.group(1)] = max(values)
     missing = [name for name in FIGURES[bench] if name not in figures]
     if missing:
         raise ValueError(f"{bench} at {corner} printed no {', '.join(missing)}")
@@ -57,7 +60,7 @@ def page(bench, results, commit):
         f"# {title}",
         "",
         f"Typed out by tools/recovery.py from `make {bench}` on commit {commit}, {date.today().isoformat()}. Schematic"
-        " blocks with the extracted Gm1, the 5 us step limit of benches/pace.inc for the first 60 ms, records of 600 ms."
+        " blocks with the extracted Gm1, the step limit of benches/pace.inc, records of 600 ms."
         f" The figure is the time until out is back within vref ± 0.1 V for the rest of the record, against {LIMIT_S:g} s.",
         "",
         "| corner | " + " | ".join(names.values()) + " |",
