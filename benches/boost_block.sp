@@ -35,8 +35,8 @@ cboost boost 0 10f
 .control
 set num_threads=1
 save inp boost
-* A 1 us step limit keeps ngspice from stepping across a comparator edge
-tran 1u 22m 0 1u
+* A 0.5 us step limit keeps ngspice from stepping across a comparator edge
+tran 0.5u 22m 0 0.5u
 let excursion = v(inp) - 0.48
 let boost_high = 0
 let boost_low = 0

@@ -61,7 +61,7 @@ Findings 1 to 18 come from the design review of the plan before circuit work, an
      - After power-up or an electrode step Vf slews at about 10 mV/s, so out stays railed for tens of seconds.
      - serious
      - A slew boost in Gmf with power-up and step transients as make targets.
-     - not built yet, listed in ``signoff/pending``
+     - ``boost_current``, ``make powerup``, ``make step`` (``doc/recovery/``)
    * - 11
      - Two tails with the resistor between the sources would put tail noise differentially at the input (about 11 nV/√Hz).
      - rejected
@@ -101,7 +101,7 @@ Findings 1 to 18 come from the design review of the plan before circuit work, an
      - A slew boost with its edge at ±0.15 V conducts hundreds of times Gmf's full scale at a 0.1 V peak, which gives about 1% THD.
      - serious
      - Edge at ±0.25 V or more, set from vref by the reference current, with gain ahead of the boost device.
-     - ``thd_pct`` at ff_hot once the boost is built (listed in ``signoff/pending``)
+     - ``boost_edge``, ``thd_pct`` at ff_hot
 
 Second reading of the revised plan
 ----------------------------------

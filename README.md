@@ -80,7 +80,7 @@ The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the w
 | replica biases | `design/gm1_replica.spice` | rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents, the rppd divider of the well bias |
 | bias-electrode driver | `design/vcm_driver.spice` | pMOS differential-difference pair on the Gm1 gates against a replica of the tail, leg and input-device drops, one-stage OTA whose dominant pole is the body's capacitance |
 | Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices |
-| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load (no slew boost in this version, see `signoff/pending`) |
+| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load, slew boost of about 3 nA into vint outside ±0.27 V of out − vref (rppd-offset comparators, MIM-capacitor memories, sg13_hv mirror outputs) |
 | reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with a static start-up, typed out by `design/bias_gen.py` |
 | capacitors | `design/caps.spice` | cap_cmim arrays of 33 × 33 µm units, 11 for CL and 61 for Cf |
 | preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads between them |
@@ -95,7 +95,7 @@ Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench
 
 The benches in `benches/` are plain ngspice decks around the fixture of `benches/fixture.inc`: the body with 200 pF to earth, driven from vcm through a bias electrode with its own DC offset, inp and inn from the body through 51 kΩ ∥ 47 nF each (the impedance is a parameter that the loop bench changes), vref at 0.45 V through 1 kΩ, vdd through 1 Ω, and the next stage's pMOS pair with a transistor tail on out. A cold operating point with the offset loop closed converges only near zero offset, so the preamplifier benches run through `benches/offset_walk.py`. It walks each offset up from zero with a DC sweep, turns the last node voltages into nodesets, runs the deck's own analyses about that point, and fails any point that ngspice reached by its transient fallback. The cold point at zero offset is guided by `benches/preamp_start.inc`, which `make nodeset` types out from the tt operating point.
 
-Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, and the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
+Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, and the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes. The boost_block bench walks out above and below vref and back and gives the slew boost's trip edge, release edge and current at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
 
 The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
 
@@ -108,6 +108,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Py
 | `make` | installs the Python packages, sweeps the gm/ID tables into `build/gmid/`, draws the Gm1 core into `build/gm1/gm1.gds`, measures its latch-up and wide-metal rules with `tools/rules.py`, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | installs the same packages and runs the tests of our own scripts |
 | `make nodeset` | renews `benches/preamp_start.inc` after a change that moves the operating point |
+| `make powerup`, `make step` | power-up from 10 us and 10 ms supply ramps and recovery from a ±50 mV step on one electrode, at every corner, too long for CI; each writes `doc/recovery/powerup.md` or `doc/recovery/step.md` |
 | `.ci/run` | installs what CI needs, then runs `make test` and `make signoff` |
 
 `python3 tools/gmid.py lookup lv_pmos tt 5 20` reads the tables while sizing.

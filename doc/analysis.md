@@ -76,6 +76,6 @@ The driver senses the input common mode at the Gm1 gates with a pMOS differentia
 | quiet bias lines | rppd-defined replica currents for vb1, vcp, vcn and the driver's target, booster load on the vcn branch | noise_uvrms, with each group's share |
 | headroom | legs 0.05 V, drops of vb1, vcp and the target re-placed, vref 0.45 V for every corner, transistor tail in the next stage | gout1_low, gout1_high, gain_change_single, the pair margin printed by offset |
 | noise floors | legs at 0.05 V, Gm1 at about 150 µS at tt from a 35 µA tail | noise_uvrms |
-| slew boost | sg13_hv boost in Gmf, off inside ±0.25 V of out − vref (not in this version, listed in `signoff/pending`) | thd_pct at ff_hot, vint_leakage, make powerup and make step |
+| slew boost | comparators with rppd offsets, MIM memories and sg13_hv mirror outputs on vint, off inside ±0.25 V of out − vref | boost_edge, boost_release, boost_current, thd_pct at ff_hot, vint_leakage, make powerup and make step |
 | static start-up | reference with an always-on weak pull-down on its start node, so it has no zero-current DC solution | bias_op_current, bias_op_drift, bias_dip |
 | loops | phase margins of the booster and the bias-electrode loop | boost_loop_pm_deg, vcm_loop_pm_deg, vcm_gain_50hz_db, every corner |

@@ -76,7 +76,7 @@ Three recorded attempts on the revised circuit, all from the noise bench at the 
 
 ## Slew boost
 
-The boost is not in this version. Four circuits were tried in Gmf, each with comparators on out against vref whose edges are rppd drops at reference-current copies, and nA sg13_hv sources steered onto vint or into a dump. Figures are from single-bench runs in the work tree while designing. The edges, releases, boost currents and the leakage into vint come from Gmf block benches (schematic Gmf, with ideal bias currents in attempt 1 and the schematic reference in attempts 2 to 4). The .op, power-up, step and THD runs are of the whole preamplifier with the extracted Gm1 and the other blocks schematic.
+The boost in this version is the fifth circuit tried. Four comparators see out against vref, each offset by a copy of the reference current through rppd. The trip pair of each side sets a 0.5 pF MIM memory through an sg13_hv switch and the release pair empties it, so nothing regenerates. The memory enables a current into an sg13_hv diode, and vint sees only the drain of that diode's one-unit mirror output. Figures are from single-bench runs in the work tree while designing. Edges and boost currents come from the boost_block bench (schematic Gmf and reference), the power-up and step records from the whole preamplifier with the extracted Gm1 and the other blocks schematic.
 
 | attempt | circuit | what it reached | what failed |
 |---|---|---|---|
@@ -84,6 +84,13 @@ The boost is not in this version. Four circuits were tried in Gmf, each with com
 | 2 | four comparators without hysteresis (trip and release on each side) and an OAI or AOI latch on each side, 100 fF MIM caps on the latch and comparator outputs | edges 0.267 to 0.36 V and releases 0.12 to 0.16 V at all four corners in the block bench (with `rshunt=1e15`), THD at ff_hot 0.365% against 0.359% without the boost | the whole preamplifier's .op no longer converged from the old nodesets (it did from nodesets of the idle state), and the power-up and step transients stopped 7 to 9 ms in, at the trip-low comparator's edge |
 | 3 | attempt 2 with the boost sources on a bias branch of their own, away from the Gmf tail diode | none | the power-up transient stopped earlier, at 3.5 ms |
 | 4 | attempt 2 with each latch replaced by a 0.5 pF MIM capacitor that the trip pair charges and the release pair empties at about 50 nA, so nothing regenerates, and later without the dumps beside the switches | edges 0.265 to 0.39 V and releases 0.11 to 0.17 V at three corners in the block bench | the block bench still stopped at one corner (tt with the dumps, ss_hot without), and the power-up transient at 7.4 to 9.5 ms. It ran through 30 ms only with the low switch taken out. Without the dumps, the off switches let 0.48 pA into vint at ff_hot (row at most 0.1 pA), and the step bench's .op fell back to a transient |
+| 5 | attempt 4's memories behind sg13_hv switches, mirror outputs on vint in place of switches, stage loads and limiters on local diodes instead of vbn and vbp | the circuit in this version; figures in README and `doc/recovery/` | see the findings below |
 
-- Cause, as far as it was found: each stop came at a comparator or latch edge. In attempt 4 the power-up stop went away only with the low switch off vint; taking the dumps out, which conduct together with the switches while a gate ramps, did not remove it. Breaking the latch feedback let the .op converge; slowing the edges with 100 fF, `method=gear reltol=1e-4` and a 1 fS shunt on every node (PSP through OSDI takes no gmin) let the block bench pass at every corner, but not the whole preamplifier, whose picoampere Gmf nodes sit beside the edges. Isolating vref from the comparator gates through 1 Mohm and replacing the rppd drops with ideal resistors did not move the stop.
-- Next: look at the low switch's edge on vint in the whole preamplifier first (its drive, a break-before-make drive for switch and dump, or an sg13_hv cascode between them), with the capacitor memory of attempt 4. Power-up and step decks need a supply ramp and an electrode step in the fixture, which this version does not hold either.
+What failed on the way to attempt 5, with its cause and fix:
+
+- The reference was kicked at every comparator edge. The stage loads and memory limiters were long devices gated by vbn and vbp, and their drains swing rail to rail, so each edge coupled a fraction of a pC into the reference through their gate capacitance. They now hang on two local diodes fed by one vbn copy.
+- `rshunt=1e15`, kept from attempts 2 to 4 to define the nodes between off devices, was itself what stopped the whole preamplifier's power-up at 9.7 ms. Without it the same run went through. It is in no deck now.
+- The transients still stopped with "timestep too small" at a comparator edge. In the fast power-up at tt it stopped at 7.93 ms, one maximum step (200 us) after the last accepted point, so ngspice had accepted a long step across the edge. KLU in place of Sparse stopped at the same time, and in the slow ramp a larger itl4, a smaller trtol and a smaller abstol stopped at the same edge, while trapezoidal integration and a looser reltol stopped earlier. A 5 us limit made the runs go through, so `benches/pace.inc` holds the step at 2.5 us for the first 40 ms through breakpoints and leaves 200 us after. With 5 us over 60 ms, the 10 ms ramp still stopped at ff_hot (16.2 ms), and a run by hand with 2.5 us went through (16.2 ms to recover). The boost_block bench needs a 1 us limit at tt and ss_hot.
+- The low trip edge reached 0.39 V at ff_hot, beyond the lowest out that Gm1 reaches there (vref − 0.354 V), so a −50 mV step never tripped the boost. The low comparators' tails were long copies of vbp, whose current grew faster with temperature than the high side's. They now copy the local pMOS diode, which carries a copy of the same vbn current as the high tails.
+- With the low release at 0.135 V at ss_hot, out stopped at vref − 0.112 V after a −50 mV step, where vf is near the top of its range and the Gmf full scale (0.6 pA) moves out by about 12 mV/s. The release went from 2.9 to 2.3 Mohm.
+- In a DC sweep the memory floats between its release and trip edges and settles wherever the leakages put it, so the gmf_block bench saw the boost at +0.1 V (5 nA at ff_hot). That bench now reads the Gmf full scale at ±0.09 V, inside the release edges.
