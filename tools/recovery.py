@@ -98,6 +98,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "recovery")
     args = parser.parse_args(argv)
     args.runs.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         outputs = dict(zip(CORNERS, pool.map(lambda corner: run(args.bench, corner, args.runs), CORNERS)))
     results = {}
@@ -106,7 +107,6 @@ def main(argv=None):
             results[corner] = parse_result(args.bench, corner, output)
         except ValueError as error:
             results[corner] = (None, str(error))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     text, failed = page(args.bench, results, commit or "unknown")
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / f"{args.bench}.md").write_text(text)
