@@ -138,7 +138,7 @@ xload vdd vf vss rppd w=1u l=115u b=9
 * Stage loads, limiters and memory switches hang on local diodes, not on vbn and vbp. Their
 * drains swing rail to rail, and through the gates of long devices on the reference lines
 * each edge kicked a fraction of a pC into the reference.
-xboost_feed boost_bias_p vbn vss vss sg13_lv_nmos w=1u l=50u ; about 65 nA
+xboost_feed boost_bias_p vbn vss vss sg13_lv_nmos w=1u l=50u ; the same device as the high tails
 xboost_diode_p boost_bias_p boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xboost_copy_p boost_bias_n boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xboost_diode_n boost_bias_n boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
@@ -175,7 +175,8 @@ xhigh_reset_limit high_reset boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
 xhigh_hold high_memory vss cap_cmim w=18u l=18u ; 0.5 pF
 
 * HIGH BOOST
-* About 65 nA into an hv diode of 18 units, one unit sources 3.6 nA into vint
+* A copy of the local diode feeds an hv diode of 18 units, and one unit sources the boost
+* (6.5 nA at tt in boost_block)
 xhigh_limit high_limit boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
 xhigh_enable high_diode high_memory high_limit vss sg13_hv_nmos w=1u l=5u
 xhigh_diode high_diode high_diode vdd vdd sg13_hv_pmos w=9u l=5u
@@ -211,6 +212,7 @@ xlow_reset_limit low_reset boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
 xlow_hold low_memory vss cap_cmim w=18u l=18u
 
 * LOW BOOST
+* The same 1:18 division sinks the boost (3.1 nA at tt in boost_block)
 xlow_limit low_limit boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xlow_enable low_diode low_memory low_limit vdd sg13_hv_pmos w=1u l=5u
 xlow_diode low_diode low_diode vss vss sg13_hv_nmos w=9u l=5u

@@ -20,38 +20,41 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit 3b57523 with an empty HOME (SIGNOFF OPEN, 5 min 15 s for the whole CI job on 8 cores). The commits after it change only documents and `signoff/pending` (the wording of a reason and two rows for the missed stretch figures). Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
+Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit d6275e2 with an empty HOME (SIGNOFF OPEN, 9 min 2 s for the whole CI job on 8 cores). The commits after it change only comments in `design/gmf.spice` and documents. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | gain_db | ≥ 37 and ≤ 43 | dB | 42 | 41.92 | 41.27 | 41.87 | met |
-| gain_change_db | ≤ 1 | dB | 0.649 | 0.8719 | 0.8205 | 0.5364 | met |
-| noise_uvrms | ≤ 4 | uVrms | 3.298 | 3.407 | 3.81 | 3.402 | met |
-| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3253 | 0.2426 | 0.217 | 0.4291 | met |
-| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.036e+04 | 8517 | 8337 | 1.227e+04 | met |
-| supply_current_ua | ≤ 50 | uA | 44.74 |  |  |  | met |
+| gain_change_db | ≤ 1 | dB | 0.6489 | 0.8718 | 0.8206 | 0.5363 | met |
+| noise_uvrms | ≤ 4 | uVrms | 3.298 | 3.407 | 3.809 | 3.403 | met |
+| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3253 | 0.2427 | 0.2174 | 0.4285 | met |
+| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.033e+04 | 8494 | 8314 | 1.223e+04 | met |
+| supply_current_ua | ≤ 50 | uA | 45.39 |  |  |  | met |
 | cmrr_db | ≥ 60 | dB | 75.88 to 76.27 |  |  |  | met |
-| thd_pct | ≤ 2 | % | 0.2545 | 0.2718 | 0.4605 | 0.3592 | met |
+| thd_pct | ≤ 2 | % | 0.2547 | 0.2724 | 0.4499 | 0.3559 | met |
 | function_tt | ≥ 37 and ≤ 43 | dB | 41.33 |  |  |  | met |
-| function | ≥ 37 and ≤ 43 | dB | 41.33 | 41.04 | 40.39 | 41.31 | met |
-| gmf_loop_pm_deg | ≥ 60 | deg | 89.85 | 89.88 | 89.91 | 89.84 | met |
+| function | ≥ 37 and ≤ 43 | dB | 41.33 | 41.04 | 40.4 | 41.31 | met |
+| gmf_loop_pm_deg | ≥ 60 | deg | 89.85 | 89.88 | 89.9 | 89.84 | met |
 | gm2_loop_pm_deg | ≥ 60 | deg | 87.27 | 87.84 | 87.93 | 86.86 | met |
 | startup_us | ≤ 200 | us | 0 to 36.31 | 0 to 33.53 | 0 to 52.9 | 0 to 43.78 | met |
 | model_f_high_error_pct | ≤ 10 | % |  |  |  |  | not measured |
-| thd_stretch | ≤ 0.5 | % | 0.2545 | 0.2718 | 0.4605 | 0.3592 | met (stretch) |
-| noise_stretch | ≤ 2.5 | uVrms | 3.298 | 3.407 | 3.81 | 3.402 | missed (stretch) |
+| thd_stretch | ≤ 0.5 | % | 0.2547 | 0.2724 | 0.4499 | 0.3559 | met (stretch) |
+| noise_stretch | ≤ 2.5 | uVrms | 3.298 | 3.407 | 3.809 | 3.403 | missed (stretch) |
 | gout1_low | ≤ 34.5 | nS | 2.685 | 1.781 | 3.934 | 16.81 | met |
 | gout1_high | ≤ 34.5 | nS | 4.688 | 2.731 | 25.72 | 21.71 | met |
-| vint_leakage | ≤ 0.1 | pA |  |  |  | 0.01488 | met |
-| gain_change_single | ≤ 1 | dB | 0.6492 | 0.8717 | 0.8203 | 0.5366 | met |
-| gain_change_bias | ≤ 1 | dB | 0.0006 | 0.0006 | 0.0011 | 0.0009 | met |
+| vint_leakage | ≤ 0.1 | pA |  |  |  | 0.007105 | met |
+| gain_change_single | ≤ 1 | dB | 0.6491 | 0.8716 | 0.8203 | 0.5366 | met |
+| gain_change_bias | ≤ 1 | dB | 0.0007 | 0.0006 | 0.001 | 0.0009 | met |
 | bias_op_current | ≥ 0.25 | uA | 0.4981 | 0.3933 | 0.5119 | 0.6755 | met |
 | bias_op_drift | ≤ 1 | % | 0.0001807 | 0.0001271 | 7.815e-05 | 0.0002665 | met |
 | bias_dip | ≤ 200 | us | 30.26 | 30.85 | 29.62 | 28.69 | met |
-| boost_loop_pm_deg | ≥ 60 | deg | 89.14 | 89.74 | 89.35 | 88.83 | met |
-| vcm_loop_pm_deg | ≥ 60 | deg | 82.06 to 82.1 | 82.77 to 82.81 | 82.26 to 82.31 | 81.14 to 81.17 | met |
+| boost_loop_pm_deg | ≥ 60 | deg | 89.14 | 89.74 | 89.34 | 88.8 | met |
+| vcm_loop_pm_deg | ≥ 60 | deg | 82.06 to 82.1 | 82.77 to 82.81 | 82.26 to 82.31 | 81.15 to 81.17 | met |
 | vcm_gain_50hz_db | ≥ 40 | dB | 48.68 to 48.96 | 47.7 to 47.92 | 47.64 to 47.86 | 48.43 to 49.8 | met |
 | cmrr_intrinsic | ≥ 30 | dB | 27.22 to 27.47 |  |  |  | missed (stretch) |
+| boost_edge | ≥ 0.25 | V | 0.266 | 0.2923 | 0.3278 | 0.2668 | met |
+| boost_release | ≤ 0.2 | V | 0.1156 | 0.1272 | 0.1429 | 0.1163 | met |
+| boost_current | ≥ 1 | nA | 3.108 | 2.902 | 3.775 | 3.77 | met |
 
 `signoff run signoff/gm1.toml` in the same CI job passed with zero DRC errors and an LVS match, and its gain bench gave 42.00 dB at tt, 41.92 at ss_cold, 41.27 at ss_hot and 41.87 at ff_hot (its values.csv marks them as layout). On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s.
 
@@ -73,6 +76,8 @@ The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the w
 ![Input-referred noise density at tt for three offsets, extracted Gm1](doc/noise_density.png)
 
 ## Blocks
+
+Power-up and recovery are records too long for CI. `make powerup` and `make step` ran on commit 9f563f9, whose design and recovery decks are those of d6275e2 (schematic blocks with the extracted Gm1, 600 ms records). Out came back within vref ± 0.1 V 7.2 to 10.5 ms after a 10 µs supply ramp began and 15.2 to 16.6 ms after a 10 ms ramp began, and 3.5 to 28.3 ms after a step of ±50 mV on one electrode, against 0.5 s. The tables are in `doc/recovery/powerup.md` and `doc/recovery/step.md`. The boost takes over from Gmf's own current, 0.63 to 0.71 pA at ±0.09 V (gmf_block in the same CI run), which moves vf by about 7 mV/s into 100 pF.
 
 | block | file | topology |
 |---|---|---|

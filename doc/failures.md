@@ -84,7 +84,7 @@ The boost in this version is the fifth circuit tried. Four comparators see out a
 | 2 | four comparators without hysteresis (trip and release on each side) and an OAI or AOI latch on each side, 100 fF MIM caps on the latch and comparator outputs | edges 0.267 to 0.36 V and releases 0.12 to 0.16 V at all four corners in the block bench (with `rshunt=1e15`), THD at ff_hot 0.365% against 0.359% without the boost | the whole preamplifier's .op no longer converged from the old nodesets (it did from nodesets of the idle state), and the power-up and step transients stopped 7 to 9 ms in, at the trip-low comparator's edge |
 | 3 | attempt 2 with the boost sources on a bias branch of their own, away from the Gmf tail diode | none | the power-up transient stopped earlier, at 3.5 ms |
 | 4 | attempt 2 with each latch replaced by a 0.5 pF MIM capacitor that the trip pair charges and the release pair empties at about 50 nA, so nothing regenerates, and later without the dumps beside the switches | edges 0.265 to 0.39 V and releases 0.11 to 0.17 V at three corners in the block bench | the block bench still stopped at one corner (tt with the dumps, ss_hot without), and the power-up transient at 7.4 to 9.5 ms. It ran through 30 ms only with the low switch taken out. Without the dumps, the off switches let 0.48 pA into vint at ff_hot (row at most 0.1 pA), and the step bench's .op fell back to a transient |
-| 5 | attempt 4's memories behind sg13_hv switches, mirror outputs on vint in place of switches, stage loads and limiters on local diodes instead of vbn and vbp | the circuit in this version; figures in README and `doc/recovery/` | see the findings below |
+| 5 | attempt 4's memories behind sg13_hv switches, mirror outputs on vint in place of switches, stage loads and limiters on local diodes instead of vbn and vbp | edges 0.266 to 0.328 V, releases 0.116 to 0.143 V and 2.9 to 3.8 nA of boost at the four corners (boost_block in the CI run of d6275e2), power-up in 7.2 to 16.6 ms and step recovery in 3.5 to 28.3 ms (`doc/recovery/`), THD at ff_hot 0.356% against 0.359% without the boost (CI runs of d6275e2 and 3b57523) | the findings below, each mended |
 
 What failed on the way to attempt 5, with its cause and fix:
 
