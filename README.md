@@ -77,7 +77,7 @@ The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the w
 
 ## Blocks
 
-Power-up and recovery are records too long for CI. `make powerup` and `make step` ran on commit 9f563f9, whose design and recovery decks are those of d6275e2 (schematic blocks with the extracted Gm1, 600 ms records). Out came back within vref ± 0.1 V 7.2 to 10.5 ms after a 10 µs supply ramp began and 15.2 to 16.6 ms after a 10 ms ramp began, and 3.5 to 28.3 ms after a step of ±50 mV on one electrode, against 0.5 s. The tables are in `doc/recovery/powerup.md` and `doc/recovery/step.md`. The boost takes over from Gmf's own current, 0.63 to 0.71 pA at ±0.09 V (gmf_block in the same CI run), which moves vf by about 7 mV/s into 100 pF.
+Power-up and recovery are records too long for CI. `make powerup` and `make step` ran on commit 9f563f9, whose design and recovery decks are those of d6275e2 (schematic blocks with the extracted Gm1, 600 ms records). Out came back within vref ± 0.1 V 7.2 to 10.5 ms after a 10 µs supply ramp began and 15.2 to 16.6 ms after a 10 ms ramp began, and 3.5 to 28.3 ms after a step of ±50 mV on one electrode, against 0.5 s. The tables are in `doc/recovery/powerup.md` and `doc/recovery/step.md`. The boost takes over from Gmf's own current at ±0.09 V, which moves vf by about 7 mV/s into 100 pF. That current is 0.66 pA at ff_hot in the same CI run, and 0.63 to 0.71 pA over the four corners in single gmf_block runs in the work tree while designing (schematic Gmf on ideal bias currents).
 
 | block | file | topology |
 |---|---|---|
@@ -85,7 +85,7 @@ Power-up and recovery are records too long for CI. `make powerup` and `make step
 | replica biases | `design/gm1_replica.spice` | rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents, the rppd divider of the well bias |
 | bias-electrode driver | `design/vcm_driver.spice` | pMOS differential-difference pair on the Gm1 gates against a replica of the tail, leg and input-device drops, one-stage OTA whose dominant pole is the body's capacitance |
 | Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices |
-| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load, slew boost of about 3 nA into vint outside ±0.27 V of out − vref (rppd-offset comparators, MIM-capacitor memories, sg13_hv mirror outputs) |
+| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load, slew boost of a few nA into vint once out leaves vref by more than its edge (boost_current and boost_edge in the table), from rppd-offset comparators, MIM-capacitor memories and sg13_hv mirror outputs |
 | reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with a static start-up, typed out by `design/bias_gen.py` |
 | capacitors | `design/caps.spice` | cap_cmim arrays of 33 × 33 µm units, 11 for CL and 61 for Cf |
 | preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads between them |
