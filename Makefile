@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step
+.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step model-records datasheet characterise
 
 all: deps tables signoff
 
@@ -56,9 +56,25 @@ nodeset: extracted
 powerup step: tables extracted
 	$(PYTHON) tools/recovery.py $@
 
+# datasheet figures that the specification does not name, at every corner; writes
+# doc/characterisation.csv, runs that gave no figure too
+characterise: tables extracted
+	$(PYTHON) tools/characterise.py
+
+# the model's THD, gain over offset, noise density and settling at every corner, with the
+# transistor THD at 2 mVpp beside it; writes doc/model/
+model-records: tables extracted
+	$(PYTHON) tools/model_records.py
+
 # curves of the last signoff run for the README
 plots:
 	$(PYTHON) tools/plot_curves.py build/signoff/preamp/spec
 
 doc/gm1_layout.png: build/gm1/gm1.gds tools/layout_png.py
 	$(LAYOUT_PYTHON) tools/layout_png.py $< $@
+
+# doc/datasheet.md and its curves from the last signoff run, the characterisation and the model records;
+# RUN names that run, for example make datasheet RUN="CI run of commit abc1234 on a clean clone"
+datasheet:
+	@test -n "$(RUN)" || { echo 'name the signoff run: make datasheet RUN="CI run of commit abc1234 on a clean clone"'; exit 1; }
+	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" $(if $(MODEL_RUN),--model-run "$(MODEL_RUN)")

@@ -19,7 +19,7 @@ FIGURES = {
 }
 
 
-def parse_result(bench, corner, output):
+def parse_result(bench, corner, output, names=None):
     """Figures of the line that signoff sim prints for BENCH at CORNER, or the reason it gave none."""
     prefix = f"{bench} {corner}: "
     lines = [line[len(prefix):] for line in output.splitlines() if line.startswith(prefix)]
@@ -33,7 +33,7 @@ def parse_result(bench, corner, output):
             return None, lines[0].strip()
         values = [float(text) for text in match.groups()[1:] if text is not None]
         figures[match.group(1)] = max(values)
-    missing = [name for name in FIGURES[bench] if name not in figures]
+    missing = [name for name in (FIGURES[bench] if names is None else names) if name not in figures]
     if missing:
         raise ValueError(f"{bench} at {corner} printed no {', '.join(missing)}")
     return figures, None

@@ -1,0 +1,139 @@
+Gmf with its integrator for the model: Gmf, full scale, output conductance, Miller gain and noise at vf
+.include design/gmf.spice
+.include design/bias.spice
+.include design/caps.spice
+.option gmin=1e-15
+
+.param vref=0.45 vf_target=0.72
+.csparam vref={vref}
+.csparam vf_target={vf_target}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+xbias vbn vbp vdd 0 bias
+
+* INPUTS
+* CL of the caps block sits on a node of its own, so vinp sees Gmf's inputs alone
+vinp out 0 dc {vref} ac 0
+vinn reference 0 {vref}
+vload load 0 {vref}
+xdut out reference vint vf vbn vbp vdd 0 gmf
+xcaps load vf vint 0 caps
+
+* VINT HOLD
+* A servo holds vint at the level that puts vf on vtarget, its level in the preamplifier, because
+* the Miller gain and so the integrating capacitance follow vf.
+* It reaches vint through 1 PH, a short at DC. Its gain of 1000 still feeds back 2.5% of the
+* open integrator at 0.1 Hz and less above, so vint is free in the band
+* so the noise at vf is that of the open integrator.
+vtarget target 0 {vf_target}
+vbase base 0 0.5
+eservo hold base vf target 1000
+vhold hold hold_coil 0
+lhold hold_coil vint 1e15
+iinject 0 vint dc 0 ac 0
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+if abs(v(vf) - vf_target) > 0.01
+  echo "error: vint servo did not settle"
+  quit 1
+end
+let result = vector(2)
+let result[0] = -1e6 * vsupply#branch
+let result[1] = v(vint)
+set plot = $curplot
+setplot const
+let gmf_idd_ua = {$plot}.result[0]
+let vint_op = {$plot}.result[1]
+
+* NOISE AT VF, INTEGRATOR OPEN
+* noise runs first after the operating point, so its spectrum is noise1
+noise v(vf) vinp dec 10 0.1 100k
+setplot noise1
+wrdata gmf_noise.txt onoise_spectrum
+setplot const
+
+* INPUT CAPACITANCE AT 10 KHZ
+alter vinp acmag = 1
+ac lin 1 10k 10k
+let result = -imag(vinp#branch) / (2 * pi * 10k)
+set plot = $curplot
+setplot const
+let cinf_f = {$plot}.result
+alter vinp acmag = 0
+if cinf_f <= 0
+  echo "error: Gmf input capacitance missing or negative"
+  quit 1
+end
+let cinf_pf = cinf_f * 1e12
+echo "cinf_pf = $&cinf_pf"
+
+* INTEGRATOR TRANSIMPEDANCE AT 1 HZ
+* vf / i is -1 / (j w C) for the capacitance that Gmf charges, Cf with the Miller stage's
+* own gate and finite gain, so that capacitance comes from its imaginary part
+alter iinject acmag = 1
+ac lin 1 1 1
+let result = 1 / (2 * pi * imag(v(vf)))
+set plot = $curplot
+setplot const
+let cint_f = {$plot}.result
+alter iinject acmag = 0
+if cint_f <= 0
+  echo "error: integrator capacitance missing or negative"
+  quit 1
+end
+let cint_pf = cint_f * 1e12
+echo "cint_pf = $&cint_pf"
+
+* TRANSCONDUCTANCE AND FULL SCALE
+* The sweep stays inside the boost's release edges, as in the Gmf block bench.
+let sweep_low = vref - 0.09
+let sweep_high = vref + 0.09
+dc vinp $&sweep_low $&sweep_high 0.005
+let iout = -vhold#branch
+let gmf = deriv(iout)
+let gmf_s = -1
+let i_high = -1
+let i_low = 1
+meas dc gmf_s find gmf at=$&vref
+meas dc i_high find iout at=$&sweep_high
+meas dc i_low find iout at=$&sweep_low
+if gmf_s <= 0 or i_high <= 0 or i_low >= 0
+  echo "error: Gmf or its full scale missing or of the wrong sign"
+  quit 1
+end
+let gmf_ps = gmf_s * 1e12
+let gmf_high_pa = i_high * 1e12
+let gmf_low_pa = i_low * 1e12
+echo "gmf_ps = $&gmf_ps"
+echo "gmf_full_scale_high_pa = $&gmf_high_pa"
+echo "gmf_full_scale_low_pa = $&gmf_low_pa"
+
+* OUTPUT CONDUCTANCE AND MILLER GAIN
+* The servo moves vint by a few millivolts about the point, and Gmf's current follows it.
+alter vinp dc = $&vref
+let target_low = vf_target - 0.02
+let target_high = vf_target + 0.02
+dc vtarget $&target_low $&target_high 0.005
+let current = -vhold#branch
+let goutf_here = abs(deriv(current) / deriv(v(vint)))
+let miller_here = abs(deriv(v(vf)) / deriv(v(vint)))
+let goutf_s = -1
+let miller_gain = -1
+meas dc goutf_s find goutf_here at=$&vf_target
+meas dc miller_gain find miller_here at=$&vf_target
+if goutf_s < 0 or miller_gain < 1
+  echo "error: output conductance or Miller gain not found"
+  quit 1
+end
+let goutf_fs = goutf_s * 1e15
+echo "goutf_fs = $&goutf_fs"
+echo "miller_gain = $&miller_gain"
+echo "gmf_idd_ua = $&gmf_idd_ua"
+echo "vint = $&vint_op"
+.endc
+.end

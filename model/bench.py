@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Fits the model to block simulations at one corner and sets its upper edge against the transistors."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import malbiq  # noqa: E402
+from offset_walk import FIGURE, run_point, simulate, split_deck, start_point, write  # noqa: E402
+
+SWING = 0.1
+STEP = 0.05
+THD_FREQUENCY = 600.0
+THD_AMPLITUDES_MVPP = [0.5, 1, 2, 3, 4, 5, 6, 8, 10]
+OFFSETS_MV = range(-60, 61, 5)
+
+# The boost bench prints the smaller current of its two sides; the model takes each side.
+BOOST_SIDES = ['echo "boost_high_na = $&boost_high"', 'echo "boost_low_na = $&boost_low"']
+
+
+# BLOCK DECKS
+
+
+def own_deck(name):
+    """benches/NAME.sp without its includes of design/, because the cells come from the run's netlist."""
+    title, body, control = split_deck((ROOT / "benches" / f"{name}.sp").read_text())
+    design = re.escape(str(ROOT / "design"))
+    return title, [line for line in body if not re.match(rf"^\.include\s+{design}/", line.strip())], control
+
+
+def block_deck(folder, name, parameters=None, extra=()):
+    """Runs benches/NAME.sp on the corner's netlist and returns the figures that it prints."""
+    title, body, control = own_deck(name)
+    for key, value in (parameters or {}).items():
+        pattern = re.compile(rf"\b{key}=\S+")
+        if not any(pattern.search(line) for line in body if line.lower().startswith(".param")):
+            raise ValueError(f"{name} has no parameter {key}")
+        body = [pattern.sub(f"{key}={value:.6g}", line) if line.lower().startswith(".param") else line for line in body]
+    write(folder / f"{name}.sp", title, body, control + list(extra))
+    figures = figures_of(simulate(folder, f"{name}.sp"))
+    if not figures:
+        raise RuntimeError(f"{name} printed no figures")
+    return figures
+
+
+def figures_of(output):
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def spectrum(path):
+    """Frequency and density of a wrdata noise file."""
+    if not path.exists():
+        raise RuntimeError(f"no spectrum {path.name}")
+    table = np.loadtxt(path, ndmin=2)
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
+        raise RuntimeError(f"{path.name} is not one wrdata vector")
+    return table[:, 0], table[:, 1]
+
+
+def wire_load(name):
+    """The estimated wire capacitance on a net of the preamplifier (F)."""
+    text = (ROOT / "design" / "preamp.spice").read_text()
+    match = re.search(rf"^xwire_{name}\s+{name}\s+\S+\s+cparasitic\s+c=([0-9.]+)f\s*$", text, re.MULTILINE)
+    if not match:
+        raise RuntimeError(f"design/preamp.spice has no wire load on {name}")
+    return float(match.group(1)) * 1e-15
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RuntimeError(f"missing figures: {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+# PARAMETERS
+
+
+def measure(folder):
+    """Every model parameter from the block decks at this corner."""
+    gm1 = block_deck(folder, "model_gm1")
+    gm1_us, gmpa_us, gout1_ns, cout1_pf, vf_null = need(gm1, "gm1_us", "gmpa_us", "gout1_ns", "cout1_pf", "vf_null")
+    gm2_us, cout2_pf = need(block_deck(folder, "model_gm2"), "gm2_us", "cout2_pf")
+    gmf = block_deck(folder, "model_gmf", {"vf_target": vf_null})
+    gmf_ps, high_pa, low_pa, goutf_fs, miller, cinf_pf, cint_pf = need(
+        gmf, "gmf_ps", "gmf_full_scale_high_pa", "gmf_full_scale_low_pa", "goutf_fs", "miller_gain", "cinf_pf", "cint_pf"
+    )
+    cl_pf, cf_pf = need(block_deck(folder, "model_caps"), "cl_pf", "cf_pf")
+    boost = need(
+        block_deck(folder, "boost_block", extra=BOOST_SIDES),
+        "boost_high_na", "boost_low_na", "boost_edge_high_v", "boost_edge_low_v", "boost_release_high_v", "boost_release_low_v",
+    )
+    boost_high, boost_low, edge_high, edge_low, release_high, release_low = boost
+
+    load = cl_pf + cout1_pf + cout2_pf + cinf_pf + wire_load("out") * 1e12
+    blocks = malbiq.Blocks(
+        gm1=gm1_us * 1e-6,
+        gmpa=gmpa_us * 1e-6,
+        gout1=gout1_ns * 1e-9,
+        gm2=gm2_us * 1e-6,
+        gmf=gmf_ps * 1e-12,
+        goutf=goutf_fs * 1e-15 / miller,  # at vint, so divided by the Miller gain
+        cl=load * 1e-12,
+        cf=cint_pf * 1e-12,
+    )
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    slewing = malbiq.Slewing(
+        full_scale_high=high_pa * 1e-12,
+        full_scale_low=-low_pa * 1e-12,
+        boost_high=boost_high * 1e-9,
+        boost_low=-boost_low * 1e-9,
+        edge_high=edge_high,
+        edge_low=-edge_low,
+        release_high=release_high,
+        release_low=-release_low,
+        swing=SWING,
+        vdd=vdd,
+    )
+    parameters = {
+        "gm1_us": gm1_us, "gmpa_us": gmpa_us, "gout1_ns": gout1_ns, "gm2_us": gm2_us, "gmf_ps": gmf_ps,
+        "goutf_at_vf_fs": blocks.goutf * 1e15, "cl_total_pf": load, "cl_pf": cl_pf, "cf_pf": cf_pf,
+        "cint_pf": cint_pf, "gmf_full_scale_high_pa": high_pa, "gmf_full_scale_low_pa": low_pa,
+        "boost_high_na": boost_high, "boost_low_na": boost_low, "boost_edge_high_v": edge_high,
+        "boost_edge_low_v": edge_low, "boost_release_high_v": release_high, "boost_release_low_v": release_low,
+        "vf_null_v": vf_null,
+    }
+    return blocks, slewing, vf_null, parameters
+
+
+def input_noise(folder, blocks):
+    frequency, gm1_current = spectrum(folder / "gm1_noise.txt")
+    for name in ("gm2_noise.txt", "gmf_noise.txt"):
+        other, _ = spectrum(folder / name)
+        if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-6):
+            raise RuntimeError(f"{name} is not on the grid of gm1_noise.txt")
+    _, gm2_current = spectrum(folder / "gm2_noise.txt")
+    _, vf_voltage = spectrum(folder / "gmf_noise.txt")
+    return frequency, malbiq.input_noise_density(blocks, gm1_current, gm2_current, vf_voltage)
+
+
+def transistor_band(folder):
+    """Gain and edges of the whole preamplifier from the AC deck, transistors with the extracted Gm1."""
+    title, body, control = split_deck((ROOT / "benches" / "ac.sp").read_text())
+    start = start_point(folder, title, body, ROOT / "benches" / "preamp_start.inc")
+    return need(run_point(folder, title, body, control, "zero", "voffset_split", 0.0, 0.005, start), "gain_db", "f_low_hz", "f_high_hz")
+
+
+# FIGURES
+
+
+def model_figures(folder, blocks, slewing, vf_null):
+    peak, lower, upper = malbiq.band(blocks)
+    frequency, density = input_noise(folder, blocks)
+    figures = {
+        "model_gain_db": 20 * math.log10(peak),
+        "model_f_low_hz": lower,
+        "model_f_high_hz": upper,
+        "model_noise_uvrms": malbiq.integrated_noise(frequency, density) * 1e6,
+    }
+    cases = {"model_step_up_s": {"step": STEP}, "model_step_down_s": {"step": -STEP}, "model_powerup_s": {"shift": -vf_null}}
+    trajectories = {}
+    for name, case in cases.items():
+        times, excursions = malbiq.settle(blocks, slewing, duration=2.0, **case)
+        recovered = malbiq.recovery_time(times, excursions, slewing.swing)
+        if recovered is None:
+            raise RuntimeError(f"{name}: out is not back within {slewing.swing:g} V after 2 s")
+        figures[name] = recovered
+        trajectories[name] = (times, excursions)
+    return figures, (frequency, density), trajectories
+
+
+def label(offset):
+    return f"{'m' if offset < 0 else 'p'}{abs(offset)}"
+
+
+def offset_sweep(folder):
+    """Gm1 at electrode offsets in fine steps, with vf nulled at each, from the Gm1 deck's own netlist."""
+    title, body, _ = own_deck("model_gm1")
+    control = ["set num_threads=1"]
+    for offset in OFFSETS_MV:
+        control += [
+            f"alter vdifference dc = {offset * 1e-3:.6g}",
+            "op",
+            "if abs(vout#branch) > 1e-9",
+            f'  echo "error: output current not nulled at {offset} mV"',
+            "  quit 1",
+            "end",
+            "alter vdifference acmag = 1",
+            "ac lin 1 1 1",
+            "let gm1_us = 1e6 * real(vout#branch)",
+            f'echo "gm1_{label(offset)} = $&gm1_us"',
+            "alter vdifference acmag = 0",
+        ]
+    write(folder / "model_gm1_offset.sp", title, body, control)
+    figures = figures_of(simulate(folder, "model_gm1_offset.sp"))
+    return {offset: need(figures, f"gm1_{label(offset)}")[0] * 1e-6 for offset in OFFSETS_MV}
+
+
+def records(folder, blocks, slewing, trajectories, noise):
+    """Longer records for the datasheet: THD over amplitude, noise density and the settling curves."""
+    gm1_curve = np.loadtxt(folder / "gm1_transfer.txt", ndmin=2)
+    gm2_curve = np.loadtxt(folder / "gm2_transfer.txt", ndmin=2)
+    for name, table in (("gm1_transfer.txt", gm1_curve), ("gm2_transfer.txt", gm2_curve)):
+        if table.shape[1] != 2 or len(table) < 10:
+            raise RuntimeError(f"{name} is not one DC sweep")
+    lines = ["amplitude_mvpp,thd_pct"]
+    for amplitude in THD_AMPLITUDES_MVPP:
+        thd = malbiq.harmonic_distortion(
+            blocks, gm1_curve.T, gm2_curve.T, amplitude * 0.5e-3, frequency=THD_FREQUENCY
+        )
+        lines.append(f"{amplitude:g},{thd:.6g}")
+    (folder / "record_thd.csv").write_text("\n".join(lines) + "\n")
+
+    lines = ["offset_mv,gain_db"]
+    for offset, gm1 in offset_sweep(folder).items():
+        lines.append(f"{offset},{20 * math.log10(malbiq.midband_gain(replace(blocks, gm1=gm1))):.6g}")
+    (folder / "record_gain_offset.csv").write_text("\n".join(lines) + "\n")
+
+    frequency, density = noise
+    lines = ["frequency_hz,density_nv"] + [f"{f:.6g},{d * 1e9:.6g}" for f, d in zip(frequency, density)]
+    (folder / "record_noise_psd.csv").write_text("\n".join(lines) + "\n")
+
+    lines = ["case,time_s,out_v"]
+    for name, (times, excursions) in trajectories.items():
+        case = name.removeprefix("model_").removesuffix("_s")
+        keep = np.unique(np.searchsorted(times, np.linspace(0, min(times[-1], 0.5), 501)).clip(0, len(times) - 1))
+        lines += [f"{case},{times[index]:.6g},{excursions[index] + slewing.vref:.6g}" for index in keep]
+    (folder / "record_recovery.csv").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--records", action="store_true", help="also write the THD, noise and settling records")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        blocks, slewing, vf_null, parameters = measure(folder)
+        figures, noise, trajectories = model_figures(folder, blocks, slewing, vf_null)
+        gain_db, f_low_hz, f_high_hz = transistor_band(folder)
+        if args.records:
+            records(folder, blocks, slewing, trajectories, noise)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    lines = [f"{name} = {value:.6g}" for name, value in parameters.items()]
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines += [f"gain_db = {gain_db:.6g}", f"f_low_hz = {f_low_hz:.6g}", f"f_high_hz = {f_high_hz:.6g}"]
+    lines.append(f"f_high_error_pct = {100 * abs(figures['model_f_high_hz'] / f_high_hz - 1):.6g}")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
