@@ -94,3 +94,8 @@ What failed on the way to attempt 5, with its cause and fix:
 - The low trip edge reached 0.39 V at ff_hot, beyond the lowest out that Gm1 reaches there (vref − 0.354 V), so a −50 mV step never tripped the boost. The low comparators' tails were long copies of vbp, whose current grew faster with temperature than the high side's. They now copy the local pMOS diode, which carries a copy of the same vbn current as the high tails.
 - With the low release at 0.135 V at ss_hot, out stopped at vref − 0.112 V after a −50 mV step, where vf is near the top of its range and the Gmf full scale (0.6 pA) moves out by about 12 mV/s. The release went from 2.9 to 2.3 Mohm.
 - In a DC sweep the memory floats between its release and trip edges and settles wherever the leakages put it, so the gmf_block bench saw the boost at +0.1 V (5 nA at ff_hot). That bench now reads the Gmf full scale at ±0.09 V, inside the release edges.
+
+## Model
+
+- The first settling model held out at its quasi-static value (Gm1 step + GmPA shift) / Gout. At tt it gave 126 to 146 ms for a ±50 mV electrode step, against 4.2 and 11.0 ms from the transistors in `make step`. While the boost slews vf, out moves at about 600 V/s and lags its quasi-static value by that rate times CL/Gout (15 us), about 10 to 20 mV. When the boost clears at 0.116 V, out is already bound for a point below vref + 0.1 V, so the transistors never wait for Gmf's own 0.6 pA to cover the last 16 mV. The model now keeps the upper pole in the settling and takes the boost's current, edge and release on each side from the boost bench. At tt it gives 6.5 and 9.7 ms (model bench, work-tree run).
+- The first model took the smaller boost current of the two sides for both. The high side delivers 6.5 nA and the low side 3.1 nA at tt, so the step toward the supply came out twice as slow as the transistors.
