@@ -77,4 +77,4 @@ doc/gm1_layout.png: build/gm1/gm1.gds tools/layout_png.py
 # RUN names that run, for example make datasheet RUN="CI run of commit abc1234 on a clean clone"
 datasheet:
 	@test -n "$(RUN)" || { echo 'name the signoff run: make datasheet RUN="CI run of commit abc1234 on a clean clone"'; exit 1; }
-	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" $(if $(MODEL_RUN),--model-run "$(MODEL_RUN)")
+	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)"

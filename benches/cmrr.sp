@@ -5,12 +5,16 @@ Malbiq common-mode rejection at 50 Hz about an offset operating point, with the 
 .option gmin=1e-15
 
 * LOOP SWITCH FOR AC
-* Neither element changes the operating point. With 1 pH and 1 aF the bias-electrode loop is closed;
+* None of the elements changes the operating point. With 1 pH and 1 aF the bias-electrode loop is closed;
 * with 1 GH and 1 F it is open at 50 Hz and the bias electrode is held at AC ground, which gives the
 * intrinsic CMRR against vcm.
+* cdriven holds the driver's output at AC ground too when the loop is open. Left free, it swings by hundreds
+* of volts and couples back to the inputs through the driver's own capacitance (1.3% of the common mode at
+* ff_hot with +50 mV in the bias electrode).
 xdut inp inn vcm_driven vref out vdd 0 preamp
 lswitch vcm_driven vcm 1e-12
 cswitch vcm 0 1e-18
+cdriven vcm_driven 0 1e-18
 
 .control
 set num_threads=1
@@ -40,6 +44,7 @@ destroy all
 * COMMON MODE AGAINST VCM, LOOP OPEN
 alter lswitch = 1e9
 alter cswitch = 1
+alter cdriven = 1
 ac lin 1 50 50
 let applied = mag(v(bodyx) - v(vcm))
 if applied < 0.99
