@@ -90,19 +90,32 @@ let cint_pf = cint_f * 1e12
 echo "cint_pf = $&cint_pf"
 
 * TRANSCONDUCTANCE AND FULL SCALE
-* The sweep stays inside the boost's release edges, as in the Gmf block bench.
-let sweep_low = vref - 0.09
+* Each sweep starts at vref and walks out to the boost's release edge, because a sweep that
+* starts out there finds the boost's memories in either state.
 let sweep_high = vref + 0.09
-dc vinp $&sweep_low $&sweep_high 0.005
+let sweep_low = vref - 0.09
+dc vinp $&vref $&sweep_high 0.005
 let iout = -vhold#branch
-let gmf = deriv(iout)
-let gmf_s = -1
-let i_high = -1
-let i_low = 1
-meas dc gmf_s find gmf at=$&vref
-meas dc i_high find iout at=$&sweep_high
-meas dc i_low find iout at=$&sweep_low
-if gmf_s <= 0 or i_high <= 0 or i_low >= 0
+let slope = deriv(iout)
+let result = vector(2)
+let result[0] = slope[0]
+let result[1] = iout[length(iout) - 1]
+set plot = $curplot
+setplot const
+let gmf_high_s = {$plot}.result[0]
+let i_high = {$plot}.result[1]
+dc vinp $&vref $&sweep_low -0.005
+let iout = -vhold#branch
+let slope = deriv(iout)
+let result = vector(2)
+let result[0] = slope[0]
+let result[1] = iout[length(iout) - 1]
+set plot = $curplot
+setplot const
+let gmf_low_s = {$plot}.result[0]
+let i_low = {$plot}.result[1]
+let gmf_s = (gmf_high_s + gmf_low_s) / 2
+if gmf_high_s <= 0 or gmf_low_s <= 0 or i_high <= 0 or i_low >= 0
   echo "error: Gmf or its full scale missing or of the wrong sign"
   quit 1
 end
@@ -114,18 +127,20 @@ echo "gmf_full_scale_high_pa = $&gmf_high_pa"
 echo "gmf_full_scale_low_pa = $&gmf_low_pa"
 
 * OUTPUT CONDUCTANCE AND MILLER GAIN
-* The servo moves vint by a few millivolts about the point, and Gmf's current follows it.
+* The servo moves vint by a few millivolts from the point, and Gmf's current follows it.
 alter vinp dc = $&vref
-let target_low = vf_target - 0.02
 let target_high = vf_target + 0.02
-dc vtarget $&target_low $&target_high 0.005
+dc vtarget $&vf_target $&target_high 0.005
 let current = -vhold#branch
 let goutf_here = abs(deriv(current) / deriv(v(vint)))
 let miller_here = abs(deriv(v(vf)) / deriv(v(vint)))
-let goutf_s = -1
-let miller_gain = -1
-meas dc goutf_s find goutf_here at=$&vf_target
-meas dc miller_gain find miller_here at=$&vf_target
+let result = vector(2)
+let result[0] = goutf_here[0]
+let result[1] = miller_here[0]
+set plot = $curplot
+setplot const
+let goutf_s = {$plot}.result[0]
+let miller_gain = {$plot}.result[1]
 if goutf_s < 0 or miller_gain < 1
   echo "error: output conductance or Miller gain not found"
   quit 1

@@ -66,14 +66,14 @@ def write(path, title, body, control):
     path.write_text("\n".join([title] + header + body + [".control"] + control + [".endc", ".end", ""]))
 
 
-def simulate(folder, name):
+def simulate(folder, name, transient_op=False):
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     (folder / (Path(name).stem + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error|no such vector|simulation\(s\) aborted", result.stdout, re.MULTILINE):
         raise RuntimeError(f"ngspice failed on {name}, see {Path(name).stem}.log")
     # When every stepping method fails, ngspice takes the end of a short transient as the operating
     # point. That point is not a DC solution, so it is refused.
-    if re.search(r"transient op", result.stdout + result.stderr, re.IGNORECASE):
+    if not transient_op and re.search(r"transient op", result.stdout + result.stderr, re.IGNORECASE):
         raise RuntimeError(f"the operating point of {name} fell back to a transient, see {Path(name).stem}.log")
     return result.stdout
 

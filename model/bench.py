@@ -38,7 +38,7 @@ def own_deck(name):
     return title, [line for line in body if not re.match(rf"^\.include\s+{design}/", line.strip())], control
 
 
-def block_deck(folder, name, parameters=None, extra=()):
+def block_deck(folder, name, parameters=None, extra=(), walk=True, transient_op=False):
     """Runs benches/NAME.sp on the corner's netlist and returns the figures that it prints."""
     title, body, control = own_deck(name)
     for key, value in (parameters or {}).items():
@@ -46,8 +46,12 @@ def block_deck(folder, name, parameters=None, extra=()):
         if not any(pattern.search(line) for line in body if line.lower().startswith(".param")):
             raise ValueError(f"{name} has no parameter {key}")
         body = [pattern.sub(f"{key}={value:.6g}", line) if line.lower().startswith(".param") else line for line in body]
+    if walk:
+        # a cold operating point of a block with the reference does not converge at every corner,
+        # so the deck starts from nodesets walked from 27 C to the corner's temperature
+        body = body + [f".include {start_point(folder, title, body, None).name}"]
     write(folder / f"{name}.sp", title, body, control + list(extra))
-    figures = figures_of(simulate(folder, f"{name}.sp"))
+    figures = figures_of(simulate(folder, f"{name}.sp", transient_op=transient_op))
     if not figures:
         raise RuntimeError(f"{name} printed no figures")
     return figures
@@ -103,9 +107,10 @@ def measure(folder):
     gmf_ps, high_pa, low_pa, goutf_fs, miller, cinf_pf, cint_pf = need(
         gmf, "gmf_ps", "gmf_full_scale_high_pa", "gmf_full_scale_low_pa", "goutf_fs", "miller_gain", "cinf_pf", "cint_pf"
     )
-    cl_pf, cf_pf = need(block_deck(folder, "model_caps"), "cl_pf", "cf_pf")
+    cl_pf, cf_pf = need(block_deck(folder, "model_caps", walk=False), "cl_pf", "cf_pf")
     boost = need(
-        block_deck(folder, "boost_block", extra=BOOST_SIDES),
+        # the boost bench settles its memories in its first 2 ms, from ngspice's transient operating point
+        block_deck(folder, "boost_block", extra=BOOST_SIDES, walk=False, transient_op=True),
         "boost_high_na", "boost_low_na", "boost_edge_high_v", "boost_edge_low_v", "boost_release_high_v", "boost_release_low_v",
     )
     boost_high, boost_low, edge_high, edge_low, release_high, release_low = boost
@@ -194,6 +199,7 @@ def label(offset):
 def offset_sweep(folder):
     """Gm1 at electrode offsets in fine steps, with vf nulled at each, from the Gm1 deck's own netlist."""
     title, body, _ = own_deck("model_gm1")
+    body = body + [f".include {start_point(folder, title, body, None).name}"]
     control = ["set num_threads=1"]
     for offset in OFFSETS_MV:
         control += [
