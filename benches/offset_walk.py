@@ -78,6 +78,19 @@ def simulate(folder, name, transient_op=False):
     return result.stdout
 
 
+def figures_of(output):
+    """The "name = number" lines of an ngspice log."""
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
 def nodesets_from(folder, nodes, name):
     """The node voltages that wrnodev wrote, as a nodeset include."""
     if not nodes.exists():
@@ -116,14 +129,7 @@ def run_point(folder, title, body, control, label, source, value, step, start):
     point = body + [f".include nodeset_{label}.inc"]
     steps = [f"alter {source} dc = {value:.6g}"] + [line.replace("{label}", label) for line in control]
     write(folder / f"point_{label}.sp", title, point, steps)
-    figures = {}
-    for line in simulate(folder, f"point_{label}.sp").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+    figures = figures_of(simulate(folder, f"point_{label}.sp"))
     if not figures:
         raise RuntimeError(f"point {label} printed no figures")
     return figures

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import malbiq  # noqa: E402
-from offset_walk import FIGURE, run_point, simulate, split_deck, start_point, write  # noqa: E402
+from offset_walk import figures_of, run_point, simulate, split_deck, start_point, write  # noqa: E402
 
 SWING = 0.1
 STEP = 0.05
@@ -54,18 +54,6 @@ def block_deck(folder, name, parameters=None, extra=(), walk=True, transient_op=
     figures = figures_of(simulate(folder, f"{name}.sp", transient_op=transient_op))
     if not figures:
         raise RuntimeError(f"{name} printed no figures")
-    return figures
-
-
-def figures_of(output):
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
     return figures
 
 

@@ -1,4 +1,4 @@
-"""Malbiq preamplifier model: the modified biquad of the BINTEP report, section 2.2, with GmPA in place of Gm3."""
+"""Malbiq preamplifier model: the modified biquad of "BINTEP: Integrated Preamplifier for Biological Signals", section 2.2, with GmPA in place of Gm3."""
 
 import math
 from dataclasses import dataclass, fields

@@ -96,6 +96,14 @@ The Gm1 core is drawn by `layout/gm1.py`, a gdstk script that places the kit's P
 
 Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench runs while designing), a Krummenacher pair gave 6 to 9% nonlinearity over ±100 mV, because at 1.14 V the pair cannot reach strong inversion with out at 0.58 V, and in weak inversion the Krummenacher devices only scale the tanh. Source degeneration with about 720 kΩ of rppd gives 0.6% and makes Gm2 track 1/R like the reference.
 
+## Model
+
+`model/malbiq.py` is the preamplifier as the modified biquad of "BINTEP: Integrated Preamplifier for Biological Signals" (section 2.2, eq. 2.43 to 2.48), with GmPA in place of Gm3 and Gout1 kept beside Gm2. It gives the transfer function, the midband gain and both -3 dB edges from |H|, the input-referred noise density as the blocks' own densities referred to the input (section 2.6) and integrated from 1 Hz to 10 kHz, and the settling of the offset loop. The settling integrates vf with Gmf's current, limited at its full scale, and the slew boost's current with its hysteresis on each side, while out follows through the upper pole. Power-up starts from vf at 0 V.
+
+The `model` bench of `signoff/preamp.toml` fits the model at the corner it runs at, from block decks on the run's netlist: `benches/model_gm1.sp` (Gm1, GmPA, Gout1, output capacitance and output-current noise, with vf nulled), `benches/model_gm2.sp`, `benches/model_gmf.sp` (Gmf, its full scale, its output conductance and Miller gain, the integrating capacitance and the noise at vf), `benches/model_caps.sp` and the boost bench. It then runs the AC deck of the whole preamplifier and prints model_f_high_error_pct, the one row on the model, with the model's gain, edges, noise and recovery times beside it. The load at out is CL with the output capacitances of Gm1, Gm2 and Gmf and the wire estimate of `design/preamp.spice`; the next stage's gate is left out.
+
+`make model-records` writes the records too long for CI into `doc/model/`: THD against input amplitude from 0.5 to 10 mVpp (from the DC transfer curves of Gm1 and Gm2, with vf held), the gain from -60 to +60 mV of offset in 5 mV steps, the noise density from 0.1 Hz to 100 kHz and the settling curves, with the transistor THD at 2 mVpp beside the model's. In that run (commit 0d976d4) the model's upper edge lies 0.96 to 1.22% above the transistors', its gain within 0.01 dB and its noise within 0.04 uVrms of the transistor figures at zero offset, and its THD at 2 mVpp is 0.245% against 0.255% at tt. The model's THD reads about half the transistors' at the hot corners (0.237 against 0.450% at ss_hot), because it keeps vf and the bias lines still. Its step recovery agrees with `make step` at tt and ff_hot (4.7 and 9.7 ms against 4.2 and 11.0 ms at tt), but not where the boost releases far from vref + 0.1 V (288 ms against 28.3 ms at ss_hot for +50 mV). There the model stops the boost at once at its release edge and holds Gmf at the current it gives at ±0.09 V, while the transistors' boost and Gmf both keep pushing.
+
 ## Verification
 
 The benches in `benches/` are plain ngspice decks around the fixture of `benches/fixture.inc`: the body with 200 pF to earth, driven from vcm through a bias electrode with its own DC offset, inp and inn from the body through 51 kΩ ∥ 47 nF each (the impedance is a parameter that the loop bench changes), vref at 0.45 V through 1 kΩ, vdd through 1 Ω, and the next stage's pMOS pair with a transistor tail on out. A cold operating point with the offset loop closed converges only near zero offset, so the preamplifier benches run through `benches/offset_walk.py`. It walks each offset up from zero with a DC sweep, turns the last node voltages into nodesets, runs the deck's own analyses about that point, and fails any point that ngspice reached by its transient fallback. The cold point at zero offset is guided by `benches/preamp_start.inc`, which `make nodeset` types out from the tt operating point.
@@ -114,6 +122,9 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Py
 | `make test` | installs the same packages and runs the tests of our own scripts |
 | `make nodeset` | renews `benches/preamp_start.inc` after a change that moves the operating point |
 | `make powerup`, `make step` | power-up from 10 us and 10 ms supply ramps and recovery from a ±50 mV step on one electrode, at every corner, too long for CI; each writes `doc/recovery/powerup.md` or `doc/recovery/step.md` |
+| `make model-records` | the model's THD, gain over offset, noise density and settling at every corner, with the transistor THD at 2 mVpp, into `doc/model/` |
+| `make characterise` | input bias current and impedance, PSRR, output offset over 30 samples and both CMRR figures at every corner, into `doc/characterisation.csv` |
+| `make datasheet RUN="..."` | types out `doc/datasheet.md` and its curves from the signoff run in `build/signoff`, the characterisation and the model records |
 | `.ci/run` | installs what CI needs, then runs `make test` and `make signoff` |
 
 `python3 tools/gmid.py lookup lv_pmos tt 5 20` reads the tables while sizing.
