@@ -77,6 +77,7 @@ def fake_tree(base):
     rows = ["bench,figure,point,corner,min,typical,max,unit,source,run"]
     for corner in CORNERS:
         rows.append(f"psrr,psrr_50hz_db,zero,{corner},,19.0,,dB,extracted gm1 and schematic rest,work tree at abc1234")
+        rows.append(f"input,ibias_p_pa,zero,{corner},,-2043,,pA,extracted gm1 and schematic rest,work tree at abc1234")
         for point, value in (("offset -50 mV", 76.0), ("offset 0 mV", 108.0), ("offset +50 mV", 75.9)):
             rows.append(f"cmrr,cmrr_db,{point},{corner},{value - 0.3},{value},{value + 0.3},dB,extracted gm1 and schematic rest,"
                         "work tree at abc1234")
@@ -310,3 +311,20 @@ def test_model_records_name_their_run(tree, capsys):
     (base / "model" / "README.md").write_text("# Model records\n")
     assert datasheet.main([str(run), LABEL, *options]) == 1
     assert "names no make target" in capsys.readouterr().err
+
+
+def notes_records(currents, rejections):
+    records = [{"figure": "ibias_p_pa", "values": (value, value, value)} for value in currents]
+    return records + [{"figure": "psrr_50hz_db", "values": (value, value, value)} for value in rejections]
+
+
+def test_integrator_notes_take_the_worst_in_either_order():
+    for currents, rejections in (([-2000, -6600], [19.0, 30.0]), ([-6600, -2000], [30.0, 19.0])):
+        text = " ".join(datasheet.integrator_notes(notes_records(currents, rejections)))
+        assert "out of the pins and reaches 6.6 nA" in text and "drop 66 mV" in text
+        assert "19.0 dB at worst" in text and "about 112 µV" in text
+
+
+def test_integrator_notes_without_a_bias_current_fail():
+    with pytest.raises(datasheet.InputError):
+        datasheet.integrator_notes(notes_records([], [19.0]))

@@ -844,7 +844,29 @@ def characterisation_section(records, corners, runs):
     lines += table(["parameter", "point", "min", "typ", "max", "unit", "corners", "source", "run"], cells)
     if missing:
         lines += ["", "Rows that were not run:", ""] + [f"- {text}" for text in missing]
+    lines += integrator_notes(records)
     return lines
+
+
+def integrator_notes(records):
+    """What the bias current and the supply rejection mean for a user, from the worst figures."""
+    def figures(*names):
+        return [value for record in records if record["figure"] in names and record["values"] for value in record["values"]]
+
+    currents, rejections = figures("ibias_p_pa", "ibias_n_pa"), figures("psrr_50hz_db", "psrr_1khz_db")
+    if not currents or not rejections:
+        raise InputError("the characterisation holds no input bias current or no supply rejection")
+    current_na = max(abs(value) for value in currents) / 1e3
+    direction = "out of" if all(value < 0 for value in currents) else "into or out of"
+    rejection = min(rejections)
+    return ["",
+            f"The input bias current flows {direction} the pins and reaches {current_na:.1f} nA at worst. Through a 10 MΩ "
+            f"dry electrode it would drop {current_na * 10:.0f} mV, which adds to the electrode offset that the loop must "
+            "cancel within ±50 mV, so a dry electrode must be judged against that range.",
+            "",
+            f"Supply rejection is low, {rejection:.1f} dB at worst, so 1 mV of ripple on vdd appears as about "
+            f"{1e3 / 10 ** (rejection / 20):.0f} µV at the input. A quiet, separate supply is needed until the "
+            "well biases follow vdd together, which `signoff/pending` lists as open."]
 
 
 def recovery_section(pages, runs):
