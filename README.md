@@ -20,7 +20,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit d6275e2 with an empty HOME (SIGNOFF OPEN, 9 min 2 s for the whole CI job on 8 cores). The commits after it change only comments in `design/gmf.spice` and documents. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`, and `make plots` drew the curves below from the same run. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. Rows after `noise_stretch` are our own. Every missed row that gates stands in `signoff/pending`.
+Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit ec6f6e5 with an empty HOME (SIGNOFF PASS for both configurations, 136 tests passed, 9 min 36 s for the whole CI job on 8 cores). The commits after it change only documents. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure in this table comes from the `signoff run signoff/preamp.toml` that
 | gmf_loop_pm_deg | ≥ 60 | deg | 89.85 | 89.88 | 89.9 | 89.84 | met |
 | gm2_loop_pm_deg | ≥ 60 | deg | 87.27 | 87.84 | 87.93 | 86.86 | met |
 | startup_us | ≤ 200 | us | 0 to 36.31 | 0 to 33.53 | 0 to 52.9 | 0 to 43.78 | met |
-| model_f_high_error_pct | ≤ 10 | % |  |  |  |  | not measured |
+| model_f_high_error_pct | ≤ 10 | % | 1.097 | 1.033 | 1.22 | 0.9635 | met |
 | thd_stretch | ≤ 0.5 | % | 0.2547 | 0.2724 | 0.4499 | 0.3559 | met (stretch) |
 | noise_stretch | ≤ 2.5 | uVrms | 3.298 | 3.407 | 3.809 | 3.403 | missed (stretch) |
 | gout1_low | ≤ 34.5 | nS | 2.685 | 1.781 | 3.934 | 16.81 | met |
@@ -51,29 +51,33 @@ Every figure in this table comes from the `signoff run signoff/preamp.toml` that
 | boost_loop_pm_deg | ≥ 60 | deg | 89.14 | 89.74 | 89.34 | 88.8 | met |
 | vcm_loop_pm_deg | ≥ 60 | deg | 82.06 to 82.1 | 82.77 to 82.81 | 82.26 to 82.31 | 81.15 to 81.17 | met |
 | vcm_gain_50hz_db | ≥ 40 | dB | 48.68 to 48.96 | 47.7 to 47.92 | 47.64 to 47.86 | 48.43 to 49.8 | met |
-| cmrr_intrinsic | ≥ 30 | dB | 27.22 to 27.47 |  |  |  | missed (stretch) |
+| cmrr_intrinsic | ≥ 30 | dB | 27.16 to 27.41 |  |  |  | missed (stretch) |
 | boost_edge | ≥ 0.25 | V | 0.266 | 0.2923 | 0.3278 | 0.2668 | met |
 | boost_release | ≤ 0.2 | V | 0.1156 | 0.1272 | 0.1429 | 0.1163 | met |
 | boost_current | ≥ 1 | nA | 3.108 | 2.902 | 3.775 | 3.77 | met |
 
-`signoff run signoff/gm1.toml` in the same CI job passed with zero DRC errors and an LVS match, and its gain bench gave 42.00 dB at tt, 41.92 at ss_cold, 41.27 at ss_hot and 41.87 at ff_hot (its values.csv marks them as layout). On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s.
-
-The figures below come from the same run, with the extracted Gm1.
+The figures below come from the same run, with the extracted Gm1 (offset and noise benches, tail and supply current at zero offset).
 
 | corner | tail current (uA) | supply current (uA) | noise at -50 / 0 / +50 mV (uVrms) |
 |---|---|---|---|
-| tt | 33.3 | 44.7 | 3.30 / 2.83 / 3.24 |
-| ss_cold | 26.1 | 35.3 | 3.41 / 2.81 / 3.31 |
-| ss_hot | 26.7 | 37.1 | 3.81 / 3.22 / 3.66 |
-| ff_hot | 42.2 | 56.8 | 3.40 / 3.16 / 3.37 |
+| tt | 33.3 | 45.4 | 3.30 / 2.83 / 3.24 |
+| ss_cold | 26.1 | 36.0 | 3.41 / 2.81 / 3.31 |
+| ss_hot | 26.7 | 37.8 | 3.81 / 3.22 / 3.66 |
+| ff_hot | 42.3 | 57.5 | 3.40 / 3.16 / 3.37 |
 
-The supply limit applies at tt alone. At zero offset the noise density is 500 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). Over the 30 mismatch samples at tt, CMRR with the bias-electrode loop is 76.0 to 76.3 dB at -50 mV, 75.9 to 76.3 dB at +50 mV and 107.0 to 111.7 dB at zero offset and with ±50 mV in the bias electrode. With the loop opened for AC (the intrinsic CMRR, printed beside the row) it is 27.3 to 27.6, 27.2 to 27.5 and 57.6 to 61.9 dB at the same points.
+The supply limit applies at tt alone. At zero offset the noise density is 500 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). With the bias-electrode loop opened for AC, the intrinsic CMRR printed beside the cmrr row is 27.16 to 27.41 dB over the 30 samples at tt, worst at ±50 mV of offset. The CMRR bench now holds the driver's output at AC ground while the loop is open, because left free it coupled 1.3% of the common mode back to the inputs through the driver's own capacitance at ff_hot with +50 mV in the bias electrode, and the bench's guard stopped there. `doc/characterisation.csv` holds both CMRR figures at every point and corner.
 
 The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the whole IP we estimate about 0.40 mm²: the drawn core, Cf and CL (0.086 mm² with 10% for their arrays), the replica biases (0.083 mm², mostly the tail diode, the well-bias capacitors and the long rppd of the replica currents) and the driver, Gm2, Gmf and reference (0.036 mm²). The estimate scales each block's gate and resistor area by the ratio of the drawn core's area to its own (1.57) and adds no routing between blocks.
 
 ![Gain against frequency at the four corners, extracted Gm1](doc/ac_response.png)
 
 ![Input-referred noise density at tt for three offsets, extracted Gm1](doc/noise_density.png)
+
+## Datasheet
+
+`doc/datasheet.md` is the document for an integrator. It holds the pins, the conditions of use, every row with its minimum, typical and maximum over the corners and the source of each figure, the figures that the specification does not name (input bias current and impedance, supply rejection, output offset over mismatch, CMRR with the bias-electrode loop closed and opened), its curves and the area. `tools/datasheet.py` typed it out from the CI run named at its top, with `doc/characterisation.csv` from `make characterise` and the model records from `make model-records`.
+
+Malbiq has no logic, so no RTL, OpenROAD flow or logic fault belongs to it. Its planted faults are two circuit faults, `cascode_on_vb1` in the Gm1 netlist and `cl_units` in the capacitor block, and one layout fault, `m6_well_on_vf`.
 
 ## Blocks
 
@@ -110,7 +114,7 @@ The benches in `benches/` are plain ngspice decks around the fixture of `benches
 
 Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, and the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes. The boost_block bench walks out above and below vref and back and gives the slew boost's trip edge, release edge and current at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
 
-The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
+Two planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In a work-tree run of the patched copy at tt, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' from 10,331 to 16,366 Hz. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
 
 ## Set-up and sign-off
 
