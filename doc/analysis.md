@@ -79,3 +79,45 @@ The driver senses the input common mode at the Gm1 gates with a pMOS differentia
 | slew boost | comparators with rppd offsets, MIM memories and sg13_hv mirror outputs on vint, off inside ±0.25 V of out − vref | boost_edge, boost_release, boost_current, thd_pct at ff_hot, vint_leakage, make powerup and make step |
 | static start-up | reference with an always-on weak pull-down on its start node, so it has no zero-current DC solution | bias_op_current, bias_op_drift, bias_dip |
 | loops | phase margins of the booster and the bias-electrode loop | boost_loop_pm_deg, vcm_loop_pm_deg, vcm_gain_50hz_db, every corner |
+
+## Supply rejection
+
+The figures here come from `make characterise` on commit 9727ebf with the characterisation benches not yet committed (schematic blocks with the extracted Gm1, `doc/characterisation.csv`). The input-referred supply gain is 0.11 V/V at zero offset at every corner (18.9 to 20.0 dB), 0.18 V/V at +50 mV (15.0 to 15.4 dB) and 0.006 to 0.043 V/V at -50 mV (27.3 to 44.1 dB), the same at 50 Hz and at 1 kHz. Two paths add up to these figures.
+
+- **Wells of the asymmetric pairs.** vf − vwell is the offset loop's own input, and it reaches out through GmPA / Gout (23.7 at tt, model parameters of `make model-records`). vwell comes from an rppd divider and follows 0.73 of vdd. In the band the integrator holds vint, so vf follows vdd through the Miller stage's rppd load against its device, about 0.13 of vdd. The two wells therefore move apart by 0.60 of any ripple, which gives 0.6 × 23.7 = 14 V/V at out and 0.11 V/V at the input. This path does not depend on the offset.
+- **Tail set current.** The tail copies a diode whose current is (vdd − VSG) / R of its 424 kΩ rppd, so the tail moves by 1 / 0.76 V = 1.3 of its current per volt of supply, about 44 µA/V at tt. With the pair balanced this is common mode. At ±50 mV the legs split unevenly and part of it reaches out. Its sign follows the sign of the offset, so it adds to the well path at +50 mV and subtracts at -50 mV. At tt the measured figures put it at 0.063 V/V at +50 mV and 0.081 V/V at -50 mV at the input, about 9 V/V or 10 µA/V at out, so roughly a quarter of the tail change reaches out.
+
+A row of at least 60 dB asks for 1 mV/V at the input at every offset, so the well path must fall by a factor of about 220 and the tail path by about 160, each with room for the other. In terms of the wells, vf − vwell may then move by no more than 0.5% of the supply ripple (0.001 × 125 / 23.7), over corners and over the offset range, where vf moves by ±0.27 V.
+
+## Mains test at offset
+
+The test places a 10 V rms, 50 Hz generator through 200 pF on the body, which is otherwise floating, with 51 kΩ ∥ 47 nF in one input lead only and in the bias electrode. The budget below is worked out by hand from the figures reported for commit 8a4c207 (AC analysis and one transient at -50 mV, tt, schematic blocks with the extracted Gm1); we have not rerun that bench.
+
+| term | value | how |
+|---|---|---|
+| generator current into the body | 0.63 µA rms, 0.89 µA peak | 10 V × 2π × 50 Hz × 200 pF, since the body stays near ground |
+| drop across the bias electrode | 26 mV rms, 72 mV p-p | 0.63 µA × \|51 kΩ ∥ 47 nF\| (40.7 kΩ) |
+| loop gain at 50 Hz | 48 dB (vcm_gain_50hz_db, 47.6 to 49.8 dB) | single pole on the body's capacitance |
+| input common mode with the loop closed | 83 to 116 mV p-p | reported, 48 to 51 dB below the unloaded body |
+| intrinsic CMRR at ±50 mV | 25.2 to 28.7 dB | `doc/characterisation.csv`, 30 samples |
+| differential error from the intrinsic CMRR | about 4 mV p-p at -50 mV | 100 mV p-p / 22 |
+| imbalance term | about 20 µV p-p | 100 mV p-p × 40.7 kΩ / 214 MΩ, the common-mode input impedance at 50 Hz at tt |
+| limit | 1 mV p-p at the input | |
+
+The imbalance term is small because the inputs present over 90 MΩ at 50 Hz at every corner. The error is set by the common mode that the loop leaves and the intrinsic CMRR at offset. At -50 mV the product must rise by at least 13 dB, plus margin for ss_cold, where the reported figure is 5.90 mV p-p, so 17 dB.
+
+Two ways were weighed:
+
+- **Intrinsic CMRR.** It is set by the output conductance of the input devices squeezed at offset and by the body effect of the bulk-driven pairs (the cmrr_intrinsic row in `signoff/pending`, three recorded attempts). A gain of 17 dB there would need a change in Gm1 and so a new layout.
+- **Loop gain at 50 Hz.** A second integrator in the driver with a zero below the crossover raises the gain at 50 Hz by 20 log(f_zero / 50 Hz) without moving the crossover. A zero at 500 Hz gives 20 dB, and the phase at the 13 kHz crossover falls by only about 2°. This is cheaper and leaves Gm1 and its layout alone.
+
+The loop must also carry the generator's current. Read from its netlist, the driver sources at most the 1.5 µA of its two sense tails at vcm and sinks at most their mirrored current, so it has only 1.7 times the 0.89 µA peak, and a sub-microampere second stage would slew. In the test the body has no capacitance of its own to earth, so the body's 200 pF is no longer the loop's dominant pole. The phase margin must be shown with the body's capacitance to earth absent and at 200 pF.
+
+## Plan of changes for supply and mains rejection
+
+| item | change | covered by |
+|---|---|---|
+| well bias | vwell from a diode-connected replica of the Miller stage: the same sg13_hv nMOS unit at the same current density on the same rppd load, sized so that its level equals vf at zero offset. Its filter capacitor is split between vdd and ground in the replica's own supply ratio, so that the filter keeps the tracking above its corner. | psrr_50hz_db, psrr_1khz_db at -50, 0 and +50 mV, every corner; noise_uvrms |
+| tail set current | the tail diode's set current no longer flows from vdd − VSG through rppd. The diode is fed from a ground-referenced nMOS sink whose gate is a VGS / R cell of its own, so that no reference noise enters and vdd reaches the tail only through the sink's output conductance. | the same rows at ±50 mV; noise_uvrms at ±50 mV |
+| driver | a second stage with an integrator and a zero near 500 Hz, and an output stage of a few µA, in class AB or with its bias set well above 0.89 µA | a mains bench of our own at -50, 0 and +50 mV, every corner, at most 1 mV p-p at the input; vcm_gain_50hz_db; vcm_loop_pm_deg over wet and dry electrodes with the body's capacitance absent and at 200 pF; a transient of 10 periods at -50 mV at one corner |
+| budgets | supply current within 50 µA at tt with the added stages, noise within 4 µVrms | supply_current_ua, noise_uvrms |
