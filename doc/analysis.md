@@ -84,10 +84,10 @@ The driver senses the input common mode at the Gm1 gates with a pMOS differentia
 
 The figures here come from `make characterise` on commit 9727ebf with the characterisation benches not yet committed (schematic blocks with the extracted Gm1, `doc/characterisation.csv`). The input-referred supply gain is 0.11 V/V at zero offset at every corner (18.9 to 20.0 dB), 0.18 V/V at +50 mV (15.0 to 15.4 dB) and 0.006 to 0.043 V/V at -50 mV (27.3 to 44.1 dB), the same at 50 Hz and at 1 kHz. Two paths add up to these figures.
 
-- **Wells of the asymmetric pairs.** vf − vwell is the offset loop's own input, and it reaches out through GmPA / Gout (23.7 at tt, model parameters of `make model-records`). vwell comes from an rppd divider and follows 0.73 of vdd. In the band the integrator holds vint, so vf follows vdd through the Miller stage's rppd load against its device, about 0.13 of vdd. The two wells therefore move apart by 0.60 of any ripple, which gives 0.6 × 23.7 = 14 V/V at out and 0.11 V/V at the input. This path does not depend on the offset.
-- **Tail set current.** The tail copies a diode whose current is (vdd − VSG) / R of its 424 kΩ rppd, so the tail moves by 1 / 0.76 V = 1.3 of its current per volt of supply, about 44 µA/V at tt. With the pair balanced this is common mode. At ±50 mV the legs split unevenly and part of it reaches out. Its sign follows the sign of the offset, so it adds to the well path at +50 mV and subtracts at -50 mV. At tt the measured figures put it at 0.063 V/V at +50 mV and 0.081 V/V at -50 mV at the input, about 9 V/V or 10 µA/V at out, so roughly a quarter of the tail change reaches out.
+- **Wells of the asymmetric pairs.** vf − vwell is the offset loop's own input, and it reaches out through GmPA / Gout (23.7 at tt, model parameters of `make model-records`). vwell comes from an rppd divider and follows 0.73 of vdd. In the band the integrator holds vint, so vf follows vdd through the Miller stage's rppd load against its device, about 0.13 of vdd. The two wells therefore move apart by 0.60 of any ripple at zero offset, which gives 0.6 × 23.7 = 14 V/V at out and 0.11 V/V at the input. The Miller stage's coefficient depends on the drop across its load and so on the offset (design review P1): about 0.42 to 0.71 at -50 mV and 0.08 to 0.09 at +50 mV, by hand from the operating points. At -50 mV it nearly meets the divider's 0.73, which is why -50 mV reads best.
+- **Tail set current.** The tail copies a diode whose current is (vdd − VSG) / R of its 424 kΩ rppd, so the tail moves by 1 / 0.76 V = 1.3 of its current per volt of supply, about 44 µA/V at tt. With the pair balanced this is common mode. At ±50 mV the legs split unevenly and part of it reaches out. Its sign follows the sign of the offset, so it adds to the well path at +50 mV and subtracts at -50 mV. With a tenth of the tail change at out this path is about 0.03 V/V at the input. The rest of the change between the three offsets belongs to the well path above and to the other bias lines that place the supply across the stack (design review P6).
 
-A row of at least 60 dB asks for 1 mV/V at the input at every offset, so the well path must fall by a factor of about 220 and the tail path by about 160, each with room for the other. In terms of the wells, vf − vwell may then move by no more than 0.5% of the supply ripple (0.001 × 125 / 23.7), over corners and over the offset range, where vf moves by ±0.27 V.
+A row of at least 60 dB asks for 1 mV/V at the input at every offset, so the well path must fall by a factor of about 220 at zero offset and more at -50 mV, and the tail path by about 60, each with room for the others. In terms of the wells, vf − vwell may then move by no more than 0.5% of the supply ripple (0.001 × 125 / 23.7), over corners and over the offset range, where vf moves by ±0.27 V.
 
 ## Mains test at offset
 
@@ -121,3 +121,5 @@ The loop must also carry the generator's current. Read from its netlist, the dri
 | tail set current | the tail diode's set current no longer flows from vdd − VSG through rppd. The diode is fed from a ground-referenced nMOS sink whose gate is a VGS / R cell of its own, so that no reference noise enters and vdd reaches the tail only through the sink's output conductance. | the same rows at ±50 mV; noise_uvrms at ±50 mV |
 | driver | a second stage with an integrator and a zero near 500 Hz, and an output stage of a few µA, in class AB or with its bias set well above 0.89 µA | a mains bench of our own at -50, 0 and +50 mV, every corner, at most 1 mV p-p at the input; vcm_gain_50hz_db; vcm_loop_pm_deg over wet and dry electrodes with the body's capacitance absent and at 200 pF; a transient of 10 periods at -50 mV at one corner |
 | budgets | supply current within 50 µA at tt with the added stages, noise within 4 µVrms | supply_current_ua, noise_uvrms |
+
+A reading of this plan (design review P1 to P12) found it short in three places. A replica of the Miller stage cannot track vf at offset, because vf's own supply coefficient moves with the offset. Its level does not fit vf's range at -50 mV at the slow corners. And the bias lines of the stack (the driver's target, vb1, vcp and the tail's drain) place the supply across the devices at offset with coefficients of 0.4 to 0.8, which the intrinsic CMRR passes at 34 to 44 dB. The next step is therefore a what-if analysis with each bias branch on a supply of its own, at ±50 mV at tt and ss_cold, before any circuit is chosen. The plan table above stands as it was read, and none of it has been built.
