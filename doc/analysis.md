@@ -123,3 +123,31 @@ The loop must also carry the generator's current. Read from its netlist, the dri
 | budgets | supply current within 50 µA at tt with the added stages, noise within 4 µVrms | supply_current_ua, noise_uvrms |
 
 A reading of this plan (design review P1 to P12) found it short in three places. A replica of the Miller stage cannot track vf at offset, because vf's own supply coefficient moves with the offset. Its level does not fit vf's range at -50 mV at the slow corners. And the bias lines of the stack (the driver's target, vb1, vcp and the tail's drain) place the supply across the devices at offset with coefficients of 0.4 to 0.8, which the intrinsic CMRR passes at 34 to 44 dB. The next step is therefore a what-if analysis with each bias branch on a supply of its own, at ±50 mV at tt and ss_cold, before any circuit is chosen. The plan table above stands as it was read, and none of it has been built.
+
+### Supply paths by block
+
+To split the paths before choosing circuits, `benches/psrr_paths.sp` puts each block of the preamplifier on a supply pin of its own, all at vdd for DC, and applies the ripple to one block at a time at 50 Hz. Each figure is that block's input-referred supply gain in mV/V, projected on the phase of the whole, so the blocks add up to the whole within 1 mV/V. The runs are `signoff sim tools/characterise.toml psrr_paths --corner C` on commit 99c9d05 (schematic blocks with the extracted Gm1, work-tree runs). The reference and Gm2 stay below 2 mV/V everywhere and are left out of the table.
+
+| corner | offset | whole | replicas | Gm1 core | Gmf | driver |
+|---|---|---|---|---|---|---|
+| tt | -50 mV | 30.7 | 472.9 | -395.9 | -80.3 | 34.7 |
+| tt | 0 | 112.0 | 116.6 | 21.0 | -24.7 | -0.9 |
+| tt | +50 mV | 175.4 | -201.0 | 431.8 | -20.7 | -35.1 |
+| ss_cold | -50 mV | 6.3 | 504.6 | -438.1 | -100.5 | 41.0 |
+| ss_cold | 0 | 108.6 | 116.1 | 16.1 | -22.8 | -0.6 |
+| ss_cold | +50 mV | 178.9 | -234.0 | 472.8 | -19.2 | -41.2 |
+| ss_hot | -50 mV | 19.8 | -390.1 | 328.0 | 124.8 | -44.0 |
+| ss_hot | 0 | 100.3 | 81.4 | 48.5 | -26.2 | -3.3 |
+| ss_hot | +50 mV | 169.4 | -151.3 | 385.3 | -21.6 | -43.7 |
+| ff_hot | -50 mV | 43.0 | 397.5 | -314.1 | -71.0 | 31.3 |
+| ff_hot | 0 | 113.1 | 67.2 | 74.8 | -27.4 | -1.4 |
+| ff_hot | +50 mV | 172.2 | -175.5 | 400.9 | -23.3 | -30.1 |
+
+The signs at ss_hot and -50 mV are flipped because the whole itself changes phase there.
+
+- At zero offset the replica block (the well divider and the tail diode) sets most of the figure, 67 to 117 mV/V, as the analysis above expects. The Gm1 core adds 16 to 75 mV/V and Gmf's Miller load takes off about 25.
+- At ±50 mV the Gm1 core alone passes 314 to 473 mV/V, because its tail moves with vdd against a fixed vtail, and the tail diode in the replica block cancels most of it. The whole is the small difference of two terms about ten times larger, so the supply rejection at offset hinges on how well the tail and its diode follow vdd together. That asks for a tail current that does not move with vdd at all, not a better match (design review P7 and P8).
+- The driver's path is 30 to 44 mV/V at ±50 mV and below 4 at zero, as P6 predicts from its target following 0.8 of vdd. It must fall about fortyfold.
+- Gmf's path moves from about -25 mV/V at zero and +50 mV to -71 to +125 mV/V at -50 mV, the offset-dependent coefficient of the Miller stage of P1.
+
+So every path but the reference's and Gm2's must fall by a factor of 30 to 500 for a 60 dB row, and the largest, the tail at offset, calls for a supply-independent tail current with its noise kept off the input.
