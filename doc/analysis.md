@@ -126,7 +126,7 @@ A reading of this plan (design review P1 to P12) found it short in three places.
 
 ### Supply paths by block
 
-To split the paths before choosing circuits, `benches/psrr_paths.sp` puts each block of the preamplifier on a supply pin of its own, all at vdd for DC, and applies the ripple to one block at a time at 50 Hz. Each figure is that block's input-referred supply gain in mV/V, projected on the phase of the whole, so the blocks add up to the whole within 1 mV/V. The runs are `signoff sim tools/characterise.toml psrr_paths --corner C` on commit 99c9d05 (schematic blocks with the extracted Gm1, work-tree runs). The reference and Gm2 stay below 2 mV/V everywhere and are left out of the table.
+To split the paths before choosing circuits, `benches/psrr_paths.sp` puts each block of the preamplifier on a supply pin of its own, all at vdd for DC, and applies the ripple to one block at a time at 50 Hz. Each figure is that block's input-referred supply gain in mV/V, projected on the phase of the whole, so the blocks add up to the whole within 1 mV/V. The runs are `signoff sim tools/characterise.toml psrr_paths --corner C` on commit 99c9d05 with the deck not yet committed (schematic blocks with the extracted Gm1). The reference and Gm2 stay below 2 mV/V everywhere and are left out of the table.
 
 | corner | offset | whole | replicas | Gm1 core | Gmf | driver |
 |---|---|---|---|---|---|---|
