@@ -860,11 +860,11 @@ def integrator_notes(records):
     direction = "out of" if all(value < 0 for value in currents) else "into or out of"
     rejection = min(rejections)
     return ["",
-            f"The input bias current flows {direction} the pins and reaches {current_na:.1f} nA at worst. Through a 10 MΩ "
+            f"The input bias current flows {direction} the pins and reaches {current_na:.1f} nA at worst in the runs above. By hand, through a 10 MΩ "
             f"dry electrode it would drop {current_na * 10:.0f} mV, which adds to the electrode offset that the loop must "
             "cancel within ±50 mV, so a dry electrode must be judged against that range.",
             "",
-            f"Supply rejection is low, {rejection:.1f} dB at worst, so 1 mV of ripple on vdd appears as about "
+            f"Supply rejection is low, {rejection:.1f} dB at worst in the runs above, so 1 mV of ripple on vdd appears as about "
             f"{1e3 / 10 ** (rejection / 20):.0f} µV at the input. A quiet, separate supply is needed until the "
             "well biases follow vdd together, which `signoff/pending` lists as open."]
 

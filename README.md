@@ -20,7 +20,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit ec6f6e5 with an empty HOME (SIGNOFF PASS for both configurations, 136 tests passed, 9 min 36 s for the whole CI job on 8 cores). The commits after it change only documents. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
+Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit ec6f6e5 with an empty HOME (SIGNOFF PASS for both configurations, 136 tests passed, 9 min 36 s for the whole CI job on 8 cores). The commits after it change no design file and no bench of `signoff/preamp.toml`. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -55,6 +55,8 @@ Every figure in this table comes from the `signoff run signoff/preamp.toml` that
 | boost_edge | ≥ 0.25 | V | 0.266 | 0.2923 | 0.3278 | 0.2668 | met |
 | boost_release | ≤ 0.2 | V | 0.1156 | 0.1272 | 0.1429 | 0.1163 | met |
 | boost_current | ≥ 1 | nA | 3.108 | 2.902 | 3.775 | 3.77 | met |
+
+In the CI run of d6275e2, `signoff run signoff/gm1.toml` passed with zero DRC errors and an LVS match, and its gain bench gave 42.00 dB at tt, 41.92 at ss_cold, 41.27 at ss_hot and 41.87 at ff_hot (its values.csv marks them as layout). On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since, and the CI run of ec6f6e5 passed signoff/gm1.toml again.
 
 The figures below come from the same run, with the extracted Gm1 (offset and noise benches, tail and supply current at zero offset).
 
@@ -106,7 +108,7 @@ Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench
 
 The `model` bench of `signoff/preamp.toml` fits the model at the corner it runs at, from block decks on the run's netlist: `benches/model_gm1.sp` (Gm1, GmPA, Gout1, output capacitance and output-current noise, with vf nulled), `benches/model_gm2.sp`, `benches/model_gmf.sp` (Gmf, its full scale, its output conductance and Miller gain, the integrating capacitance and the noise at vf), `benches/model_caps.sp` and the boost bench. It then runs the AC deck of the whole preamplifier and prints model_f_high_error_pct, the one row on the model, with the model's gain, edges, noise and recovery times beside it. The load at out is CL with the output capacitances of Gm1, Gm2 and Gmf and the wire estimate of `design/preamp.spice`; the next stage's gate is left out.
 
-`make model-records` writes the records too long for CI into `doc/model/`: THD against input amplitude from 0.5 to 10 mVpp (from the DC transfer curves of Gm1 and Gm2, with vf held), the gain from -60 to +60 mV of offset in 5 mV steps, the noise density from 0.1 Hz to 100 kHz and the settling curves, with the transistor THD at 2 mVpp beside the model's. In that run (commit 0d976d4) the model's upper edge lies 0.96 to 1.22% above the transistors', its gain within 0.01 dB and its noise within 0.04 uVrms of the transistor figures at zero offset, and its THD at 2 mVpp is 0.245% against 0.255% at tt. The model's THD reads about half the transistors' at the hot corners (0.237 against 0.450% at ss_hot), because it keeps vf and the bias lines still. Its step recovery agrees with `make step` at tt and ff_hot (4.7 and 9.7 ms against 4.2 and 11.0 ms at tt), but not where the boost releases far from vref + 0.1 V (288 ms against 28.3 ms at ss_hot for +50 mV). There the model stops the boost at once at its release edge and holds Gmf at the current it gives at ±0.09 V, while the transistors' boost and Gmf both keep pushing.
+`make model-records` writes the records too long for CI into `doc/model/`: THD against input amplitude from 0.5 to 10 mVpp (from the DC transfer curves of Gm1 and Gm2, with vf held), the gain from -60 to +60 mV of offset in 5 mV steps, the noise density from 0.1 Hz to 100 kHz and the settling curves, with the transistor THD at 2 mVpp beside the model's. In that run (`make model-records` on commit 0d976d4, model figures against the AC and THD decks of schematic blocks with the extracted Gm1 in the same run) the model's upper edge lies 0.96 to 1.22% above the transistors', its gain within 0.01 dB of theirs, and its THD at 2 mVpp is 0.245% against 0.255% at tt. Its noise at zero offset lies within 0.04 uVrms of the noise bench of the CI run named under Results. The model's THD reads about half the transistors' at the hot corners (0.237 against 0.450% at ss_hot). We expect the cause to be that the model keeps vf and the bias lines still, but no run has checked it. Its step recovery agrees with `make step` on commit 9f563f9 (schematic blocks with the extracted Gm1) at tt and ff_hot, 4.7 and 9.7 ms against 4.2 and 11.0 ms at tt, but not where the boost releases far from vref + 0.1 V, 288 ms against 28.3 ms at ss_hot for +50 mV. The model stops the boost at once at its release edge and holds Gmf at the current it gives at ±0.09 V, and we expect that the transistors' boost and Gmf keep pushing past those points, which no run has shown yet.
 
 ## Verification
 
@@ -114,7 +116,7 @@ The benches in `benches/` are plain ngspice decks around the fixture of `benches
 
 Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, and the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes. The boost_block bench walks out above and below vref and back and gives the slew boost's trip edge, release edge and current at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
 
-Two planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In a work-tree run of the patched copy at tt, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' from 10,331 to 16,366 Hz. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
+Two planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In one run of the model bench at tt (`signoff sim`) on a patched copy of the files of commit 36a69ee, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' (schematic blocks with the extracted Gm1) from 10,331 to 16,366 Hz. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
 
 ## Set-up and sign-off
 

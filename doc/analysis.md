@@ -97,9 +97,9 @@ The test places a 10 V rms, 50 Hz generator through 200 pF on the body, which is
 |---|---|---|
 | generator current into the body | 0.63 µA rms, 0.89 µA peak | 10 V × 2π × 50 Hz × 200 pF, since the body stays near ground |
 | drop across the bias electrode | 26 mV rms, 72 mV p-p | 0.63 µA × \|51 kΩ ∥ 47 nF\| (40.7 kΩ) |
-| loop gain at 50 Hz | 48 dB (vcm_gain_50hz_db, 47.6 to 49.8 dB) | single pole on the body's capacitance |
+| loop gain at 50 Hz | 48 dB (vcm_gain_50hz_db, 47.6 to 49.8 dB over the corners in the CI run of ec6f6e5) | single pole on the body's capacitance |
 | input common mode with the loop closed | 83 to 116 mV p-p | reported, 48 to 51 dB below the unloaded body |
-| intrinsic CMRR at ±50 mV | 25.2 to 28.7 dB | `doc/characterisation.csv`, 30 samples |
+| intrinsic CMRR at ±50 mV | 25.2 to 28.7 dB | `doc/characterisation.csv`, 30 samples, `make characterise` on 9727ebf |
 | differential error from the intrinsic CMRR | about 4 mV p-p at -50 mV | 100 mV p-p / 22 |
 | imbalance term | about 20 µV p-p | 100 mV p-p × 40.7 kΩ / 214 MΩ, the common-mode input impedance at 50 Hz at tt |
 | limit | 1 mV p-p at the input | |

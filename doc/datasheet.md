@@ -126,9 +126,9 @@ These figures lie outside the specification and were measured with the same fixt
 | CMRR at 50 Hz, bias-electrode loop open | -50 mV in the bias electrode | 46.81 | 59.54 | 65.65 | dB | all | schematic blocks, extracted Gm1 | 17, 18, 19, 20 |
 | CMRR at 50 Hz, bias-electrode loop open | +50 mV in the bias electrode | 46.80 | 59.52 | 65.64 | dB | all | schematic blocks, extracted Gm1 | 17, 18, 19, 20 |
 
-The input bias current flows out of the pins and reaches 6.6 nA at worst. Through a 10 MΩ dry electrode it would drop 66 mV, which adds to the electrode offset that the loop must cancel within ±50 mV, so a dry electrode must be judged against that range.
+The input bias current flows out of the pins and reaches 6.6 nA at worst in the runs above. By hand, through a 10 MΩ dry electrode it would drop 66 mV, which adds to the electrode offset that the loop must cancel within ±50 mV, so a dry electrode must be judged against that range.
 
-Supply rejection is low, 14.9 dB at worst, so 1 mV of ripple on vdd appears as about 179 µV at the input. A quiet, separate supply is needed until the well biases follow vdd together, which `signoff/pending` lists as open.
+Supply rejection is low, 14.9 dB at worst in the runs above, so 1 mV of ripple on vdd appears as about 179 µV at the input. A quiet, separate supply is needed until the well biases follow vdd together, which `signoff/pending` lists as open.
 
 ## Recovery
 

@@ -97,6 +97,6 @@ What failed on the way to attempt 5, with its cause and fix:
 
 ## Model
 
-- The first settling model held out at its quasi-static value (Gm1 step + GmPA shift) / Gout. At tt it gave 126 to 146 ms for a ±50 mV electrode step, against 4.2 and 11.0 ms from the transistors in `make step`. While the boost slews vf, out moves at about 600 V/s and lags its quasi-static value by that rate times CL/Gout (15 us), about 10 to 20 mV. When the boost clears at 0.116 V, out is already bound for a point below vref + 0.1 V, so the transistors never wait for Gmf's own 0.6 pA to cover the last 16 mV. The model now keeps the upper pole in the settling and takes the boost's current, edge and release on each side from the boost bench. At tt it gives 6.5 and 9.7 ms (model bench, work-tree run).
-- The first model took the smaller boost current of the two sides for both. The high side delivers 6.5 nA and the low side 3.1 nA at tt, so the step toward the supply came out twice as slow as the transistors.
-- At ss_cold the Gmf deck of the model found no operating point with the reference on its own supply (timestep too small in the reference's diode stack). The model's block decks now start from nodesets walked from 27 C to the corner's temperature, as the preamplifier benches do. The same deck's full-scale sweep then read -8.4 nA at vref - 0.09 V, because a sweep that starts beyond the release edge finds the boost's memories in either state. Each sweep now starts at vref and walks outward.
+- The first settling model held out at its quasi-static value (Gm1 step + GmPA shift) / Gout. At tt it gave 126 and 142 ms for a ±50 mV electrode step (model bench, work-tree run), against 4.2 and 11.0 ms from the transistors in `make step` on commit 9f563f9. By hand, while the boost slews vf, out moves at about 600 V/s and lags its quasi-static value by that rate times CL/Gout (15 us), about 10 to 20 mV. When the boost clears at 0.116 V, out is already bound for a point below vref + 0.1 V, so the transistors never wait for Gmf's own 0.6 pA to cover the last 16 mV. The model now keeps the upper pole in the settling and takes the boost's current, edge and release on each side from the boost bench. At tt it gives 4.7 and 9.7 ms (model bench, work-tree run on commit 0d976d4, model figures).
+- The first model took the smaller boost current of the two sides for both. The high side delivers 6.5 nA and the low side 3.1 nA at tt (boost bench in a work-tree run of the model bench), so the model slewed toward the supply at half the high side's current.
+- At ss_cold the Gmf deck of the model found no operating point with the reference on its own supply (timestep too small in the reference's diode stack). The model's block decks now start from nodesets walked from 27 C to the corner's temperature, as the preamplifier benches do. The same deck's full-scale sweep then read -8.4 nA at vref - 0.09 V in a work-tree run at ss_cold, because a sweep that starts beyond the release edge finds the boost's memories in either state. Each sweep now starts at vref and walks outward.
