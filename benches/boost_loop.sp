@@ -9,11 +9,11 @@ Malbiq gain-boosted cascode loop phase margin
 * place. The booster is found by its nets, since extraction renumbers the devices.
 .subckt preamp_boost inp inn vcm vref out vdd vss
 xbias vbn vbp vdd vss bias
-xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
+xreplica vtail vb1 vcp vcn vbl vbn vbp vdd vss gm1_replica
 xdriver inp inn vcm vbn vbp vdd vss vcm_driver
 xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd vss gm1_broken
 xgm2 vref out out vbn vbp vdd vss gm2
-xgmf out vref vint vf vbn vbp vdd vss gmf
+xgmf out vref vint vf vwell vbn vbp vdd vss gmf
 xcaps out vf vint vss caps
 xwire_out out vss cparasitic c=60f
 xwire_vf vf vss cparasitic c=80f

@@ -28,15 +28,20 @@ einn inn common_shifted difference 0 -0.5
 * OUTPUT AND NULL
 * The integrator on the current in vout sets vf for zero output current in .op.
 * It moves vf by 0.16 V per A at 1 Hz, so the 1 Hz figures see vf as fixed.
-* The tanh keeps vf between 0.48 V and 1.28 V, to avoid false solutions with the wells far out of range.
+* The tanh keeps vf between 0.38 V and 1.18 V, to avoid false solutions with the wells far out of range.
 vout out 0 dc {vref} ac 0
 fnull integrator 0 vout 1
 cnull integrator 0 1
 rnull integrator 0 1e9
-efollow vf_drive 0 vol='0.88 + 0.4 * tanh(v(integrator) / 0.4)'
+efollow vf_drive 0 vol='0.78 + 0.4 * tanh(v(integrator) / 0.4)'
 vwell_drive vf vf_drive dc 0 ac 0
 
-xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd 0 gm1_replica
+* WELL BIAS STAND-IN
+* The Gmf block's well diode on a plain copy of vbn, without its cascode.
+xwell_diode vwell vwell vdd vdd sg13_lv_pmos w=160u l=20u ng=16
+xwell_sink vwell vbn 0 0 sg13_lv_nmos w=40u l=10u ng=4
+
+xreplica vtail vb1 vcp vcn vbl vbn vbp vdd 0 gm1_replica
 xdriver inp inn vcm vbn vbp vdd 0 vcm_driver
 xdut inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd 0 gm1
 

@@ -15,32 +15,32 @@ vinp inp 0 0.48
 vinn inn 0 0.48
 
 * INTEGRATOR WITH 100 PF CF
-xdut inp inn vint vf vbn vbp vdd 0 gmf
+xdut inp inn vint vf vwell vbn vbp vdd 0 gmf
 xcf vint vf cap_cmim w=258.2u l=258.2u
 
 * VINT HOLD
-* A servo holds vint at the level that puts vf on vtarget, the quiet well bias.
-* Its current is then the sum of every current into vint other than Cf.
-vtarget target 0 0.72
-vbase base 0 0.5
-eservo hold base vf target 1000
+* A servo holds vint at the level that puts vf on vtarget, near the block's own well bias.
+* Its current is then the sum of every current into vint other than Cf. Its output stays
+* between the rails, so that a target out of vf's range leaves the pMOS off or fully on.
+vtarget target 0 0.76
+eservo hold 0 vol='0.6 + 0.6 * tanh(1000 * (v(vf) - v(target)) / 0.6)'
 vhold hold vint 0
 
 .control
 set num_threads=1
-save vint vf i(vhold) i(vsupply) @n.xdut.xcs.nsg13_hv_nmos[gm]
+save vint vf vwell i(vhold) i(vsupply) @n.xdut.xcs.nsg13_hv_pmos[gm]
 
 * OPERATING POINT, INPUTS SHORTED
 op
 let idd_ua = -i(vsupply) * 1e6
-let integrator_gm_us = @n.xdut.xcs.nsg13_hv_nmos[gm] * 1e6
+let integrator_gm_us = @n.xdut.xcs.nsg13_hv_pmos[gm] * 1e6
 let ileak_vint_pa = abs(i(vhold)) * 1e12
 let vint_op = v(vint)
 if integrator_gm_us <= 0
   echo "error: Miller stage off"
   quit 1
 end
-if abs(v(vf) - 0.72) > 0.01
+if abs(v(vf) - 0.76) > 0.01
   echo "error: vint servo did not settle"
   quit 1
 end
@@ -48,6 +48,8 @@ echo "idd_ua = $&idd_ua"
 echo "integrator_gm_us = $&integrator_gm_us"
 echo "ileak_vint_pa = $&ileak_vint_pa"
 echo "vint_v = $&vint_op"
+let vwell_v = v(vwell)
+echo "vwell_v = $&vwell_v"
 
 * TRANSCONDUCTANCE AND FULL SCALE
 * The sweep stays inside the boost's release edges. Between release and trip its memory node
@@ -79,7 +81,7 @@ echo "gmf_full_scale_pa = $&gmf_full_scale_pa"
 * Miller stage still multiplies Cf by three quarters of its value.
 alter vinp dc = 0.48
 dc vtarget 0.02 1.24 0.01
-let gain = abs(deriv(v(vf)) / deriv(v(vint)))
+let gain = abs(deriv(v(vf))) / (abs(deriv(v(vint))) + 1e-9)
 let vf_low = 2
 let vf_high = -1
 meas dc vf_low find v(vf) when gain=3 cross=1

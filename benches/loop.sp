@@ -10,11 +10,11 @@ Malbiq loop phase margins
 * vf is the low-impedance integrator output and Gm2's inverting input is a gate, so voltage injection holds at both.
 .subckt preamp_loops inp inn vcm vref out vdd vss
 xbias vbn vbp vdd vss bias
-xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
+xreplica vtail vb1 vcp vcn vbl vbn vbp vdd vss gm1_replica
 xdriver inp inn vcm vbn vbp vdd vss vcm_driver
 xgm1 inp inn out vf_wells vwell vb1 vcp vcn vtail tail vbl vdd vss gm1
 xgm2 vref gm2_inn out vbn vbp vdd vss gm2
-xgmf out vref vint vf vbn vbp vdd vss gmf
+xgmf out vref vint vf vwell vbn vbp vdd vss gmf
 xcaps out vf vint vss caps
 xwire_out out vss cparasitic c=60f
 xwire_vf vf vss cparasitic c=80f

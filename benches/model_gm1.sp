@@ -11,7 +11,14 @@ Gm1 for the model: Gm1, GmPA, Gout1, output capacitance, output-current noise an
 * The reference block feeds the replicas and the driver, as in the preamplifier.
 vsupply vdd 0 {vdd}
 xbias vbn vbp vdd 0 bias
-xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd 0 gm1_replica
+xreplica vtail vb1 vcp vcn vbl vbn vbp vdd 0 gm1_replica
+
+* WELL BIAS STAND-IN
+* The Gmf block's well diode on a plain copy of vbn. Its 1 F holds the diode's noise out of the
+* band, because the model takes the noise of vf - vwell from the Gmf block.
+xwell_diode vwell vwell vdd vdd sg13_lv_pmos w=160u l=20u ng=16
+xwell_sink vwell vbn 0 0 sg13_lv_nmos w=40u l=10u ng=4
+cwell_hold vwell vdd 1
 
 * INPUTS
 * The bias-electrode driver sets the common mode at DC only, through a filter far below 0.1 Hz.
@@ -31,7 +38,7 @@ hsense sense 0 vout 1
 fnull integrator 0 vout 1
 cnull integrator 0 1
 rnull integrator 0 1e9 noisy=0
-efollow vf_drive 0 vol='0.88 + 0.4 * tanh(v(integrator) / 0.4)'
+efollow vf_drive 0 vol='0.78 + 0.4 * tanh(v(integrator) / 0.4)'
 vwell_drive vf vf_drive dc 0 ac 0
 xdut inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd 0 gm1
 
@@ -99,9 +106,9 @@ end
 
 * DC TRANSFER
 * vf is frozen at its null, because the offset loop does not follow a signal in the band.
-* With rnull at 1 mOhm the drive reads 0.88 V, and vwell_drive adds the rest.
+* With rnull at 1 mOhm the drive reads 0.78 V, and vwell_drive adds the rest.
 alter rnull = 1e-3
-let vf_shift = vf_null - 0.88
+let vf_shift = vf_null - 0.78
 alter vwell_drive dc = $&vf_shift
 dc vdifference -0.008 0.008 0.0002
 let iout = vout#branch

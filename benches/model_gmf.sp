@@ -17,7 +17,7 @@ xbias vbn vbp vdd 0 bias
 vinp out 0 dc {vref} ac 0
 vinn reference 0 {vref}
 vload load 0 {vref}
-xdut out reference vint vf vbn vbp vdd 0 gmf
+xdut out reference vint vf vwell vbn vbp vdd 0 gmf
 xcaps load vf vint 0 caps
 
 * VINT HOLD
@@ -51,8 +51,9 @@ let gmf_idd_ua = {$plot}.result[0]
 let vint_op = {$plot}.result[1]
 
 * NOISE AT VF, INTEGRATOR OPEN
-* noise runs first after the operating point, so its spectrum is noise1
-noise v(vf) vinp dec 10 0.1 100k
+* noise runs first after the operating point, so its spectrum is noise1. The wells' difference
+* is the offset loop's input, so the well bias's noise is counted here.
+noise v(vf, vwell) vinp dec 10 0.1 100k
 setplot noise1
 wrdata gmf_noise.txt onoise_spectrum
 setplot const

@@ -6,19 +6,22 @@ Malbiq supply paths at 50 Hz: each block on a supply of its own, referred to the
 
 * SPLIT PREAMPLIFIER
 * The blocks and wire loads of design/preamp.spice, each block on a supply pin of its own, so that
-* ripple can reach one block at a time. Every pin sits at vdd for DC.
+* ripple can reach one block at a time. Every pin sits at vdd for DC. The two 0 V sources
+* at Gm1's wells measure how out follows each well.
 .subckt preamp_split inp inn vcm vref out vdd vss vdd_bias vdd_replica vdd_driver vdd_gm1 vdd_gm2 vdd_gmf
 xbias vbn vbp vdd_bias vss bias
-xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd_replica vss gm1_replica
+xreplica vtail vb1 vcp vcn vbl vbn vbp vdd_replica vss gm1_replica
 xdriver inp inn vcm vbn vbp vdd_driver vss vcm_driver
-xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd_gm1 vss gm1
+xgm1 inp inn out vf_wells vwell_wells vb1 vcp vcn vtail tail vbl vdd_gm1 vss gm1
 xgm2 vref out out vbn vbp vdd_gm2 vss gm2
-xgmf out vref vint vf vbn vbp vdd_gmf vss gmf
+xgmf out vref vint vf vwell vbn vbp vdd_gmf vss gmf
 xcaps out vf vint vss caps
 xwire_out out vss cparasitic c=60f
 xwire_vf vf vss cparasitic c=80f
 xwire_vbn vbn vss cparasitic c=40f
 xwire_vbp vbp vdd_bias cparasitic c=40f
+vinject_vf vf_wells vf dc 0 ac 0
+vinject_vwell vwell_wells vwell dc 0 ac 0
 .ends preamp_split
 
 xdut inp inn vcm vref out vdd 0 vdd_bias vdd_replica vdd_driver vdd_gm1 vdd_gm2 vdd_gmf preamp_split
@@ -31,7 +34,7 @@ vripple_gmf vdd_gmf vdd dc 0 ac 0
 
 .control
 set num_threads=1
-save out
+save out xdut.vf xdut.vwell xdut.vf_wells xdut.vwell_wells
 op
 
 * DIFFERENTIAL GAIN
@@ -60,6 +63,45 @@ foreach block bias replica driver gm1 gm2 gmf
   echo "{$block}_mv_per_v = $&share"
   alter vripple_$block ac = 0
   destroy
+end
+
+* GMF SHARE BY WELL MOTION
+* Gmf sets both wells of the asymmetric pairs. With only its pin rippled, the difference
+* vf - vwell is the offset loop's input, while the common motion moves both wells against the
+* sources of M6 to M9, which sit on vb1 from the replica pin. The replica's share cancels that
+* common part once vb1 follows vdd. The difference part is a magnitude, the common part is
+* signed like the shares above.
+foreach well vf vwell
+  alter v.xdut.vinject_$well ac = 1
+  ac lin 1 50 50
+  let gain_$well = v(out) / v(xdut.{$well}_wells)
+  set gain_plot_$well = $curplot
+  alter v.xdut.vinject_$well ac = 0
+end
+let gain_check = min(mag({$gain_plot_vf}.gain_vf), mag({$gain_plot_vwell}.gain_vwell))
+if gain_check < 1
+  echo "error: the well injections did not reach out"
+  quit 1
+end
+alter vripple_gmf ac = 1
+ac lin 1 50 50
+let difference = v(xdut.vf) - v(xdut.vwell)
+let common = (v(xdut.vf) + v(xdut.vwell)) / 2
+let out_difference = ({$gain_plot_vf}.gain_vf - {$gain_plot_vwell}.gain_vwell) / 2 * difference
+let out_common = ({$gain_plot_vf}.gain_vf + {$gain_plot_vwell}.gain_vwell) * common
+let difference_share = 1e3 * mag(out_difference) / $differential
+let common_share = 1e3 * real(out_common * conj({$plot}.whole)) / mag({$plot}.whole) / $differential
+echo "gmf_wells_difference_mv_per_v = $&difference_share"
+echo "gmf_wells_common_mv_per_v = $&common_share"
+alter vripple_gmf ac = 0
+
+* WELL TRACKING UNDER THE WHOLE RIPPLE
+* vf - vwell in percent of the ripple on every pin at once
+alter vsupply ac = 1
+foreach frequency 50 1k
+  ac lin 1 $frequency $frequency
+  let difference_pct = 100 * mag(v(xdut.vf) - v(xdut.vwell))
+  echo "wells_difference_{$frequency}hz_pct = $&difference_pct"
 end
 .endc
 .end

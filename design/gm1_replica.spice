@@ -1,5 +1,5 @@
-* Gm1 replica biases: rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents, well bias from rppd and an sg13_hv diode
-.subckt gm1_replica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss
+* Gm1 replica biases: rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents
+.subckt gm1_replica vtail vb1 vcp vcn vbl vbn vbp vdd vss
 
 * TAIL GATE
 * The tail copies a diode whose current is set by rppd alone, so no reference noise reaches it.
@@ -39,14 +39,4 @@ xcn_cascode_2 cn_1 vcn cn_2 vss sg13_lv_nmos w=10u l=10u
 xcn_cascode_3 cn_2 vcn cn_boost vss sg13_lv_nmos w=10u l=10u
 xcn_boost cn_boost cn_boost vss vss sg13_lv_nmos w=4u l=18u ; copy of the boost device
 
-* WELL BIAS
-* A resistive divider carries no MOS flicker, and 1.5 uA keeps its source resistance near 160 kOhm,
-* because the well bias is a signal input and a high-impedance node also picks up the well capacitance.
-* The tap sits at 0.73 VDD, near the middle of the usable vf range.
-xwell_top vdd vwell vss rppd w=2u l=834u
-xwell_bottom vwell vss vss rppd w=2u l=2253u
-xwell_cap_1 vwell vss cap_cmim w=75u l=75u
-xwell_cap_2 vwell vss cap_cmim w=75u l=75u
-xwell_cap_3 vwell vss cap_cmim w=75u l=75u
-xwire_well vwell vss cparasitic c=200f
 .ends gm1_replica

@@ -1,5 +1,5 @@
-* Gmf: symmetric OTA with series-parallel current division (BINTEP report, section 2.4, eq. 2.54) in sg13_hv, and a Miller integrator (sg13_hv common source)
-.subckt gmf inp inn vint vf vbn vbp vdd vss
+* Gmf: symmetric OTA with series-parallel current division (BINTEP report, section 2.4, eq. 2.54) in sg13_hv, a Miller integrator (sg13_hv pMOS common source on a cascoded sink) and the well bias of Gm1 (lv pMOS diode on a matched sink)
+.subckt gmf inp inn vint vf vwell vbn vbp vdd vss
 
 * OTA BIAS
 * ten unit copies of vbn in series sink about 50 nA
@@ -121,11 +121,30 @@ xmirror_diode mirror mirror vdd vdd sg13_hv_pmos w=0.5u l=10u
 xmirror_out vint mirror vdd vdd sg13_hv_pmos w=0.5u l=10u
 
 * MILLER STAGE
-* the only gate on vint, gm/ID 23 at 1.6 uA, 8000 um2 for flicker
-xcs vf vint vss vss sg13_hv_nmos w=400u l=20u ng=40
-* A poly load keeps flicker and bias-line noise off vf, and its 4kT/R is a tenth of the
-* stage's shot noise. 300 kohm gives 1.6 uA at vf = 0.72 V and a gain of (VDD - vf)/(n UT).
-xload vdd vf vss rppd w=1u l=115u b=9
+* In band vint follows vf through Cf, so the stage is a diode from vdd and vf follows vdd
+* whatever the offset. Its sink is a degenerated copy of vbn, identical to the well bias's
+* sink, so that vbn's ripple and noise reach vf at a third of their undegenerated size.
+xcs vf vint vdd vdd sg13_hv_pmos w=800u l=10u ng=80 ; gm/ID 21 at 2 uA, 8000 um2 for flicker, the only gate on vint
+xcs_cascode vf cascode_gate miller_sink vss sg13_hv_nmos w=40u l=4u ; keeps vf's swing off the sink
+xcs_sink miller_sink vbn miller_degeneration vss sg13_lv_nmos w=40u l=10u ng=4 ; 2.2 uA at tt
+xcs_degeneration miller_degeneration vss vss rppd w=2u l=385u ; 50 kOhm, divides the sink's gm by 3
+
+* WELL BIAS
+* vwell sits one lv pMOS VSG below vdd (0.39 V at tt, 0.32 to 0.45 V over the corners). The
+* diode's gm equals the Miller stage's gm times Cf / (Cf + its gate capacitance to vdd), so
+* a change in the sink currents, from vbn's ripple or noise, moves vf and vwell alike.
+xwell_diode vwell vwell vdd vdd sg13_lv_pmos w=160u l=20u ng=16 ; W/L 8, 3200 um2 for flicker
+xwell_cascode vwell cascode_gate well_sink vss sg13_hv_nmos w=40u l=4u
+xwell_sink well_sink vbn well_degeneration vss sg13_lv_nmos w=40u l=10u ng=4
+xwell_degeneration well_degeneration vss vss rppd w=2u l=385u
+
+* SINK CASCODE BIAS
+* The cascode gate comes from a vbn copy through a local pMOS mirror, not from vbp, so that
+* no line referred to vdd reaches it. Its VGS leaves the sinks about 0.15 V above their resistors.
+xcascode_copy cascode_mirror vbn vss vss sg13_lv_nmos w=1u l=25u ; about 0.17 uA
+xcascode_mirror_diode cascode_mirror cascode_mirror vdd vdd sg13_lv_pmos w=4u l=20u
+xcascode_mirror_copy cascode_gate cascode_mirror vdd vdd sg13_lv_pmos w=4u l=20u
+xcascode_diode cascode_gate cascode_gate vss vss sg13_hv_nmos w=1u l=40u
 
 * SLEW BOOST
 * Outside a window about vref a few nA charge vint in place of Gmf's picoamperes. Four
@@ -225,6 +244,9 @@ xwire_d_n d_n vss cparasitic c=5f
 xwire_mirror mirror vss cparasitic c=2f
 xwire_vint vint vss cparasitic c=10f
 xwire_vf vf vss cparasitic c=20f
+xwire_vwell vwell vss cparasitic c=200f
+xwire_cascode_gate cascode_gate vss cparasitic c=5f
+xwire_cascode_mirror cascode_mirror vss cparasitic c=5f
 xwire_bias_feed bias_feed vss cparasitic c=5f
 xwire_trip_high_idle trip_high_idle vss cparasitic c=2f
 xwire_release_high_idle release_high_idle vss cparasitic c=2f

@@ -3,7 +3,7 @@
 
 * BIAS
 xbias vbn vbp vdd vss bias
-xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
+xreplica vtail vb1 vcp vcn vbl vbn vbp vdd vss gm1_replica
 xdriver inp inn vcm vbn vbp vdd vss vcm_driver
 
 * SIGNAL PATH
@@ -11,7 +11,7 @@ xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd vss gm1
 xgm2 vref out out vbn vbp vdd vss gm2
 
 * OFFSET LOOP
-xgmf out vref vint vf vbn vbp vdd vss gmf
+xgmf out vref vint vf vwell vbn vbp vdd vss gmf
 xcaps out vf vint vss caps
 
 * WIRE LOADS

@@ -11,7 +11,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
        | an rppd-defined diode, bulk-driven asymmetric pairs,    |
        | pMOS cascodes, boosted-cascode nMOS mirror -------------+
        |   wells of M7, M9 <-- vf <-- Miller stage <-- Gmf <-----+ (out, vref)
-       |   wells of M6, M8 <-- vwell (rppd divider, 25 pF)       |
+       |   wells of M6, M8 <-- vwell <-- well diode in Gmf       |
        |                          Cf 100 pF       Gm2 <----------+ (vref, out)
  vref -+-- gates of Gm2 and Gmf only
  bias: constant-gm rppd reference with a static start-up feeds vbn and vbp to Gm2, Gmf and the driver;
@@ -88,10 +88,10 @@ Power-up and recovery are records too long for CI. `make powerup` and `make step
 | block | file | topology |
 |---|---|---|
 | Gm1 | `design/gm1.spice` | pMOS pair with an rppd leg each on a plain tail that copies an rppd-defined diode, bulk-driven asymmetric pairs (alpha 4), pMOS cascodes, nMOS mirror with a gain-boosted output cascode |
-| replica biases | `design/gm1_replica.spice` | rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents, the rppd divider of the well bias |
+| replica biases | `design/gm1_replica.spice` | rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents |
 | bias-electrode driver | `design/vcm_driver.spice` | pMOS differential-difference pair on the Gm1 gates against a replica of the tail, leg and input-device drops, one-stage OTA whose dominant pole is the body's capacitance |
 | Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices |
-| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv common-source Miller stage on an rppd load, slew boost of a few nA into vint once out leaves vref by more than its edge (boost_current and boost_edge in the table), from rppd-offset comparators, MIM-capacitor memories and sg13_hv mirror outputs |
+| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv pMOS common-source Miller stage on a cascoded, degenerated vbn copy, the well bias vwell from an sg13_lv pMOS diode on an identical sink, slew boost of a few nA into vint once out leaves vref by more than its edge (boost_current and boost_edge in the table), from rppd-offset comparators, MIM-capacitor memories and sg13_hv mirror outputs |
 | reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with a static start-up, typed out by `design/bias_gen.py` |
 | capacitors | `design/caps.spice` | cap_cmim arrays of 33 × 33 µm units, 11 for CL and 61 for Cf |
 | preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads between them |
