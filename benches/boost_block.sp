@@ -20,7 +20,7 @@ vinn inn 0 0.48
 
 * INTEGRATING NODE
 * vint is held at 0.5 V, and the boost is the current of vhold
-xdut inp inn vint vf vbn vbp vdd 0 gmf
+xdut inp inn vint vf vwell vbn vbp vdd 0 gmf
 xcf vint vf cap_cmim w=258.2u l=258.2u
 vhold vint 0 0.5
 

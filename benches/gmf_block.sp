@@ -23,7 +23,7 @@ xcf vint vf cap_cmim w=258.2u l=258.2u
 * Its current is then the sum of every current into vint other than Cf. Its output stays
 * between the rails, so that a target out of vf's range leaves the pMOS off or fully on.
 vtarget target 0 0.76
-eservo hold 0 vol='0.6 + 0.6 * tanh(1000 * (v(vf) - v(target)) / 0.6)'
+eservo hold 0 vol='0.6 + 0.6 * tanh(100 * (v(vf) - v(target)) / 0.6)'
 vhold hold vint 0
 
 .control

@@ -125,13 +125,13 @@ xmirror_out vint mirror vdd vdd sg13_hv_pmos w=0.5u l=10u
 * whatever the offset. Its sink is a degenerated copy of vbn, identical to the well bias's
 * sink, so that vbn's ripple and noise reach vf at a third of their undegenerated size.
 xcs vf vint vdd vdd sg13_hv_pmos w=800u l=10u ng=80 ; gm/ID 21 at 2 uA, 8000 um2 for flicker, the only gate on vint
-xcs_cascode vf cascode_gate miller_sink vss sg13_hv_nmos w=40u l=4u ; keeps vf's swing off the sink
+xcs_cascode vf cascode_gate miller_sink vss sg13_hv_nmos w=40u l=4u ; keeps vf's swing off the sink, 160 um2 for flicker
 xcs_sink miller_sink vbn miller_degeneration vss sg13_lv_nmos w=40u l=10u ng=4 ; 2.2 uA at tt
 xcs_degeneration miller_degeneration vss vss rppd w=2u l=385u ; 50 kOhm, divides the sink's gm by 3
 
 * WELL BIAS
-* vwell sits one lv pMOS VSG below vdd (0.39 V at tt, 0.32 to 0.45 V over the corners). The
-* diode's gm equals the Miller stage's gm times Cf / (Cf + its gate capacitance to vdd), so
+* vwell sits one lv pMOS VSG below vdd (0.40 V at tt, 0.34 to 0.45 V over the corners). The
+* diode's gm matches the Miller stage's gm times Cf / (Cf + its gate capacitance to vdd), so
 * a change in the sink currents, from vbn's ripple or noise, moves vf and vwell alike.
 xwell_diode vwell vwell vdd vdd sg13_lv_pmos w=160u l=20u ng=16 ; W/L 8, 3200 um2 for flicker
 xwell_cascode vwell cascode_gate well_sink vss sg13_hv_nmos w=40u l=4u
@@ -144,7 +144,7 @@ xwell_degeneration well_degeneration vss vss rppd w=2u l=385u
 xcascode_copy cascode_mirror vbn vss vss sg13_lv_nmos w=1u l=25u ; about 0.17 uA
 xcascode_mirror_diode cascode_mirror cascode_mirror vdd vdd sg13_lv_pmos w=4u l=20u
 xcascode_mirror_copy cascode_gate cascode_mirror vdd vdd sg13_lv_pmos w=4u l=20u
-xcascode_diode cascode_gate cascode_gate vss vss sg13_hv_nmos w=1u l=40u
+xcascode_diode cascode_gate cascode_gate vss vss sg13_hv_nmos w=1u l=40u ; W/L 0.025, its VGS sits a sink's VDS above the cascodes'
 
 * SLEW BOOST
 * Outside a window about vref a few nA charge vint in place of Gmf's picoamperes. Four
