@@ -37,9 +37,10 @@ efollow vf_drive 0 vol='0.78 + 0.4 * tanh(v(integrator) / 0.4)'
 vwell_drive vf vf_drive dc 0 ac 0
 
 * WELL BIAS STAND-IN
-* The Gmf block's well diode on a plain copy of vbn, without its cascode.
+* The Gmf block's well diode and sink, without the sink's cascode.
 xwell_diode vwell vwell vdd vdd sg13_lv_pmos w=160u l=20u ng=16
-xwell_sink vwell vbn 0 0 sg13_lv_nmos w=40u l=10u ng=4
+xwell_sink vwell vbn well_degeneration 0 sg13_lv_nmos w=40u l=10u ng=4
+xwell_degeneration well_degeneration 0 0 rppd w=2u l=385u
 
 xreplica vtail vb1 vcp vcn vbl vbn vbp vdd 0 gm1_replica
 xdriver inp inn vcm vbn vbp vdd 0 vcm_driver

@@ -14,10 +14,11 @@ xbias vbn vbp vdd 0 bias
 xreplica vtail vb1 vcp vcn vbl vbn vbp vdd 0 gm1_replica
 
 * WELL BIAS STAND-IN
-* The Gmf block's well diode on a plain copy of vbn. Its 1 F holds the diode's noise out of the
-* band, because the model takes the noise of vf - vwell from the Gmf block.
+* The Gmf block's well diode and sink, without the sink's cascode. Its 1 F holds their noise
+* out of the band, because the model takes the noise of vf - vwell from the Gmf block.
 xwell_diode vwell vwell vdd vdd sg13_lv_pmos w=160u l=20u ng=16
-xwell_sink vwell vbn 0 0 sg13_lv_nmos w=40u l=10u ng=4
+xwell_sink vwell vbn well_degeneration 0 sg13_lv_nmos w=40u l=10u ng=4
+xwell_degeneration well_degeneration 0 0 rppd w=2u l=385u
 cwell_hold vwell vdd 1
 
 * INPUTS

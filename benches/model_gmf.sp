@@ -23,12 +23,12 @@ xcaps load vf vint 0 caps
 * VINT HOLD
 * A servo holds vint at the level that puts vf on vtarget, its level in the preamplifier, because
 * the Miller gain and so the integrating capacitance follow vf.
-* It reaches vint through 1 PH, a short at DC. Its gain of 1000 still feeds back 2.5% of the
-* open integrator at 0.1 Hz and less above, so vint is free in the band
-* so the noise at vf is that of the open integrator.
+* It reaches vint through 1 PH, a short at DC. Its gain of 100 feeds back a fraction of a
+* percent of the open integrator at 0.1 Hz and less above, so vint is free in the band and
+* the noise at vf is that of the open integrator. Its output stays between the rails, because
+* an unbounded servo drove the pMOS gate far past vdd on the way to the operating point.
 vtarget target 0 {vf_target}
-vbase base 0 0.5
-eservo hold base vf target 1000
+eservo hold 0 vol='0.6 + 0.6 * tanh(100 * (v(vf) - v(target)) / 0.6)'
 vhold hold hold_coil 0
 lhold hold_coil vint 1e15
 iinject 0 vint dc 0 ac 0

@@ -1,30 +1,30 @@
 * Typed out by make nodeset from the tt operating point at zero offset
 .nodeset v(vdd_source) = 1.2
-.nodeset v(vdd) = 1.19996
+.nodeset v(vdd) = 1.19995
 .nodeset v(vref_source) = 0.45
 .nodeset v(vref) = 0.45
-.nodeset v(bias_source) = 0.705974
-.nodeset v(vcm) = 0.705974
-.nodeset v(body) = 0.706181
-.nodeset v(bodyx) = 0.706181
-.nodeset v(signal_p) = 0.706181
-.nodeset v(signal_n) = 0.706181
-.nodeset v(source_p) = 0.706181
-.nodeset v(inp) = 0.706285
-.nodeset v(source_n) = 0.706181
-.nodeset v(inn) = 0.706285
+.nodeset v(bias_source) = 0.705972
+.nodeset v(vcm) = 0.705972
+.nodeset v(body) = 0.70618
+.nodeset v(bodyx) = 0.70618
+.nodeset v(signal_p) = 0.70618
+.nodeset v(signal_n) = 0.70618
+.nodeset v(source_p) = 0.70618
+.nodeset v(inp) = 0.706284
+.nodeset v(source_n) = 0.70618
+.nodeset v(inn) = 0.706284
 .nodeset v(offset_split) = 0
 .nodeset v(offset_single) = 0
-.nodeset v(split_p) = 0.706181
-.nodeset v(step_p) = 0.706181
+.nodeset v(split_p) = 0.70618
+.nodeset v(step_p) = 0.70618
 .nodeset v(next_supply) = 1.2
 .nodeset v(next_bias) = 0.820302
-.nodeset v(next_tail) = 0.860382
-.nodeset v(next_dp) = 0.0396863
-.nodeset v(out) = 0.45845
-.nodeset v(next_dn) = 0.0500205
+.nodeset v(next_tail) = 0.856718
+.nodeset v(next_dp) = 0.0452024
+.nodeset v(out) = 0.449453
+.nodeset v(next_dn) = 0.0445308
 .nodeset v(xdut.xbias.mpd_1_1) = 1.1845
-.nodeset v(xdut.vbp) = 0.767187
+.nodeset v(xdut.vbp) = 0.767171
 .nodeset v(xdut.xbias.mpd_1_2) = 1.16499
 .nodeset v(xdut.xbias.mpd_1_3) = 1.13646
 .nodeset v(xdut.xbias.mpd_2_1) = 1.1845
@@ -38,424 +38,428 @@
 .nodeset v(xdut.xbias.mpd_4_3) = 1.13646
 .nodeset v(xdut.xbias.mpm_1_1) = 1.18445
 .nodeset v(xdut.xbias.mpm_1_2) = 1.16487
-.nodeset v(xdut.xbias.mpm_1_3) = 1.13616
-.nodeset v(xdut.vbn) = 0.317294
+.nodeset v(xdut.xbias.mpm_1_3) = 1.13615
+.nodeset v(xdut.vbn) = 0.317319
 .nodeset v(xdut.xbias.mpm_2_1) = 1.18445
 .nodeset v(xdut.xbias.mpm_2_2) = 1.16487
-.nodeset v(xdut.xbias.mpm_2_3) = 1.13616
+.nodeset v(xdut.xbias.mpm_2_3) = 1.13615
 .nodeset v(xdut.xbias.mpm_3_1) = 1.18445
 .nodeset v(xdut.xbias.mpm_3_2) = 1.16487
-.nodeset v(xdut.xbias.mpm_3_3) = 1.13616
+.nodeset v(xdut.xbias.mpm_3_3) = 1.13615
 .nodeset v(xdut.xbias.mpm_4_1) = 1.18445
 .nodeset v(xdut.xbias.mpm_4_2) = 1.16487
-.nodeset v(xdut.xbias.mpm_4_3) = 1.13616
-.nodeset v(xdut.xbias.mnd_1_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_1_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_1_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_1_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_1_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_1_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_1_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_2_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_2_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_2_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_2_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_2_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_2_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_2_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_3_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_3_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_3_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_3_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_3_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_3_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_3_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_4_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_4_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_4_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_4_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_4_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_4_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_4_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_5_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_5_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_5_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_5_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_5_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_5_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_5_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_6_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_6_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_6_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_6_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_6_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_6_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_6_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_7_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_7_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_7_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_7_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_7_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_7_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_7_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_8_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_8_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_8_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_8_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_8_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_8_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_8_7) = 0.00800386
-.nodeset v(xdut.xbias.mnd_9_1) = 0.0967661
-.nodeset v(xdut.xbias.mnd_9_2) = 0.0694862
-.nodeset v(xdut.xbias.mnd_9_3) = 0.0517802
-.nodeset v(xdut.xbias.mnd_9_4) = 0.0380995
-.nodeset v(xdut.xbias.mnd_9_5) = 0.0267082
-.nodeset v(xdut.xbias.mnd_9_6) = 0.0168193
-.nodeset v(xdut.xbias.mnd_9_7) = 0.00800386
-.nodeset v(xdut.xbias.mns_1_1) = 0.127653
-.nodeset v(xdut.xbias.mns_1_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_1_3) = 0.0829174
-.nodeset v(xdut.xbias.source) = 0.070845
-.nodeset v(xdut.xbias.mns_2_1) = 0.127653
-.nodeset v(xdut.xbias.mns_2_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_2_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_3_1) = 0.127653
-.nodeset v(xdut.xbias.mns_3_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_3_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_4_1) = 0.127653
-.nodeset v(xdut.xbias.mns_4_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_4_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_5_1) = 0.127653
-.nodeset v(xdut.xbias.mns_5_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_5_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_6_1) = 0.127653
-.nodeset v(xdut.xbias.mns_6_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_6_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_7_1) = 0.127653
-.nodeset v(xdut.xbias.mns_7_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_7_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_8_1) = 0.127653
-.nodeset v(xdut.xbias.mns_8_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_8_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_9_1) = 0.127653
-.nodeset v(xdut.xbias.mns_9_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_9_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_10_1) = 0.127653
-.nodeset v(xdut.xbias.mns_10_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_10_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_11_1) = 0.127653
-.nodeset v(xdut.xbias.mns_11_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_11_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_12_1) = 0.127653
-.nodeset v(xdut.xbias.mns_12_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_12_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_13_1) = 0.127653
-.nodeset v(xdut.xbias.mns_13_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_13_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_14_1) = 0.127653
-.nodeset v(xdut.xbias.mns_14_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_14_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_15_1) = 0.127653
-.nodeset v(xdut.xbias.mns_15_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_15_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_16_1) = 0.127653
-.nodeset v(xdut.xbias.mns_16_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_16_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_17_1) = 0.127653
-.nodeset v(xdut.xbias.mns_17_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_17_3) = 0.0829174
-.nodeset v(xdut.xbias.mns_18_1) = 0.127653
-.nodeset v(xdut.xbias.mns_18_2) = 0.0993149
-.nodeset v(xdut.xbias.mns_18_3) = 0.0829174
-.nodeset v(xdut.xbias.resistor_1) = 0.0619894
+.nodeset v(xdut.xbias.mpm_4_3) = 1.13615
+.nodeset v(xdut.xbias.mnd_1_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_1_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_1_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_1_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_1_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_1_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_1_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_2_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_2_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_2_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_2_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_2_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_2_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_2_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_3_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_3_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_3_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_3_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_3_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_3_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_3_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_4_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_4_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_4_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_4_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_4_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_4_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_4_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_5_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_5_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_5_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_5_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_5_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_5_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_5_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_6_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_6_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_6_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_6_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_6_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_6_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_6_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_7_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_7_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_7_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_7_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_7_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_7_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_7_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_8_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_8_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_8_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_8_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_8_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_8_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_8_7) = 0.00800487
+.nodeset v(xdut.xbias.mnd_9_1) = 0.0967759
+.nodeset v(xdut.xbias.mnd_9_2) = 0.0694939
+.nodeset v(xdut.xbias.mnd_9_3) = 0.0517862
+.nodeset v(xdut.xbias.mnd_9_4) = 0.0381041
+.nodeset v(xdut.xbias.mnd_9_5) = 0.0267114
+.nodeset v(xdut.xbias.mnd_9_6) = 0.0168214
+.nodeset v(xdut.xbias.mnd_9_7) = 0.00800487
+.nodeset v(xdut.xbias.mns_1_1) = 0.127668
+.nodeset v(xdut.xbias.mns_1_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_1_3) = 0.0829321
+.nodeset v(xdut.xbias.source) = 0.0708592
+.nodeset v(xdut.xbias.mns_2_1) = 0.127668
+.nodeset v(xdut.xbias.mns_2_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_2_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_3_1) = 0.127668
+.nodeset v(xdut.xbias.mns_3_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_3_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_4_1) = 0.127668
+.nodeset v(xdut.xbias.mns_4_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_4_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_5_1) = 0.127668
+.nodeset v(xdut.xbias.mns_5_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_5_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_6_1) = 0.127668
+.nodeset v(xdut.xbias.mns_6_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_6_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_7_1) = 0.127668
+.nodeset v(xdut.xbias.mns_7_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_7_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_8_1) = 0.127668
+.nodeset v(xdut.xbias.mns_8_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_8_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_9_1) = 0.127668
+.nodeset v(xdut.xbias.mns_9_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_9_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_10_1) = 0.127668
+.nodeset v(xdut.xbias.mns_10_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_10_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_11_1) = 0.127668
+.nodeset v(xdut.xbias.mns_11_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_11_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_12_1) = 0.127668
+.nodeset v(xdut.xbias.mns_12_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_12_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_13_1) = 0.127668
+.nodeset v(xdut.xbias.mns_13_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_13_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_14_1) = 0.127668
+.nodeset v(xdut.xbias.mns_14_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_14_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_15_1) = 0.127668
+.nodeset v(xdut.xbias.mns_15_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_15_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_16_1) = 0.127668
+.nodeset v(xdut.xbias.mns_16_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_16_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_17_1) = 0.127668
+.nodeset v(xdut.xbias.mns_17_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_17_3) = 0.0829321
+.nodeset v(xdut.xbias.mns_18_1) = 0.127668
+.nodeset v(xdut.xbias.mns_18_2) = 0.0993302
+.nodeset v(xdut.xbias.mns_18_3) = 0.0829321
+.nodeset v(xdut.xbias.resistor_1) = 0.0620018
 .nodeset v(xdut.xbias.xr1.dt) = 0
-.nodeset v(xdut.xbias.resistor_2) = 0.0531338
+.nodeset v(xdut.xbias.resistor_2) = 0.0531444
 .nodeset v(xdut.xbias.xr2.dt) = 0
-.nodeset v(xdut.xbias.resistor_3) = 0.0442781
+.nodeset v(xdut.xbias.resistor_3) = 0.044287
 .nodeset v(xdut.xbias.xr3.dt) = 0
-.nodeset v(xdut.xbias.resistor_4) = 0.0354225
+.nodeset v(xdut.xbias.resistor_4) = 0.0354296
 .nodeset v(xdut.xbias.xr4.dt) = 0
-.nodeset v(xdut.xbias.resistor_5) = 0.0265669
+.nodeset v(xdut.xbias.resistor_5) = 0.0265722
 .nodeset v(xdut.xbias.xr5.dt) = 0
-.nodeset v(xdut.xbias.resistor_6) = 0.0177113
+.nodeset v(xdut.xbias.resistor_6) = 0.0177148
 .nodeset v(xdut.xbias.xr6.dt) = 0
-.nodeset v(xdut.xbias.resistor_7) = 0.00885563
+.nodeset v(xdut.xbias.resistor_7) = 0.0088574
 .nodeset v(xdut.xbias.xr7.dt) = 0
 .nodeset v(xdut.xbias.xr8.dt) = 0
-.nodeset v(xdut.xbias.start) = 1.18392
+.nodeset v(xdut.xbias.start) = 1.18393
 .nodeset v(xdut.xbias.pull) = 0.281764
-.nodeset v(xdut.xbias.xcstart.1) = 1.18392
-.nodeset v(xdut.vtail) = 0.822777
+.nodeset v(xdut.xbias.xcstart.1) = 1.18393
+.nodeset v(xdut.vtail) = 0.822776
 .nodeset v(xdut.xreplica.xtail_set.dt) = 0
-.nodeset v(xdut.xreplica.b1_source) = 0.830689
+.nodeset v(xdut.xreplica.b1_source) = 0.830779
 .nodeset v(xdut.xreplica.xb1_drop.dt) = 0
-.nodeset v(xdut.vb1) = 0.513072
+.nodeset v(xdut.vb1) = 0.513171
 .nodeset v(xdut.xreplica.xb1_sink.dt) = 0
-.nodeset v(xdut.xreplica.cp_source) = 0.765959
+.nodeset v(xdut.xreplica.cp_source) = 0.765958
 .nodeset v(xdut.xreplica.xcp_drop.dt) = 0
-.nodeset v(xdut.xreplica.cp_1) = 0.755189
-.nodeset v(xdut.vcp) = 0.316638
-.nodeset v(xdut.xreplica.cp_2) = 0.742895
-.nodeset v(xdut.xreplica.cp_3) = 0.728317
-.nodeset v(xdut.xreplica.cp_4) = 0.709835
-.nodeset v(xdut.xreplica.cp_5) = 0.682564
+.nodeset v(xdut.xreplica.cp_1) = 0.755188
+.nodeset v(xdut.vcp) = 0.316637
+.nodeset v(xdut.xreplica.cp_2) = 0.742893
+.nodeset v(xdut.xreplica.cp_3) = 0.728316
+.nodeset v(xdut.xreplica.cp_4) = 0.709834
+.nodeset v(xdut.xreplica.cp_5) = 0.682563
 .nodeset v(xdut.xreplica.xcp_sink.dt) = 0
-.nodeset v(xdut.vbl) = 0.722209
+.nodeset v(xdut.vbl) = 0.722208
 .nodeset v(xdut.vcn) = 0.459604
 .nodeset v(xdut.xreplica.xcn_source.dt) = 0
 .nodeset v(xdut.xreplica.cn_1) = 0.272558
-.nodeset v(xdut.xreplica.cn_2) = 0.246949
+.nodeset v(xdut.xreplica.cn_2) = 0.246948
 .nodeset v(xdut.xreplica.cn_boost) = 0.230422
 .nodeset v(xdut.xdriver.target_source) = 1.06588
 .nodeset v(xdut.xdriver.xtarget_drop.dt) = 0
-.nodeset v(xdut.xdriver.target) = 0.705846
+.nodeset v(xdut.xdriver.target) = 0.705844
 .nodeset v(xdut.xdriver.xtarget_sink.dt) = 0
-.nodeset v(xdut.xdriver.tail_p) = 1.01603
-.nodeset v(xdut.xdriver.tail_p_mid) = 1.16544
-.nodeset v(xdut.xdriver.tail_n) = 1.01603
-.nodeset v(xdut.xdriver.tail_n_mid) = 1.16544
-.nodeset v(xdut.xdriver.ref_drain) = 0.241415
-.nodeset v(xdut.xdriver.mirror_copy) = 0.198034
-.nodeset v(xdut.xgm1.source_p) = 1.06314
-.nodeset v(xdut.tail) = 1.1098
+.nodeset v(xdut.xdriver.tail_p) = 1.01604
+.nodeset v(xdut.xdriver.tail_p_mid) = 1.16543
+.nodeset v(xdut.xdriver.tail_n) = 1.01604
+.nodeset v(xdut.xdriver.tail_n_mid) = 1.16543
+.nodeset v(xdut.xdriver.ref_drain) = 0.241428
+.nodeset v(xdut.xdriver.mirror_copy) = 0.19805
+.nodeset v(xdut.xgm1.source_p) = 1.06315
+.nodeset v(xdut.tail) = 1.10981
 .nodeset v(xdut.xgm1.x0.dt) = 0
-.nodeset v(xdut.xgm1.drain_n) = 0.817308
-.nodeset v(xdut.xgm1.source_n) = 1.06314
-.nodeset v(xdut.xgm1.cascode_p) = 0.679396
-.nodeset v(xdut.xgm1.drain_p) = 0.817364
-.nodeset v(xdut.vf) = 0.762071
-.nodeset v(xdut.xgm1.mirror_n) = 0.226497
-.nodeset v(xdut.xgm1.boost) = 0.459769
-.nodeset v(xdut.xgm1.cascode_n) = 0.679844
-.nodeset v(xdut.vwell) = 0.761478
-.nodeset v(xdut.xgm1.mirror_p) = 0.221153
-.nodeset v(xdut.xgm1.mirror_in) = 0.311711
+.nodeset v(xdut.xgm1.drain_n) = 0.823848
+.nodeset v(xdut.xgm1.source_n) = 1.06315
+.nodeset v(xdut.xgm1.cascode_p) = 0.679417
+.nodeset v(xdut.xgm1.drain_p) = 0.823869
+.nodeset v(xdut.vf) = 0.801571
+.nodeset v(xdut.xgm1.mirror_n) = 0.226493
+.nodeset v(xdut.xgm1.boost) = 0.460001
+.nodeset v(xdut.xgm1.cascode_n) = 0.679797
+.nodeset v(xdut.vwell) = 0.801337
+.nodeset v(xdut.xgm1.mirror_p) = 0.221138
+.nodeset v(xdut.xgm1.mirror_in) = 0.311759
 .nodeset v(xdut.xgm1.x899.dt) = 0
 .nodeset v(xdut.xgm1.net_339_31_489_06) = 0
 .nodeset v(xdut.xgm1.net_345_31_489_06) = 0
 .nodeset v(xdut.xgm2.tail_p1_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_p1_2) = 1.17346
 .nodeset v(xdut.xgm2.tail_p1_3) = 1.15522
-.nodeset v(xdut.xgm2.tail_p1_4) = 1.12828
-.nodeset v(xdut.xgm2.s_p) = 0.772506
+.nodeset v(xdut.xgm2.tail_p1_4) = 1.12827
+.nodeset v(xdut.xgm2.s_p) = 0.771735
 .nodeset v(xdut.xgm2.tail_p2_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_p2_2) = 1.17346
 .nodeset v(xdut.xgm2.tail_p2_3) = 1.15522
-.nodeset v(xdut.xgm2.tail_p2_4) = 1.12828
+.nodeset v(xdut.xgm2.tail_p2_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_p3_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_p3_2) = 1.17346
 .nodeset v(xdut.xgm2.tail_p3_3) = 1.15522
-.nodeset v(xdut.xgm2.tail_p3_4) = 1.12828
+.nodeset v(xdut.xgm2.tail_p3_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_p4_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_p4_2) = 1.17346
 .nodeset v(xdut.xgm2.tail_p4_3) = 1.15522
-.nodeset v(xdut.xgm2.tail_p4_4) = 1.12828
+.nodeset v(xdut.xgm2.tail_p4_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_p5_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_p5_2) = 1.17346
 .nodeset v(xdut.xgm2.tail_p5_3) = 1.15522
-.nodeset v(xdut.xgm2.tail_p5_4) = 1.12828
+.nodeset v(xdut.xgm2.tail_p5_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_n1_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_n1_2) = 1.17346
-.nodeset v(xdut.xgm2.tail_n1_3) = 1.15523
-.nodeset v(xdut.xgm2.tail_n1_4) = 1.12829
-.nodeset v(xdut.xgm2.s_n) = 0.779471
+.nodeset v(xdut.xgm2.tail_n1_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n1_4) = 1.12827
+.nodeset v(xdut.xgm2.s_n) = 0.771285
 .nodeset v(xdut.xgm2.tail_n2_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_n2_2) = 1.17346
-.nodeset v(xdut.xgm2.tail_n2_3) = 1.15523
-.nodeset v(xdut.xgm2.tail_n2_4) = 1.12829
+.nodeset v(xdut.xgm2.tail_n2_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n2_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_n3_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_n3_2) = 1.17346
-.nodeset v(xdut.xgm2.tail_n3_3) = 1.15523
-.nodeset v(xdut.xgm2.tail_n3_4) = 1.12829
+.nodeset v(xdut.xgm2.tail_n3_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n3_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_n4_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_n4_2) = 1.17346
-.nodeset v(xdut.xgm2.tail_n4_3) = 1.15523
-.nodeset v(xdut.xgm2.tail_n4_4) = 1.12829
+.nodeset v(xdut.xgm2.tail_n4_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n4_4) = 1.12827
 .nodeset v(xdut.xgm2.tail_n5_1) = 1.18784
 .nodeset v(xdut.xgm2.tail_n5_2) = 1.17346
-.nodeset v(xdut.xgm2.tail_n5_3) = 1.15523
-.nodeset v(xdut.xgm2.tail_n5_4) = 1.12829
-.nodeset v(xdut.xgm2.d_p) = 0.386429
-.nodeset v(xdut.xgm2.d_n) = 0.381988
-.nodeset v(xdut.xgm2.mid) = 0.775989
+.nodeset v(xdut.xgm2.tail_n5_3) = 1.15522
+.nodeset v(xdut.xgm2.tail_n5_4) = 1.12827
+.nodeset v(xdut.xgm2.d_p) = 0.384105
+.nodeset v(xdut.xgm2.d_n) = 0.384392
+.nodeset v(xdut.xgm2.mid) = 0.77151
 .nodeset v(xdut.xgm2.xdegen_p.dt) = 0
 .nodeset v(xdut.xgm2.xdegen_n.dt) = 0
-.nodeset v(xdut.xgm2.cross) = 0.497314
-.nodeset v(xdut.xgmf.feed1) = 0.00642359
-.nodeset v(xdut.xgmf.feed2) = 0.0133524
-.nodeset v(xdut.xgmf.feed3) = 0.0209077
-.nodeset v(xdut.xgmf.feed4) = 0.029265
-.nodeset v(xdut.xgmf.feed5) = 0.0386933
-.nodeset v(xdut.xgmf.feed6) = 0.049641
-.nodeset v(xdut.xgmf.feed7) = 0.0629507
-.nodeset v(xdut.xgmf.feed8) = 0.0805598
-.nodeset v(xdut.xgmf.feed9) = 0.109265
-.nodeset v(xdut.xgmf.bias_feed) = 0.582975
-.nodeset v(xdut.xgmf.tail1) = 1.19792
-.nodeset v(xdut.xgmf.tail2) = 1.19576
+.nodeset v(xdut.xgm2.cross) = 0.493427
+.nodeset v(xdut.xgmf.feed1) = 0.00642439
+.nodeset v(xdut.xgmf.feed2) = 0.013354
+.nodeset v(xdut.xgmf.feed3) = 0.0209102
+.nodeset v(xdut.xgmf.feed4) = 0.0292684
+.nodeset v(xdut.xgmf.feed5) = 0.0386978
+.nodeset v(xdut.xgmf.feed6) = 0.0496466
+.nodeset v(xdut.xgmf.feed7) = 0.0629575
+.nodeset v(xdut.xgmf.feed8) = 0.0805679
+.nodeset v(xdut.xgmf.feed9) = 0.109275
+.nodeset v(xdut.xgmf.bias_feed) = 0.582956
+.nodeset v(xdut.xgmf.tail1) = 1.19791
+.nodeset v(xdut.xgmf.tail2) = 1.19575
 .nodeset v(xdut.xgmf.tail3) = 1.19346
-.nodeset v(xdut.xgmf.tail4) = 1.19101
+.nodeset v(xdut.xgmf.tail4) = 1.191
 .nodeset v(xdut.xgmf.tail5) = 1.18837
 .nodeset v(xdut.xgmf.tail6) = 1.18551
-.nodeset v(xdut.xgmf.tail7) = 1.1824
+.nodeset v(xdut.xgmf.tail7) = 1.18239
 .nodeset v(xdut.xgmf.tail8) = 1.17895
-.nodeset v(xdut.xgmf.tail9) = 1.1751
+.nodeset v(xdut.xgmf.tail9) = 1.17509
 .nodeset v(xdut.xgmf.tail10) = 1.1707
 .nodeset v(xdut.xgmf.tail11) = 1.16558
-.nodeset v(xdut.xgmf.tail12) = 1.15941
-.nodeset v(xdut.xgmf.tail13) = 1.15157
+.nodeset v(xdut.xgmf.tail12) = 1.1594
+.nodeset v(xdut.xgmf.tail13) = 1.15156
 .nodeset v(xdut.xgmf.tail14) = 1.14071
-.nodeset v(xdut.xgmf.tail15) = 1.12256
-.nodeset v(xdut.xgmf.tail) = 0.822618
-.nodeset v(xdut.xgmf.d_p) = 0.295973
-.nodeset v(xdut.xgmf.d_n) = 0.303371
-.nodeset v(xdut.xgmf.div_p1) = 0.00166921
-.nodeset v(xdut.xgmf.div_p2) = 0.00345346
-.nodeset v(xdut.xgmf.div_p3) = 0.00536984
-.nodeset v(xdut.xgmf.div_p4) = 0.00743949
-.nodeset v(xdut.xgmf.div_p5) = 0.00968909
-.nodeset v(xdut.xgmf.div_p6) = 0.012153
-.nodeset v(xdut.xgmf.div_p7) = 0.0148763
-.nodeset v(xdut.xgmf.div_p8) = 0.0179203
-.nodeset v(xdut.xgmf.div_p9) = 0.0213707
-.nodeset v(xdut.xgmf.div_p10) = 0.0253529
-.nodeset v(xdut.xgmf.div_p11) = 0.0300615
-.nodeset v(xdut.xgmf.div_p12) = 0.0358217
-.nodeset v(xdut.xgmf.div_p13) = 0.0432426
-.nodeset v(xdut.xgmf.div_p14) = 0.053688
-.nodeset v(xdut.xgmf.div_p15) = 0.0714835
-.nodeset v(xdut.vint) = 0.525186
-.nodeset v(xdut.xgmf.div_n1) = 0.00167032
-.nodeset v(xdut.xgmf.div_n2) = 0.00345584
-.nodeset v(xdut.xgmf.div_n3) = 0.00537365
-.nodeset v(xdut.xgmf.div_n4) = 0.00744494
-.nodeset v(xdut.xgmf.div_n5) = 0.00969646
-.nodeset v(xdut.xgmf.div_n6) = 0.0121626
-.nodeset v(xdut.xgmf.div_n7) = 0.0148887
-.nodeset v(xdut.xgmf.div_n8) = 0.017936
-.nodeset v(xdut.xgmf.div_n9) = 0.0213906
-.nodeset v(xdut.xgmf.div_n10) = 0.0253783
-.nodeset v(xdut.xgmf.div_n11) = 0.0300945
-.nodeset v(xdut.xgmf.div_n12) = 0.0358659
-.nodeset v(xdut.xgmf.div_n13) = 0.0433053
-.nodeset v(xdut.xgmf.div_n14) = 0.0537872
-.nodeset v(xdut.xgmf.div_n15) = 0.0716909
-.nodeset v(xdut.xgmf.mirror) = 0.91938
-.nodeset v(xdut.xgmf.cascode_gate) = 0.751497
-.nodeset v(xdut.xgmf.miller_sink) = 0.127891
-.nodeset v(xdut.xgmf.well_sink) = 0.127888
-.nodeset v(xdut.xgmf.cascode_mirror) = 0.743372
-.nodeset v(xdut.xgmf.boost_bias_p) = 0.78731
-.nodeset v(xdut.xgmf.boost_bias_n) = 0.241391
-.nodeset v(xdut.xgmf.trip_high_mirror) = 0.861891
-.nodeset v(xdut.xgmf.trip_high_sense) = 0.34255
-.nodeset v(xdut.xgmf.trip_high_tail) = 0.12998
+.nodeset v(xdut.xgmf.tail15) = 1.12255
+.nodeset v(xdut.xgmf.tail) = 0.818358
+.nodeset v(xdut.xgmf.d_p) = 0.300118
+.nodeset v(xdut.xgmf.d_n) = 0.29964
+.nodeset v(xdut.xgmf.div_p1) = 0.00166942
+.nodeset v(xdut.xgmf.div_p2) = 0.00345392
+.nodeset v(xdut.xgmf.div_p3) = 0.00537055
+.nodeset v(xdut.xgmf.div_p4) = 0.00744049
+.nodeset v(xdut.xgmf.div_p5) = 0.00969042
+.nodeset v(xdut.xgmf.div_p6) = 0.0121547
+.nodeset v(xdut.xgmf.div_p7) = 0.0148784
+.nodeset v(xdut.xgmf.div_p8) = 0.0179229
+.nodeset v(xdut.xgmf.div_p9) = 0.0213739
+.nodeset v(xdut.xgmf.div_p10) = 0.0253569
+.nodeset v(xdut.xgmf.div_p11) = 0.0300664
+.nodeset v(xdut.xgmf.div_p12) = 0.035828
+.nodeset v(xdut.xgmf.div_p13) = 0.0432511
+.nodeset v(xdut.xgmf.div_p14) = 0.0537005
+.nodeset v(xdut.xgmf.div_p15) = 0.0715077
+.nodeset v(xdut.vint) = 0.570791
+.nodeset v(xdut.xgmf.div_n1) = 0.00167025
+.nodeset v(xdut.xgmf.div_n2) = 0.00345569
+.nodeset v(xdut.xgmf.div_n3) = 0.00537342
+.nodeset v(xdut.xgmf.div_n4) = 0.00744463
+.nodeset v(xdut.xgmf.div_n5) = 0.00969608
+.nodeset v(xdut.xgmf.div_n6) = 0.0121621
+.nodeset v(xdut.xgmf.div_n7) = 0.0148881
+.nodeset v(xdut.xgmf.div_n8) = 0.0179354
+.nodeset v(xdut.xgmf.div_n9) = 0.02139
+.nodeset v(xdut.xgmf.div_n10) = 0.0253777
+.nodeset v(xdut.xgmf.div_n11) = 0.030094
+.nodeset v(xdut.xgmf.div_n12) = 0.0358656
+.nodeset v(xdut.xgmf.div_n13) = 0.0433054
+.nodeset v(xdut.xgmf.div_n14) = 0.0537884
+.nodeset v(xdut.xgmf.div_n15) = 0.0716956
+.nodeset v(xdut.xgmf.mirror) = 0.923741
+.nodeset v(xdut.xgmf.cascode_gate) = 0.954918
+.nodeset v(xdut.xgmf.miller_sink) = 0.270774
+.nodeset v(xdut.xgmf.miller_degeneration) = 0.109791
+.nodeset v(xdut.xgmf.xcs_degeneration.dt) = 0
+.nodeset v(xdut.xgmf.well_sink) = 0.270774
+.nodeset v(xdut.xgmf.well_degeneration) = 0.109791
+.nodeset v(xdut.xgmf.xwell_degeneration.dt) = 0
+.nodeset v(xdut.xgmf.cascode_mirror) = 0.743347
+.nodeset v(xdut.xgmf.boost_bias_p) = 0.78729
+.nodeset v(xdut.xgmf.boost_bias_n) = 0.241405
+.nodeset v(xdut.xgmf.trip_high_mirror) = 0.862366
+.nodeset v(xdut.xgmf.trip_high_sense) = 0.334948
+.nodeset v(xdut.xgmf.trip_high_tail) = 0.124868
 .nodeset v(xdut.xgmf.xtrip_high_drop.dt) = 0
-.nodeset v(xdut.xgmf.trip_high_out) = 0.130239
+.nodeset v(xdut.xgmf.trip_high_out) = 0.125109
 .nodeset v(xdut.xgmf.trip_high_idle) = 1.14035
-.nodeset v(xdut.xgmf.trip_high_supply) = 1.14215
-.nodeset v(xdut.xgmf.release_high_mirror) = 0.859059
-.nodeset v(xdut.xgmf.release_high_sense) = 0.340597
-.nodeset v(xdut.xgmf.release_high_tail) = 0.237696
+.nodeset v(xdut.xgmf.trip_high_supply) = 1.14214
+.nodeset v(xdut.xgmf.release_high_mirror) = 0.859108
+.nodeset v(xdut.xgmf.release_high_sense) = 0.332699
+.nodeset v(xdut.xgmf.release_high_tail) = 0.229924
 .nodeset v(xdut.xgmf.xrelease_high_drop.dt) = 0
-.nodeset v(xdut.xgmf.release_high_out) = 0.239707
-.nodeset v(xdut.xgmf.release_high_idle) = 1.14011
-.nodeset v(xdut.xgmf.release_high_supply) = 1.1422
+.nodeset v(xdut.xgmf.release_high_out) = 0.231548
+.nodeset v(xdut.xgmf.release_high_idle) = 1.14013
+.nodeset v(xdut.xgmf.release_high_supply) = 1.14219
 .nodeset v(xdut.xgmf.high_set) = 1.19994
-.nodeset v(xdut.xgmf.high_memory) = 2.20732e-06
-.nodeset v(xdut.xgmf.high_reset) = 2.20626e-06
-.nodeset v(xdut.xgmf.xhigh_hold.1) = 2.20732e-06
-.nodeset v(xdut.xgmf.high_limit) = 6.27543e-07
-.nodeset v(xdut.xgmf.high_diode) = 1.18897
-.nodeset v(xdut.xgmf.trip_low_mirror) = 0.186979
-.nodeset v(xdut.xgmf.trip_low_sense) = 0.720406
-.nodeset v(xdut.xgmf.trip_low_tail) = 0.946456
+.nodeset v(xdut.xgmf.high_memory) = 2.20745e-06
+.nodeset v(xdut.xgmf.high_reset) = 2.20639e-06
+.nodeset v(xdut.xgmf.xhigh_hold.1) = 2.20745e-06
+.nodeset v(xdut.xgmf.high_limit) = 6.2758e-07
+.nodeset v(xdut.xgmf.high_diode) = 1.18895
+.nodeset v(xdut.xgmf.trip_low_mirror) = 0.187068
+.nodeset v(xdut.xgmf.trip_low_sense) = 0.711493
+.nodeset v(xdut.xgmf.trip_low_tail) = 0.938103
 .nodeset v(xdut.xgmf.xtrip_low_drop.dt) = 0
-.nodeset v(xdut.xgmf.trip_low_out) = 0.945632
-.nodeset v(xdut.xgmf.trip_low_on) = 0.0300166
-.nodeset v(xdut.xgmf.trip_low_return) = 0.0297071
-.nodeset v(xdut.xgmf.release_low_mirror) = 0.188336
-.nodeset v(xdut.xgmf.release_low_sense) = 0.721618
-.nodeset v(xdut.xgmf.release_low_tail) = 0.798738
+.nodeset v(xdut.xgmf.trip_low_out) = 0.93723
+.nodeset v(xdut.xgmf.trip_low_on) = 0.0300111
+.nodeset v(xdut.xgmf.trip_low_return) = 0.0296982
+.nodeset v(xdut.xgmf.release_low_mirror) = 0.188432
+.nodeset v(xdut.xgmf.release_low_sense) = 0.712711
+.nodeset v(xdut.xgmf.release_low_tail) = 0.790035
 .nodeset v(xdut.xgmf.xrelease_low_drop.dt) = 0
-.nodeset v(xdut.xgmf.release_low_out) = 0.794133
-.nodeset v(xdut.xgmf.release_low_on) = 0.0299609
-.nodeset v(xdut.xgmf.release_low_return) = 0.0295709
-.nodeset v(xdut.xgmf.low_set) = 2.17432e-06
+.nodeset v(xdut.xgmf.release_low_out) = 0.784501
+.nodeset v(xdut.xgmf.release_low_on) = 0.0299646
+.nodeset v(xdut.xgmf.release_low_return) = 0.0295675
+.nodeset v(xdut.xgmf.low_set) = 2.17446e-06
 .nodeset v(xdut.xgmf.low_memory) = 1.19994
 .nodeset v(xdut.xgmf.low_reset) = 1.19994
 .nodeset v(xdut.xgmf.xlow_hold.1) = 1.19994
 .nodeset v(xdut.xgmf.low_limit) = 1.19995
 .nodeset v(xdut.xgmf.low_diode) = 0.00163213
-.nodeset v(xdut.xcaps.xcl1.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl2.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl3.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl4.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl5.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl6.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl7.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl8.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl9.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl10.1) = 0.45845
-.nodeset v(xdut.xcaps.xcl11.1) = 0.45845
-.nodeset v(xdut.xcaps.xcf1.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf2.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf3.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf4.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf5.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf6.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf7.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf8.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf9.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf10.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf11.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf12.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf13.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf14.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf15.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf16.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf17.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf18.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf19.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf20.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf21.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf22.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf23.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf24.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf25.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf26.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf27.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf28.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf29.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf30.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf31.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf32.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf33.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf34.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf35.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf36.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf37.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf38.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf39.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf40.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf41.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf42.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf43.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf44.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf45.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf46.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf47.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf48.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf49.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf50.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf51.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf52.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf53.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf54.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf55.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf56.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf57.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf58.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf59.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf60.1) = 0.525186
-.nodeset v(xdut.xcaps.xcf61.1) = 0.525186
+.nodeset v(xdut.xcaps.xcl1.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl2.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl3.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl4.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl5.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl6.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl7.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl8.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl9.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl10.1) = 0.449453
+.nodeset v(xdut.xcaps.xcl11.1) = 0.449453
+.nodeset v(xdut.xcaps.xcf1.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf2.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf3.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf4.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf5.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf6.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf7.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf8.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf9.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf10.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf11.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf12.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf13.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf14.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf15.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf16.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf17.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf18.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf19.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf20.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf21.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf22.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf23.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf24.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf25.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf26.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf27.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf28.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf29.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf30.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf31.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf32.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf33.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf34.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf35.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf36.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf37.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf38.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf39.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf40.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf41.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf42.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf43.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf44.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf45.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf46.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf47.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf48.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf49.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf50.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf51.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf52.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf53.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf54.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf55.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf56.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf57.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf58.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf59.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf60.1) = 0.570791
+.nodeset v(xdut.xcaps.xcf61.1) = 0.570791

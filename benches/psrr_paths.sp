@@ -6,13 +6,13 @@ Malbiq supply paths at 50 Hz: each block on a supply of its own, referred to the
 
 * SPLIT PREAMPLIFIER
 * The blocks and wire loads of design/preamp.spice, each block on a supply pin of its own, so that
-* ripple can reach one block at a time. Every pin sits at vdd for DC. The two 0 V sources
-* at Gm1's wells measure how out follows each well.
+* ripple can reach one block at a time. Every pin sits at vdd for DC. The 0 V sources at
+* Gm1's wells and vb1 measure how out follows each of them.
 .subckt preamp_split inp inn vcm vref out vdd vss vdd_bias vdd_replica vdd_driver vdd_gm1 vdd_gm2 vdd_gmf
 xbias vbn vbp vdd_bias vss bias
 xreplica vtail vb1 vcp vcn vbl vbn vbp vdd_replica vss gm1_replica
 xdriver inp inn vcm vbn vbp vdd_driver vss vcm_driver
-xgm1 inp inn out vf_wells vwell_wells vb1 vcp vcn vtail tail vbl vdd_gm1 vss gm1
+xgm1 inp inn out vf_wells vwell_wells vb1_gm1 vcp vcn vtail tail vbl vdd_gm1 vss gm1
 xgm2 vref out out vbn vbp vdd_gm2 vss gm2
 xgmf out vref vint vf vwell vbn vbp vdd_gmf vss gmf
 xcaps out vf vint vss caps
@@ -22,6 +22,7 @@ xwire_vbn vbn vss cparasitic c=40f
 xwire_vbp vbp vdd_bias cparasitic c=40f
 vinject_vf vf_wells vf dc 0 ac 0
 vinject_vwell vwell_wells vwell dc 0 ac 0
+vinject_vb1 vb1_gm1 vb1 dc 0 ac 0
 .ends preamp_split
 
 xdut inp inn vcm vref out vdd 0 vdd_bias vdd_replica vdd_driver vdd_gm1 vdd_gm2 vdd_gmf preamp_split
@@ -93,6 +94,15 @@ let difference_share = 1e3 * mag(out_difference) / $differential
 let common_share = 1e3 * real(out_common * conj({$plot}.whole)) / mag({$plot}.whole) / $differential
 echo "gmf_wells_difference_mv_per_v = $&difference_share"
 echo "gmf_wells_common_mv_per_v = $&common_share"
+
+* GMF SHARE WITH VB1 FOLLOWING
+* The same ripple on vb1 at Gm1 moves the sources of M6 to M9 with the wells, as the whole
+* supply does once the replica makes vb1 follow vdd.
+alter v.xdut.vinject_vb1 ac = 1
+ac lin 1 50 50
+let share = 1e3 * real(v(out) * conj({$plot}.whole)) / mag({$plot}.whole) / $differential
+echo "gmf_with_vb1_mv_per_v = $&share"
+alter v.xdut.vinject_vb1 ac = 0
 alter vripple_gmf ac = 0
 
 * WELL TRACKING UNDER THE WHOLE RIPPLE

@@ -161,23 +161,23 @@ The Miller stage is now an sg13_hv pMOS common source from vdd (800/10 µm, gm/I
 - The cascode gate comes from a vbn copy through a local pMOS mirror. A vbp copy would tie it to a line referred to vdd, and the gate would follow the supply.
 - vwell sits one diode drop below vdd: 0.40 V at tt, 0.45 V at ss_cold, 0.43 V at ss_hot and 0.34 V at ff_hot. At −50 mV the Miller device keeps 0.07 V (ff_hot) to 0.19 V (ss_cold) of VSD. At +50 mV vf sits 0.16 V (ff_hot) to 0.30 V (ss_hot) below the sources of M7 and M9.
 
-The psrr_paths deck now also splits Gmf's share into the part carried by vf − vwell and the part carried by the common motion of both wells against the sources of M6 to M9, and prints vf − vwell under the whole ripple. Figures from `signoff sim tools/characterise.toml psrr_paths --corner C` on commit 92fb170 (schematic blocks with the extracted Gm1), at 50 Hz except the last column:
+The psrr_paths deck now also splits Gmf's share into the part carried by vf − vwell and the part carried by the common motion of both wells against the sources of M6 to M9. It repeats Gmf's share with the same ripple on vb1 at Gm1, which is what the share becomes once vb1 follows vdd, and it prints vf − vwell under the whole ripple. Figures from `signoff sim tools/characterise.toml psrr_paths --corner C` with the deck of the commit that adds this paragraph, on the circuit of commit 92fb170 (schematic blocks with the extracted Gm1), at 50 Hz except the last column:
 
-| corner | offset | whole, mV/V | Gmf share | difference part | common part | vf − vwell, 50 Hz | vf − vwell, 1 kHz |
-|---|---|---|---|---|---|---|---|
-| tt | −50 mV | 20.2 | −22.2 | 0.13 | −22.6 | 0.072% | 0.032% |
-| tt | 0 | 0.81 | 0.00 | 0.02 | −0.58 | 0.013% | 0.014% |
-| tt | +50 mV | 17.3 | −27.6 | 0.20 | −26.9 | 0.054% | 0.014% |
-| ss_cold | −50 mV | 24.3 | −22.6 | 0.10 | −23.0 | 0.067% | 0.038% |
-| ss_cold | 0 | 0.99 | −0.07 | 0.02 | −0.53 | 0.016% | 0.020% |
-| ss_cold | +50 mV | 21.1 | −27.9 | 0.16 | −27.2 | 0.047% | 0.014% |
-| ss_hot | −50 mV | 21.1 | −23.6 | 0.10 | −24.1 | 0.060% | 0.038% |
-| ss_hot | 0 | 1.97 | −0.11 | 0.02 | −0.49 | 0.013% | 0.011% |
-| ss_hot | +50 mV | 18.8 | −25.6 | 2.87 | −28.1 | 0.546% | 0.457% |
-| ff_hot | −50 mV | 17.0 | −21.5 | 0.12 | −22.0 | 0.088% | 0.093% |
-| ff_hot | 0 | 1.56 | 0.38 | 0.02 | −0.26 | 0.012% | 0.007% |
-| ff_hot | +50 mV | 13.1 | −28.0 | 0.28 | −27.4 | 0.074% | 0.038% |
+| corner | offset | whole, mV/V | Gmf share | difference part | common part | Gmf share, vb1 following | vf − vwell, 50 Hz | vf − vwell, 1 kHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | −50 mV | 20.2 | −22.2 | 0.13 | −22.6 | 0.90 | 0.072% | 0.032% |
+| tt | 0 | 0.81 | 0.00 | 0.02 | −0.58 | 0.03 | 0.013% | 0.014% |
+| tt | +50 mV | 17.3 | −27.6 | 0.20 | −26.9 | 0.77 | 0.054% | 0.014% |
+| ss_cold | −50 mV | 24.3 | −22.6 | 0.10 | −23.0 | 0.93 | 0.067% | 0.038% |
+| ss_cold | 0 | 0.99 | −0.07 | 0.02 | −0.53 | 0.11 | 0.016% | 0.020% |
+| ss_cold | +50 mV | 21.1 | −27.9 | 0.16 | −27.2 | 1.64 | 0.047% | 0.014% |
+| ss_hot | −50 mV | 21.1 | −23.6 | 0.10 | −24.1 | 2.59 | 0.060% | 0.038% |
+| ss_hot | 0 | 1.97 | −0.11 | 0.02 | −0.49 | 0.04 | 0.013% | 0.011% |
+| ss_hot | +50 mV | 18.8 | −25.6 | 2.87 | −28.1 | 2.27 | 0.546% | 0.457% |
+| ff_hot | −50 mV | 17.0 | −21.5 | 0.12 | −22.0 | 1.28 | 0.088% | 0.093% |
+| ff_hot | 0 | 1.55 | 0.38 | 0.02 | −0.26 | 0.02 | 0.012% | 0.007% |
+| ff_hot | +50 mV | 13.1 | −28.0 | 0.28 | −27.4 | 0.21 | 0.074% | 0.038% |
 
 - vf − vwell stays within 0.1% of the ripple at both frequencies everywhere except ss_hot at +50 mV. There vf sits 0.30 V below the sources of M7 and M9, and their forward-biased well junctions tie vf to the sources, which follow vb1 at 0.55 of vdd. A scratch what-if that forced vb1 at Gm1 to follow vdd brought that point to 0.12% at 50 Hz. A higher vwell would ease it, but at ff_hot the diode already leaves the Miller device only 0.07 V at −50 mV.
-- The common part is the path of design review P6, the wells following vdd at 0.997 to 0.999 while the sources of M6 to M9 follow vb1. It is −22 to −28 mV/V at ±50 mV and is cancelled by the replica's share once vb1 follows vdd at 1.00. Inside Gmf it could only be lowered by breaking the tracking of the wells.
-- The whole preamplifier (`psrr`, same commit) reads 61.9 dB at 50 Hz and 57.2 dB at 1 kHz at zero offset at tt (54.1 and 52.5 dB at ss_hot), against 19.0 and 20.0 dB before. At ±50 mV it reads 31.8 to 35.2 dB, set by the tail, the driver and the other stack lines.
+- The common part is the path of design review P6, the wells following vdd at 0.997 to 0.999 while the sources of M6 to M9 follow vb1. It is −22 to −28 mV/V at ±50 mV. With vb1 following, Gmf's share falls to 0.03 to 0.11 mV/V at zero and 0.21 to 2.6 mV/V at ±50 mV, so our own target of 0.3 mV/V is met at zero offset and at ff_hot, +50 mV only. The rest at offset is the wells moving against the other nodes of Gm1 that do not follow vdd in this what-if (the cascodes on vcp, the tail and the inputs), and it can only be judged once those lines follow vdd too.
+- The whole preamplifier (`psrr` on the circuit of commit 92fb170) reads 61.9 dB at 50 Hz and 57.2 dB at 1 kHz at zero offset at tt (54.1 and 52.5 dB at ss_hot), against 19.0 and 20.0 dB before. At ±50 mV it reads 31.8 to 35.2 dB, set by the tail, the driver and the other stack lines.

@@ -65,16 +65,18 @@ The Miller stage and the well bias were rebuilt so that vf and vwell both follow
 - The first sink cascodes took their gate from an lv pMOS copy of vbp. In psrr_paths at tt the cascode gate moved by 1.9 V per volt on the Gmf pin alone, and by as much with the opposite sign on the reference pin, so vf and vwell followed only 0.90 and 0.92 of the ripple on their own pin. The gate now comes from a vbn copy through a local pMOS mirror, and both follow 0.997 to 0.999.
 - A well diode of W/L 5 against the Miller device (400/20 um) left vf − vwell at 0.12 to 0.13% of the whole ripple at tt. The Miller stage's gm is divided by Cf / (Cf + its gate capacitance to vdd), so vbn's ripple moved vf by 0.0066 and vwell by 0.0054 of the ripple. A diode with the lower gm brought the difference to 0.02%.
 - That diode (W/L 2.5 at 1.4 uA) put vwell 0.47 V below vdd at ss_hot, and at +50 mV vf went down to 0.435 V, 0.33 V below the sources of M7 and M9. The forward-biased well junctions then tie vf to those sources, and vf − vwell reached 1.96% of the whole ripple. The same state gave 4.00 uVrms on the noise bench at ss_hot and +50 mV (limit 4.0, 3.66 before the change), with the well diode, the two undegenerated lv nMOS sinks and their short hv cascodes at 0.5 to 1.0 uVrms each. The branches now run at 2.2 uA, the sinks carry 50 kOhm of rppd under their sources, the cascodes are 40/4 um, the diode is W/L 8 at 3,200 um² and the Miller device is 800/10 um.
-- The gmf_block servo on vint was linear and unbounded. With the pMOS stage a target below vf's range drove vint far above vdd, and the range sweep read vf_low as 0.82 V at ss_hot. At tt its gain of 1000 also left the first operating point to ngspice's transient fallback, which settled with the Miller stage off (3.3 uA through the servo). The servo is now a tanh between the rails with a gain of 100, and the bench reads vf from 0.10 to 1.14 V at tt.
+- The gmf_block servo on vint was linear and unbounded. With the pMOS stage a target below vf's range drove vint far above vdd, and the range sweep read vf_low as 0.82 V at ss_hot. At tt its gain of 1000 also left the first operating point to ngspice's transient fallback, which settled with the Miller stage off (3.3 uA through the servo). The same servo in the model's Gmf deck sent its operating point to the transient fallback at tt, and the model bench refused it. Both servos are now a tanh between the rails with a gain of 100, and gmf_block reads vf from 0.10 to 1.14 V at tt.
 
 Recorded attempts at the supply rows (psrr, 50 Hz and 1 kHz, dB; Gmf's share in psrr_paths at 50 Hz, mV/V):
 
-| attempt | change | psrr tt (−50, 0, +50 mV) | psrr ss_hot (−50, 0, +50 mV) | Gmf share, difference part | Gmf share, common part |
-|---|---|---|---|---|---|
-| before | rppd divider at 0.73 vdd, nMOS Miller stage on rppd | 30.3, 19.0, 15.1 | 34.1, 20.0, 15.4 | not split | −80.3, −24.7, −20.7 (tt, whole share) |
-| 1 | the circuit of commit 92fb170 | 33.9 / 32.6, 61.9 / 57.2, 35.2 / 33.5 | 33.5 / 31.8, 54.1 / 52.5, 34.5 / 32.6 | 0.10 to 0.28 except 2.87 at ss_hot, +50 mV | −21.5 to −28.1 at ±50 mV, −0.26 to −0.58 at zero |
+| attempt | change | psrr tt (−50, 0, +50 mV) | psrr ss_hot (−50, 0, +50 mV) | Gmf share, difference part | Gmf share, common part | Gmf share, vb1 following |
+|---|---|---|---|---|---|---|
+| before | rppd divider at 0.73 vdd, nMOS Miller stage on rppd | 30.3, 19.0, 15.1 | 34.1, 20.0, 15.4 | not split | not split (whole Gmf share −80.3, −24.7, −20.7 at tt) | not run |
+| 1 | the circuit of commit 92fb170 | 33.9 / 32.6, 61.9 / 57.2, 35.2 / 33.5 | 33.5 / 31.8, 54.1 / 52.5, 34.5 / 32.6 | 0.10 to 0.28 except 2.87 at ss_hot, +50 mV | −22.0 to −28.1 at ±50 mV, −0.26 to −0.58 at zero | 0.21 to 2.6 at ±50 mV, 0.02 to 0.11 at zero |
 
-The psrr columns give 50 Hz / 1 kHz, and the before row is the same bench on commit e63c88a at 50 Hz (1 kHz within 0.8 dB). The row stays open: at ±50 mV the whole is held near 34 dB by the tail, the driver and the stack lines, and the Gmf share's common part is the wells moving against the sources of M6 to M9 while vb1 follows only 0.55 of vdd. At ss_hot and +50 mV the difference part is the junction path of the third note above, at its smaller size. A scratch what-if that forced vb1 at Gm1 to follow vdd brought vf − vwell there from 0.55% to 0.12% of the ripple at 50 Hz.
+The psrr columns give 50 Hz / 1 kHz, and the before row is the same bench on commit e63c88a at 50 Hz (1 kHz within 0.8 dB). The psrr_paths figures are at 50 Hz over the four corners, in mV/V, from the deck that prints the split. The row stays open. At ±50 mV the whole is held near 34 dB by the tail, the driver and the stack lines. Gmf's share there is mostly the wells moving against the sources of M6 to M9 while vb1 follows only 0.55 of vdd, and with vb1 following it still reads 0.21 to 2.6 mV/V against our target of 0.3, because the wells then move against the cascodes, the tail and the inputs. At ss_hot and +50 mV the difference part is the junction path of the third note above, at its smaller size. A scratch what-if that forced vb1 at Gm1 to follow vdd brought vf − vwell there from 0.55% to 0.12% of the ripple at 50 Hz.
+
+On the noise bench attempt 1 reads 3.22, 2.82, 3.25 uVrms at −50, 0 and +50 mV at tt (3.30, 2.83, 3.24 on commit e63c88a) and 3.65, 3.21, 3.67 uVrms at ss_hot (3.81, 3.22, 3.66 on e63c88a), with the bias-electrode points at 2.82 and 3.21 (2.83 and 3.22 before). The supply bench reads 46.0 uA at tt (45.4 before, on commit e63c88a).
 
 ## Bias-electrode driver
 
