@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step model-records datasheet characterise
+.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step mains model-records datasheet characterise
 
 all: deps tables signoff
 
@@ -55,6 +55,10 @@ nodeset: extracted
 # each writes doc/recovery/BENCH.md, misses and failed runs too
 powerup step: tables extracted
 	$(PYTHON) tools/recovery.py $@
+
+# the mains test in transient at one corner (ss_cold unless CORNER is given); writes doc/mains.md
+mains: tables extracted
+	$(PYTHON) tools/mains_record.py --corner $(or $(CORNER),ss_cold)
 
 # datasheet figures that the specification does not name, at every corner; writes
 # doc/characterisation.csv, runs that gave no figure too

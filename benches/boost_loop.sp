@@ -10,7 +10,7 @@ Malbiq gain-boosted cascode loop phase margin
 .subckt preamp_boost inp inn vcm vref out vdd vss
 xbias vbn vbp vdd vss bias
 xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
-xdriver inp inn vcm vbn vbp vdd vss vcm_driver
+xdriver inp inn vcm vbn vbp vdd vss vdd vcm_driver
 xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd vss gm1_broken
 xgm2 vref out out vbn vbp vdd vss gm2
 xgmf out vref vint vf vbn vbp vdd vss gmf

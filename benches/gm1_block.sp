@@ -37,7 +37,7 @@ efollow vf_drive 0 vol='0.88 + 0.4 * tanh(v(integrator) / 0.4)'
 vwell_drive vf vf_drive dc 0 ac 0
 
 xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd 0 gm1_replica
-xdriver inp inn vcm vbn vbp vdd 0 vcm_driver
+xdriver inp inn vcm vbn vbp vdd 0 vdd vcm_driver
 xdut inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd 0 gm1
 
 .control

@@ -11,7 +11,7 @@ Malbiq loop phase margins
 .subckt preamp_loops inp inn vcm vref out vdd vss
 xbias vbn vbp vdd vss bias
 xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
-xdriver inp inn vcm vbn vbp vdd vss vcm_driver
+xdriver inp inn vcm vbn vbp vdd vss vdd vcm_driver
 xgm1 inp inn out vf_wells vwell vb1 vcp vcn vtail tail vbl vdd vss gm1
 xgm2 vref gm2_inn out vbn vbp vdd vss gm2
 xgmf out vref vint vf vbn vbp vdd vss gmf

@@ -21,7 +21,7 @@ ecommon common 0 vcm_hold 0 1
 vdifference difference 0 dc 0 ac 0
 einp inp common difference 0 0.5
 einn inn common difference 0 -0.5
-xdriver inp inn vcm vbn vbp vdd 0 vcm_driver
+xdriver inp inn vcm vbn vbp vdd 0 vdd vcm_driver
 
 * OUTPUT AND NULL
 * out is held at vref and its current is the output current of Gm1. The integrator on that

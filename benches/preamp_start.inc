@@ -212,16 +212,27 @@
 .nodeset v(xdut.xreplica.xwell_cap_1.1) = 0.875718
 .nodeset v(xdut.xreplica.xwell_cap_2.1) = 0.875718
 .nodeset v(xdut.xreplica.xwell_cap_3.1) = 0.875718
-.nodeset v(xdut.xdriver.target_source) = 1.06588
-.nodeset v(xdut.xdriver.xtarget_drop.dt) = 0
-.nodeset v(xdut.xdriver.target) = 0.705845
-.nodeset v(xdut.xdriver.xtarget_sink.dt) = 0
-.nodeset v(xdut.xdriver.tail_p) = 1.01604
-.nodeset v(xdut.xdriver.tail_p_mid) = 1.16543
-.nodeset v(xdut.xdriver.tail_n) = 1.01604
-.nodeset v(xdut.xdriver.tail_n_mid) = 1.16543
-.nodeset v(xdut.xdriver.ref_drain) = 0.241435
-.nodeset v(xdut.xdriver.mirror_copy) = 0.198059
+.nodeset v(xdut.xdriver.bias_n) = 0.740266
+.nodeset v(xdut.xdriver.bias_n_mid) = 0.532939
+.nodeset v(xdut.xdriver.bias_p) = 0.474166
+.nodeset v(xdut.xdriver.bias_p_mid) = 0.830281
+.nodeset v(xdut.xdriver.drive_n) = 0.59023
+.nodeset v(xdut.xdriver.drive_p) = 0.86452
+.nodeset v(xdut.xdriver.integrator_feed_mid) = 0.197775
+.nodeset v(xdut.xdriver.integrator_gate) = 0.731308
+.nodeset v(xdut.xdriver.ref_drain) = 0.240217
+.nodeset v(xdut.xdriver.regulate_gate) = 0.434144
+.nodeset v(xdut.xdriver.regulate_source) = 0.226646
+.nodeset v(xdut.xdriver.sense_drain) = 0.241752
+.nodeset v(xdut.xdriver.sink_cascode_source) = 0.170257
+.nodeset v(xdut.xdriver.sink_mid) = 0.198876
+.nodeset v(xdut.xdriver.source_feed_mid) = 0.196856
+.nodeset v(xdut.xdriver.source_gate) = 0.63502
+.nodeset v(xdut.xdriver.tail_n) = 1.02209
+.nodeset v(xdut.xdriver.tail_n_mid) = 1.16548
+.nodeset v(xdut.xdriver.tail_p) = 1.02209
+.nodeset v(xdut.xdriver.tail_p_mid) = 1.16548
+.nodeset v(xdut.xdriver.target) = 0.712593
 .nodeset v(xdut.xgm1.source_p) = 1.06317
 .nodeset v(xdut.tail) = 1.10983
 .nodeset v(xdut.xgm1.x0.dt) = 0

@@ -6,11 +6,12 @@ Malbiq supply paths at 50 Hz: each block on a supply of its own, referred to the
 
 * SPLIT PREAMPLIFIER
 * The blocks and wire loads of design/preamp.spice, each block on a supply pin of its own, so that
-* ripple can reach one block at a time. Every pin sits at vdd for DC.
+* ripple can reach one block at a time. Every pin sits at vdd for DC. The driver takes its target from
+* the Gm1 pin, because the target is meant to follow the supply of the Gm1 stack.
 .subckt preamp_split inp inn vcm vref out vdd vss vdd_bias vdd_replica vdd_driver vdd_gm1 vdd_gm2 vdd_gmf
 xbias vbn vbp vdd_bias vss bias
 xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd_replica vss gm1_replica
-xdriver inp inn vcm vbn vbp vdd_driver vss vcm_driver
+xdriver inp inn vcm vbn vbp vdd_driver vss vdd_gm1 vcm_driver
 xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd_gm1 vss gm1
 xgm2 vref out out vbn vbp vdd_gm2 vss gm2
 xgmf out vref vint vf vbn vbp vdd_gmf vss gmf

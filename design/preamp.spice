@@ -4,7 +4,7 @@
 * BIAS
 xbias vbn vbp vdd vss bias
 xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd vss gm1_replica
-xdriver inp inn vcm vbn vbp vdd vss vcm_driver
+xdriver inp inn vcm vbn vbp vdd vss vdd vcm_driver
 
 * SIGNAL PATH
 xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd vss gm1
