@@ -128,6 +128,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Py
 | `make test` | installs the same packages and runs the tests of our own scripts |
 | `make nodeset` | renews `benches/preamp_start.inc` after a change that moves the operating point |
 | `make powerup`, `make step` | power-up from 10 us and 10 ms supply ramps and recovery from a ±50 mV step on one electrode, at every corner, too long for CI; each writes `doc/recovery/powerup.md` or `doc/recovery/step.md` |
+| `make mains` | the mains test in transient at -50 mV, 10 periods after settling and a rest case, at ss_cold (or `CORNER=...`), too long for CI; writes `doc/mains.md` |
 | `make model-records` | the model's THD, gain over offset, noise density and settling at every corner, with the transistor THD at 2 mVpp, into `doc/model/` |
 | `make characterise` | input bias current and impedance, PSRR, output offset over 30 samples and both CMRR figures at every corner, into `doc/characterisation.csv` |
 | `make datasheet RUN="..."` | types out `doc/datasheet.md` and its curves from the signoff run in `build/signoff`, the characterisation and the model records |

@@ -65,7 +65,7 @@ The same rule was applied to every line that enters Gm1: the currents of the vb1
 
 ## Driven bias electrode
 
-The driver senses the input common mode at the Gm1 gates with a pMOS differential-difference pair (inp and inn on one side, the common-mode target on the other), so a differential signal cancels in the sensing. It drives the body through the bias electrode, with the body's 200 pF to earth as its dominant load. At DC it cancels the bias electrode's own offset and the common part of any electrode offset. Its loop gain at 50 Hz and its phase margin over wet and dry electrodes are rows of our own, and the intrinsic CMRR (the loop opened for AC) is printed beside the CMRR row.
+The driver senses the input common mode at the Gm1 gates with a pMOS differential-difference pair (inp and inn on one side, the common-mode target on the other), so a differential signal cancels in the sensing. It drives the body through the bias electrode, with the body's 200 pF to earth as its dominant load. At DC it cancels the bias electrode's own offset and the common part of any electrode offset. The revision for the mains test (last section) adds an integrating path beside this direct one and moves the target onto the supply of the Gm1 stack. Its loop gain at 50 Hz and its phase margin over wet and dry electrodes are rows of our own, and the intrinsic CMRR (the loop opened for AC) is printed beside the CMRR row.
 
 ## Plan of changes
 
@@ -151,3 +151,72 @@ The signs at ss_hot and -50 mV are flipped because the whole itself changes phas
 - Gmf's path moves from about -25 mV/V at zero and +50 mV to -71 to +125 mV/V at -50 mV, the offset-dependent coefficient of the Miller stage of P1.
 
 So every path but the reference's and Gm2's must fall by a factor of 30 to 500 for a 60 dB row, and the largest, the tail at offset, calls for a supply-independent tail current with its noise kept off the input.
+
+## Driver with an integrating path
+
+The sense pairs, their tails and the target replica's density are as before. What changed is how their difference reaches the body and where the target hangs.
+
+- **Two paths.** Both sides of the pairs now fold into nMOS diodes. The direct path copies them 1:1 into vcm (the sense side through a pMOS mirror), so with the body's 200 pF it sets the crossover near 13 kHz, as the one-stage driver did. The integrating path takes a sixteenth of each side onto cint (31 pF) at the gates of a class AB output, so its current is the integral of the error. At 50 Hz it carries most of the generator's current, and its crossing with the direct path, the loop's zero, lies near 600 Hz.
+- **Class AB output.** An lv pMOS and a thick-oxide nMOS with a floating pair between their gates (Monticelli), biased by two translinear stacks. They rest at 86 and 102 nA at tt and reach several uA. The thick-oxide nMOS sits at a VGS of 0.59 V, which leaves room for a cascode on the integrating sink and keeps the integrator's pole below 5 Hz.
+- **Target.** The target is one VSG below a pin of its own, vdd_target, which the preamplifier ties to vdd and which the supply what-if ties to the Gm1 pin. The replica's current (0.8 uA) is VGS of target_sense over 270 kOhm, and target_sense is fed an eighth of that current, so no reference current enters the branch. A long pMOS supplies 4 to 8 nA to keep the loop out of its zero-current state. In a block bench (driver, reference and fixture loads, AC at 50 Hz from vdd_target) the target follows vdd_target at 0.995 to 0.998 and vcm at 0.998 to 1.001 over the corners, against about 0.80 before. It sits at 0.713, 0.594, 0.637 and 0.853 V at tt, ss_cold, ss_hot and ff_hot, against 0.706, 0.611, 0.648 and 0.812 V before (the same block bench on commit e63c88a).
+- **Compensation.** 31 pF from the target to vdd_target, because the ref gates couple the tails' common-mode swing onto it, and 31 pF on vcm for the case with the body's capacitance absent, where only the Gm1 gates (about 20 pF) load the loop.
+
+Every figure below is from `signoff sim` on commit d85eadd of the driver branch (schematic blocks with the extracted Gm1), one bench at one corner. The other blocks are those of commit e63c88a.
+
+### Mains test
+
+The mains bench puts the generator on the body as the fixture's cbody with 0.8886 uA peak in parallel, which is the same network, and leaves 51 kOhm with 47 nF in the inp lead and in the bias electrode, with the inn lead direct. Output referred to the input, uV p-p (`signoff sim signoff/preamp.toml mains --corner C`):
+
+| corner | -50 mV split | 0 | +50 mV split | -50 mV on inp | +50 mV on inp | -50 mV bias | +50 mV bias | body at -50 mV (mV p-p) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 253 | 4.9 | 257 | 254 | 256 | 4.9 | 4.9 | 5.2 |
+| ss_cold | 167 | 2.0 | 156 | 167 | 156 | 2.0 | 1.9 | 4.9 |
+| ss_hot | 364 | 25.8 | 337 | 364 | 337 | 25.7 | 25.8 | 7.7 |
+| ff_hot | 440 | 2.1 | 410 | 441 | 409 | 2.2 | 2.1 | 5.7 |
+
+The limit is 1000 uV p-p. The body now moves 5 to 8 mV p-p, against 83 to 116 mV p-p in the reported figures of the budget above, so the error at offset falls with it.
+
+### Bias-electrode loop
+
+Smallest margin and loop gain at 50 Hz over the three electrodes, with the body's capacitance absent, at 200 pF and at 400 pF (`signoff sim signoff/preamp.toml vcm_loop --corner C`):
+
+| corner | absent: unity (kHz) | gain (dB) | margin (deg) | 200 pF: unity | gain | margin | 400 pF: unity | gain | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 57 to 58 | 82.0 | 69.8 | 12.5 to 12.9 | 73.0 | 80.5 | 7.0 to 7.3 | 68.1 | 79.5 |
+| ss_cold | 55 to 56 | 85.0 | 69.8 | 11.2 to 11.5 | 73.9 | 79.6 | 6.3 to 6.5 | 68.9 | 77.1 |
+| ss_hot | 50 to 51 | 79.7 | 72.0 | 11.0 to 11.4 | 69.3 | 81.6 | 6.2 to 6.4 | 64.4 | 80.9 |
+| ff_hot | 56 to 57 | 73.6 | 70.9 | 13.8 to 14.3 | 70.2 | 80.7 | 7.9 to 8.2 | 66.4 | 80.6 |
+
+With 200 pF the gain at 50 Hz rose by 21.7 to 26.2 dB over the CI run of ec6f6e5 (47.6 to 48.7 dB, smallest per corner).
+
+### Noise, supply and the rows the driver can move
+
+| point | tt before | tt now | ss_hot before | ss_hot now |
+|---|---|---|---|---|
+| -50 mV | 3.298 | 3.348 | 3.809 | 3.859 |
+| 0 | 2.832 | 2.830 | 3.222 | 3.233 |
+| +50 mV | 3.239 | 3.292 | 3.657 | 3.699 |
+| -50 mV bias | 2.833 | 2.830 | 3.222 | 3.233 |
+| +50 mV bias | 2.832 | 2.830 | 3.222 | 3.233 |
+
+Input-referred noise in uVrms (`noise` bench; before is the same bench on commit e63c88a in a work-tree run). The driver's share at -50 mV is 0.83 uVrms at tt and 0.96 at ss_hot: the target replica and its loop 0.58 and 0.75, the integrating path 0.41 and 0.38, the pairs and their diodes 0.37 and 0.39, the direct path's copies 0.22 and 0.25 (root sum of squares of each group's devices).
+
+- Supply current at tt: 47.60 uA (`supply`), 2.21 uA above the 45.39 uA of the CI run of ec6f6e5.
+- gain_change_db: 0.663, 0.836, 0.811 and 0.604 dB at tt, ss_cold, ss_hot and ff_hot (`offset`), against 0.649, 0.872, 0.821 and 0.536 in the CI run. gain_change_single is the same, gain_change_bias below 0.001 dB.
+- gain_db 41.96, 42.01, 41.36 and 41.54 dB, f_low_hz 0.322, 0.248, 0.222 and 0.394 Hz, f_high_hz 10,333, 8,491, 8,305 and 12,375 Hz (`ac`).
+- cmrr_db 98.91 to 99.98 dB over the 30 samples at tt (`cmrr --samples 30`), against 75.88 to 76.27 dB in the CI run. The intrinsic figure beside it fell to 25.83 to 26.22 dB, against 27.16 to 27.41, worst at +50 mV. The input common mode sits 7 mV higher at tt, and we expect that to be the cause, but no run has separated it.
+- function 41.28 dB at tt and 41.17 dB at ss_cold, thd_pct 0.252% at tt, boost_loop_pm_deg 89.1 deg at tt, gout1_low and gout1_high 2.62 and 4.64 nS at tt.
+
+### Supply paths
+
+The driver's column of `signoff sim tools/characterise.toml psrr_paths --corner C`, with the target on the Gm1 pin, in mV/V:
+
+| corner | -50 mV | 0 | +50 mV | whole at -50, 0, +50 mV |
+|---|---|---|---|---|
+| tt | -1.4 | 0.0 | 1.5 | 38.7, 111.2, 165.7 |
+| ss_cold | -1.7 | 0.0 | 1.5 | 19.5, 109.9, 171.7 |
+| ss_hot | 1.8 | 0.1 | 1.7 | 3.7, 100.4, 160.0 |
+| ff_hot | -1.1 | 0.0 | 1.0 | 47.0, 108.7, 158.0 |
+
+The target of 0.3 mV/V is missed by a factor of 3 to 6. We expect the rest to come from the tails, whose gate vbp stays with the reference's pin while their sources move with the driver's, so that their current moves by their full gm and the ratio errors of the two paths turn that common current into an error. No run has isolated it. A diode of the driver's own for the tails was tried and broke the operating point at ss_cold (Design failures, "Bias-electrode driver"). The Gm1 column now carries the input common mode as well, and at ±50 mV it reads 212 to 467 mV/V against 314 to 473 before. The whole is the small difference of the replica and Gm1 columns and moved both ways (38.7 against 30.7 mV/V at tt and -50 mV, 165.7 against 175.4 at +50 mV), so it waits for the tail and well-bias paths. `psrr` at tt gives 28.2, 19.1 and 15.6 dB at 50 Hz at -50, 0 and +50 mV.
+

@@ -66,6 +66,24 @@ Three recorded attempts on the revised circuit, all from the noise bench at the 
 - A symmetric OTA with 2.5 to 1 mirrors reached the loop gain but drew 1.92 uA at tt against the 2 uA budget, and its mirrors added flicker. The output now sits on the sense drains, so the pairs' own current drives the body, and the driver draws 1.71 uA.
 - At ss_cold the walk to the corner, started from nodesets without the driver's nodes, ended on a transient solution with vcm at 0.08 V. Nodesets taken from the tt point with the driver converge at every corner, so benches/preamp_start.inc is renewed after a change to the driver. The offset walk now refuses any point that ngspice reached by its transient fallback.
 - A voltage injection alone at the body read the loop gain 1.3 to 1.5 dB high, because the Gm1 gates load that point with about 37 pF against the body's 200 pF. The loop bench adds a current injection at the same point and combines the two.
+- A first target for the revised driver, a vbn copy with its gate filtered by 4 MOhm of rppd and 17 pF, raised the noise at -50 mV to 4.55 uVrms at tt (the reference block's share from 0.06 to 2.22 uVrms, the filter resistor's thermal noise 1.79 uVrms; `signoff sim signoff/preamp.toml noise --corner tt`, work-tree run on the driver branch before commit d85eadd). The filter's corner is 2.3 kHz, not the 2.4 Hz of the sizing, and a corner below 1 Hz would need gigaohms. The target current now comes from its own loop (VGS of target_sense over 270 kOhm, fed an eighth of its own current) with no vbn or vbp in the branch.
+- Fed from a vbp copy instead, that loop still left the reference block's share at 0.35 uVrms and the driver's at 0.84 uVrms at tt and -50 mV (the same bench in a later work-tree run), 3.37 uVrms in all. The feed is now an eighth of the target current itself, and the target runs at 0.8 uA so that its diode's thermal noise falls.
+- The rest current of the class AB output first came out at 160 to 230 nA in both devices with one floating device off, which put the loop's zero near 3 kHz and left 29 degrees of margin at tt (block bench). The two translinear loops add, so the rest current is the sum of their products over the floating pair's current, and the pMOS loop's product was eight times too large. float_p is now an eighth of its replica, which gives 86 and 102 nA at tt.
+- nMOS copies at a VDS of 0.6 V against their diodes' 0.25 V ran 9% high (DIBL), which left 7 to 14 mV between the body and the target and pushed over 100 nA of direct-path imbalance into the class AB output. Every copy now sits under a vbn cascode at its diode's VDS, and the width of integrator_sink was set in simulation so that both integrating currents balance with the pairs balanced (within 5 mV at every corner in the block bench).
+- With the body's capacitance absent, the loop crossed unity at 140 kHz with 49.5 degrees of margin at tt in the whole preamplifier (vcm_loop bench, work-tree run before commit d85eadd), against 76 kHz in a block bench that gave the Gm1 gates 37 pF. The gates load the loop with about 20 pF. Two lags were found: the ref gates couple the tails' common-mode swing onto the target, whose diode had no capacitance to hold it, and the mirror poles near 400 kHz. 31 pF from the target to vdd_target and 31 pF on vcm give 69.8 to 72.0 degrees at every corner (vcm_loop bench at each corner on commit d85eadd).
+- Moving the tails off vbp onto a diode of the driver's own, to take the driver's path in the supply what-if below 0.3 mV/V, left the block's operating point at ss_cold on ngspice's transient fallback (vcm at 0.08 V) with and without nodesets from tt. The change was taken back, and the driver's path stays at 1.0 to 1.8 mV/V at +-50 mV (open).
+
+## Mains test
+
+The mains row (mains_uvpp, at most 1000 uV p-p at the input) had three attempts, each run with `signoff sim signoff/preamp.toml mains --corner C` at every corner (schematic blocks with the extracted Gm1). Attempts 1 and 2 are work-tree runs on the driver branch before commit d85eadd, attempt 3 is commit d85eadd. The figure is the worst of the seven offset points. Before the revision the analysis gives 4.25 mV p-p at tt and 5.90 at ss_cold from an earlier commit, not rerun.
+
+| attempt | change | tt (uV p-p) | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 1 | integrating class AB path at a 48th of the pair currents beside the direct path, rppd target as before | 268 | 375 | 560 | 196 |
+| 2 | integrating currents at a sixteenth with larger devices, cint 31 pF | 214 | 270 | 428 | 199 |
+| 3 | target one VSG below the Gm1 supply from its own current loop, 31 pF on the target and on vcm | 257 | 167 | 364 | 441 |
+
+Attempt 1 met the row but raised the noise at ss_hot and +50 mV by 0.064 uVrms, through the shot noise of the small integrating currents. Attempt 2 left 49.5 degrees of loop margin with the body's capacitance absent. Attempt 3 is the design on the branch. Attempt 1 was first run at tt alone with the filtered vbn target of the driver section above (346 uV p-p), and then at every corner with the rppd target.
 
 ## Gm1 layout
 
