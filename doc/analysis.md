@@ -176,7 +176,7 @@ The mains bench puts the generator on the body as the fixture's cbody with 0.888
 
 The limit is 1000 uV p-p. The body now moves 5 to 8 mV p-p, against 83 to 116 mV p-p in the reported figures of the budget above, so the error at offset falls with it.
 
-The transient of the same case at -50 mV and ss_cold (`make mains`, record in doc/mains.md, commit a27af8d with the same netlists) reads 99 uV p-p at the input over the last 10 of 15 periods, against 0.03 uV p-p with the generator off. The driver's output current follows the generator's 0.89 uA peak with 0.02% of rms left after the 50 Hz fit, so it neither slews nor clips, and the class AB gates stay between 0.60 and 0.84 V. The body's 2.9 mV p-p carries 27% of other content, because the class AB transconductance rises toward the current peaks. We expect the same to explain why the transient reads below the 167 uV p-p of the AC bench, and no run has checked it.
+The transient of the same case at -50 mV and ss_cold (`make mains`, the record "Mains test in transient", commit a27af8d with the same netlists) reads 99 uV p-p at the input over the last 10 of 15 periods, against 0.03 uV p-p with the generator off. The driver's output current follows the generator's 0.89 uA peak with 0.02% of rms left after the 50 Hz fit, so it neither slews nor clips, and the class AB gates stay between 0.60 and 0.84 V. The body's 2.9 mV p-p carries 27% of other content, because the class AB transconductance rises toward the current peaks. We expect the same to explain why the transient reads below the 167 uV p-p of the AC bench, and no run has checked it.
 
 ### Bias-electrode loop
 
