@@ -70,8 +70,8 @@ Three recorded attempts on the revised circuit, all from the noise bench at the 
 - Fed from a vbp copy instead, that loop still left the reference block's share at 0.35 uVrms and the driver's at 0.84 uVrms at tt and -50 mV (the same bench in a later work-tree run), 3.37 uVrms in all. The feed is now an eighth of the target current itself, and the target runs at 0.8 uA so that its diode's thermal noise falls.
 - The rest current of the class AB output first came out at 160 to 230 nA in both devices with one floating device off, which put the loop's zero near 3 kHz and left 29 degrees of margin at tt (block bench). The two translinear loops add, so the rest current is the sum of their products over the floating pair's current, and the pMOS loop's product was eight times too large. float_p is now an eighth of its replica, which gives 86 and 102 nA at tt.
 - nMOS copies at a VDS of 0.6 V against their diodes' 0.25 V ran 9% high (DIBL), which left 7 to 14 mV between the body and the target and pushed over 100 nA of direct-path imbalance into the class AB output. Every copy now sits under a vbn cascode at its diode's VDS, and the width of integrator_sink was set in simulation so that both integrating currents balance with the pairs balanced (within 5 mV at every corner in the block bench).
-- With the body's capacitance absent, the loop crossed unity at 140 kHz with 49.5 degrees of margin at tt in the whole preamplifier (vcm_loop bench, work-tree run before commit d85eadd), against 76 kHz in a block bench that gave the Gm1 gates 37 pF. The gates load the loop with about 20 pF. Two lags were found: the ref gates couple the tails' common-mode swing onto the target, whose diode had no capacitance to hold it, and the mirror poles near 400 kHz. 31 pF from the target to vdd_target and 31 pF on vcm give 69.8 to 72.0 degrees at every corner (vcm_loop bench at each corner on commit d85eadd).
-- Moving the tails off vbp onto a diode of the driver's own, to take the driver's path in the supply what-if below 0.3 mV/V, left the block's operating point at ss_cold on ngspice's transient fallback (vcm at 0.08 V) with and without nodesets from tt. The change was taken back, and the driver's path stays at 1.0 to 1.8 mV/V at +-50 mV (open).
+- With the body's capacitance absent, the loop crossed unity at 140 kHz with 49.5 degrees of margin at tt in the whole preamplifier (vcm_loop bench, work-tree run before commit d85eadd), against 76 kHz in a block bench that gave the Gm1 gates 37 pF. By the ratio of the crossovers, the gates load the loop with about 20 pF. Two lags were found: the ref gates couple the tails' common-mode swing onto the target, whose diode had no capacitance to hold it, and the mirror poles near 400 kHz. 31 pF from the target to vdd_target and 31 pF on vcm give 69.8 to 72.0 degrees at every corner (vcm_loop bench at each corner on commit d85eadd).
+- Moving the tails off vbp onto a diode of the driver's own, to take the driver's path in the supply what-if below 0.3 mV/V, left the block's operating point at ss_cold on ngspice's transient fallback (vcm at 0.08 to 0.16 V) with and without nodesets from tt, for a diode fed by one vbn unit and by two in series. The change was taken back, and the driver's path stays at 1.0 to 1.8 mV/V at +-50 mV (open).
 
 ## Mains test
 
