@@ -43,7 +43,7 @@ xwell_sink vwell vbn well_degeneration 0 sg13_lv_nmos w=40u l=10u ng=4
 xwell_degeneration well_degeneration 0 0 rppd w=2u l=385u
 
 xreplica vtail vb1 vcp vcn vbl vbn vbp vdd 0 gm1_replica
-xdriver inp inn vcm vbn vbp vdd 0 vcm_driver
+xdriver inp inn vcm vbn vbp vdd 0 vdd vcm_driver
 xdut inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd 0 gm1
 
 .control
