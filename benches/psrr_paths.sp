@@ -7,9 +7,13 @@ Malbiq supply paths at 50 Hz: each block on a supply of its own, referred to the
 * SPLIT PREAMPLIFIER
 * The blocks and wire loads of design/preamp.spice, each block on a supply pin of its own, so that
 * ripple can reach one block at a time. Every pin sits at vdd for DC.
-.subckt preamp_split inp inn vcm vref out vdd vss vdd_bias vdd_replica vdd_driver vdd_gm1 vdd_gm2 vdd_gmf
+* A second replica on vdd_well supplies vwell alone, and the first one's vwell is left open, so that
+* the well bias is split from the stack's bias lines without touching the block. The second replica
+* has no nodesets of its own, so a replica that needs them to converge needs them copied here.
+.subckt preamp_split inp inn vcm vref out vdd vss vdd_bias vdd_replica vdd_well vdd_driver vdd_gm1 vdd_gm2 vdd_gmf
 xbias vbn vbp vdd_bias vss bias
-xreplica vtail vb1 vcp vcn vbl vwell vbn vbp vdd_replica vss gm1_replica
+xreplica vtail vb1 vcp vcn vbl vwell_open vbn vbp vdd_replica vss gm1_replica
+xwell_source well_vtail well_vb1 well_vcp well_vcn well_vbl vwell vbn vbp vdd_well vss gm1_replica
 xdriver inp inn vcm vbn vbp vdd_driver vss vcm_driver
 xgm1 inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd_gm1 vss gm1
 xgm2 vref out out vbn vbp vdd_gm2 vss gm2
@@ -21,9 +25,10 @@ xwire_vbn vbn vss cparasitic c=40f
 xwire_vbp vbp vdd_bias cparasitic c=40f
 .ends preamp_split
 
-xdut inp inn vcm vref out vdd 0 vdd_bias vdd_replica vdd_driver vdd_gm1 vdd_gm2 vdd_gmf preamp_split
+xdut inp inn vcm vref out vdd 0 vdd_bias vdd_replica vdd_well vdd_driver vdd_gm1 vdd_gm2 vdd_gmf preamp_split
 vripple_bias vdd_bias vdd dc 0 ac 0
 vripple_replica vdd_replica vdd dc 0 ac 0
+vripple_well vdd_well vdd dc 0 ac 0
 vripple_driver vdd_driver vdd dc 0 ac 0
 vripple_gm1 vdd_gm1 vdd dc 0 ac 0
 vripple_gm2 vdd_gm2 vdd dc 0 ac 0
@@ -52,7 +57,7 @@ let whole_mv = 1e3 * mag(whole) / $differential
 echo "whole_mv_per_v = $&whole_mv"
 set plot = $curplot
 alter vsupply ac = 0
-foreach block bias replica driver gm1 gm2 gmf
+foreach block bias replica well driver gm1 gm2 gmf
   alter vripple_$block ac = 1
   ac lin 1 50 50
   let path = v(out)
@@ -61,5 +66,14 @@ foreach block bias replica driver gm1 gm2 gmf
   alter vripple_$block ac = 0
   destroy
 end
+
+* STACK
+* Gm1 and the replica's bias lines together, which is how they share vdd on the chip
+alter vripple_gm1 ac = 1
+alter vripple_replica ac = 1
+ac lin 1 50 50
+let path = v(out)
+let share = 1e3 * real(path * conj({$plot}.whole)) / mag({$plot}.whole) / $differential
+echo "stack_mv_per_v = $&share"
 .endc
 .end
