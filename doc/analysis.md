@@ -151,3 +151,29 @@ The signs at ss_hot and -50 mV are flipped because the whole itself changes phas
 - Gmf's path moves from about -25 mV/V at zero and +50 mV to -71 to +125 mV/V at -50 mV, the offset-dependent coefficient of the Miller stage of P1.
 
 So every path but the reference's and Gm2's must fall by a factor of 30 to 500 for a 60 dB row, and the largest, the tail at offset, calls for a supply-independent tail current with its noise kept off the input.
+
+### Stack and well on pins of their own
+
+`benches/psrr_paths.sp` now also puts the well bias on a pin of its own, through a second replica that supplies vwell alone, and prints the stack, which is Gm1 and the replica's bias lines rippled together as they share vdd on the chip. The runs are `signoff sim tools/characterise.toml psrr_paths --corner C` on commit b5fdbb9, whose design is that of e63c88a (schematic blocks with the extracted Gm1). Figures in mV/V at the input.
+
+| corner | offset | whole | stack | well | driver | Gmf |
+|---|---|---|---|---|---|---|
+| tt | -50 mV | 30.7 | -75.3 | 152.4 | 34.7 | -80.3 |
+| tt | 0 | 112.0 | 0.1 | 137.5 | -0.9 | -24.7 |
+| tt | +50 mV | 175.4 | 78.4 | 152.4 | -35.1 | -20.7 |
+| ss_cold | -50 mV | 6.3 | -85.0 | 151.5 | 41.0 | -100.5 |
+| ss_cold | 0 | 108.6 | -0.3 | 132.5 | -0.6 | -22.8 |
+| ss_cold | +50 mV | 178.9 | 87.4 | 151.4 | -41.2 | -19.2 |
+| ss_hot | -50 mV | 19.8 | 85.3 | -147.4 | -44.0 | 124.8 |
+| ss_hot | 0 | 100.3 | 1.3 | 128.6 | -3.3 | -26.2 |
+| ss_hot | +50 mV | 169.4 | 87.2 | 146.8 | -43.7 | -21.6 |
+| ff_hot | -50 mV | 43.0 | -69.2 | 152.5 | 31.3 | -71.0 |
+| ff_hot | 0 | 113.1 | 0.3 | 141.7 | -1.4 | -27.4 |
+| ff_hot | +50 mV | 172.2 | 71.0 | 154.4 | -30.1 | -23.3 |
+
+- At zero offset the stack stays within 1.3 mV/V, and the well bias carries the figure (129 to 142 mV/V).
+- Today vtail follows 0.94 of vdd, vbl 0.81, vb1 0.56 and vcp 0.39, and vcn moves by 0.23 of it. These come from a DC sweep of ±10 mV about the zero-offset point of the whole preamplifier at tt on commit e63c88a, in a probe deck written by hand and not committed.
+- At ±50 mV the stack passes 69 to 87 mV/V. We replaced the replica's set resistors (tail diode, vb1, vcp and the vcn branch) by ideal currents of each corner's value in the point decks of the tt and ss_cold runs, by hand and not committed. The stack then still passes −64.2 and +69.8 mV/V at tt and −71.3 and +76.0 mV/V at ss_cold, so the bias lines carry only 9 to 14 mV/V of it.
+- With the driver's target on an ideal current as well, so that it follows vdd, the stack and the driver together pass −20.7 and +25.8 mV/V at tt. That remainder is the source-to-well voltage of the asymmetric pairs, which moves with the stack's vdd while vf and vwell sit on other pins (design review P6).
+
+A stack of 0.5 mV/V in this split therefore needs the input common mode and both wells to follow vdd at 1.00, and the bias lines alone cannot reach it. The attempts on the tail set current and on the reference are in the design failures ("Supply rejection").

@@ -58,6 +58,25 @@ Three recorded attempts on the revised circuit, all from the noise bench at the 
 | 2 | vb1 and vcp replica currents from rppd, the tail diode at the tail's area | 4.56 uVrms | ss_hot, −50 mV, the driver's share 2.3 uVrms with the input device squeezed |
 | 3 | the driver's target from rppd with a larger replica, larger driver mirrors, vcn branch and booster load from rppd, well bias at 3 uA, vb1 re-placed | 3.95 uVrms | ss_hot, −50 mV (tt 3.33, ss_cold 3.44, ff_hot 3.48) |
 
+## Supply rejection
+
+The aim was a stack whose bias lines follow vdd at 1.00 (vtail, vb1, vcp, vbl) or not at all (vcn), on a tail set current that does not move with vdd. Supply figures are from `signoff sim tools/characterise.toml psrr_paths --corner C` with the deck of commit b5fdbb9, in which "stack" is Gm1 and the replica's bias lines rippled together while the well bias sits on a pin of its own. Noise figures are from `signoff sim signoff/preamp.toml noise --corner C`. All are schematic blocks with the extracted Gm1. Each attempt ran on an uncommitted copy of branch stack and none is in the design. Without them the stack passes −75.3, +0.13 and +78.4 mV/V at −50, 0 and +50 mV at tt, and −85.0, −0.33 and +87.4 mV/V at ss_cold.
+
+| attempt | change | stack at −50, 0, +50 mV | other figures | outcome |
+|---|---|---|---|---|
+| 1 | tail diode as the pMOS side of a VGS/R cell: a strong-inversion sense device (4 × 14/35 um) holds 0.34 V across 185 kOhm of rppd under a 20/10 um set device, fed by a diode/3 copy, with a start-up like the reference's | tt −47.9, −0.50, +50.0 mV/V. ss_cold −89.0, −0.23, +91.2 mV/V | set current 0.32 to 0.39 %/V and vtail 0.9998 of vdd in a cell deck at the four corners. Noise 3.99 uVrms at ss_hot and 3.55 uVrms at tt, both at −50 mV (today 3.81 and 3.30). Gain 41.85 dB at tt | not kept |
+| 2 | reference with an nMOS cascode on the source device and a pMOS cascode on the mirror, each on a gate of its own at a quarter of a unit current, R retuned to 136 kOhm | tt −75.3, +0.13, +78.4 mV/V, the bias share −1.07, −0.54, −0.09 mV/V (today −1.06, −0.53, −0.08) | vbn drift from 5.4 to 0.30 mV/V and vdd − vbp from 5.0 to 0.25 mV/V at tt, levels within 1.2 mV and current within 1.8% of today at every corner (reference deck). bias_op 0.501 uA, startup 24.6 us, bias_dip 33.8 us at tt. The whole moved by less than 0.01 mV/V | not kept |
+
+What failed, with its cause:
+
+- Attempt 1 broke the noise budget. Its positive loop (tail diode, copy, sense device, set device) has a gain near 0.3 with a strong-inversion sense device, so it raised the tail diode's own share from 0.87 to 1.18 uVrms at ss_hot and −50 mV and added 0.66 uVrms from the copy. The set resistor carries 0.34 V in place of 0.82 V, which doubled its share to 0.40 uVrms. A weak-inversion sense device lowers the loop gain, but its VGS falls with temperature and at ff. In the cell deck it left the set current at ff_hot at 0.60 of its tt value, where today's rises to 1.27.
+- Attempt 1 also moved the tail over corners. A VGS/R current is nearly flat, while (vdd − VSG)/R falls by about 20% at ss_cold and ss_hot, so the tail diode at ss_cold ran at 1.83 uA against today's 1.54 uA (cell deck). Its VSD shrank and the driver's share at ss_cold rose from 41 to 63 mV/V, which is why the stack at ss_cold got worse.
+- An earlier cell that stacked two diodes under the set device, with a cascode on it, gave 4.27 uVrms at ss_hot and −50 mV (the copy alone 1.55 uVrms), because its strong-inversion diodes at 0.2 uA turned the copy's noise into about three times as much set current (by hand). Its psrr_paths run found no operating point, so it has no supply figures.
+- Attempt 2 left the bias share as it was. In the split, vbp follows the bias pin at 1.00 as it must, and the share is the response of Gm2, Gmf and the driver to that, which a steadier reference does not change. The reference's own drift reached the whole by less than 0.01 mV/V, so the extra 0.25 uA (by hand) and thirteen devices bought nothing and were taken out.
+- The lines vb1, vcp and vcn were not attempted in a run. The vb1 line's noise comes mostly from its two rppd resistors (0.17 and 0.16 uVrms at ss_hot and −50 mV), and by hand a transistor sink has about ten times the noise power of that sink resistor. The kit's nMOS has a gds/ID of 0.2 to 0.4 /V at L = 20 um, so a sink needs a cascode, which vcp at 0.27 V cannot hold at ss_cold. With ideal currents in every line the stack still passes −64.2 and +69.8 mV/V at tt (analysis of noise and CMRR at electrode offset, "Stack and well on pins of their own").
+
+The stack row stays open. Its best figure is −47.9 and +50.0 mV/V at tt from attempt 1, which the noise budget does not allow. The target of 0.5 mV/V cannot be reached by the bias lines alone in this split, because the input common mode and the wells of the asymmetric pairs are held by other pins.
+
 ## Bias-electrode driver
 
 - The first cut of the driver gave 35.5 dB of loop gain at 50 Hz (tt, unity at 3.9 kHz) with the body's 200 pF. Its 0.5 uA tail gave about 5.5 uS into some 240 pF, and its output sat on a plain nMOS mirror drain. Each input now has a pair of its own at 0.75 uA, and the mirror is cascoded, which gives 47.7 to 49.6 dB at every corner.
