@@ -73,7 +73,7 @@ What failed, with its cause:
 - Attempt 1 also moved the tail over corners. A VGS/R current is nearly flat, while (vdd − VSG)/R falls by about 20% at ss_cold and ss_hot, so the tail diode at ss_cold ran at 1.83 uA against today's 1.54 uA (cell deck). Its VSD shrank and the driver's share at ss_cold rose from 41 to 63 mV/V, which is why the stack at ss_cold got worse.
 - An earlier cell that stacked two diodes under the set device, with a cascode on it, gave 4.27 uVrms at ss_hot and −50 mV (the copy alone 1.55 uVrms), because its strong-inversion diodes at 0.2 uA turned the copy's noise into about three times as much set current (by hand). Its psrr_paths run found no operating point, so it has no supply figures.
 - Attempt 2 left the bias share as it was. In the split, vbp follows the bias pin at 1.00 as it must, and the share is the response of Gm2, Gmf and the driver to that, which a steadier reference does not change. The reference's own drift reached the whole by less than 0.01 mV/V, so the extra 0.25 uA (by hand) and thirteen devices bought nothing and were taken out.
-- The lines vb1, vcp and vcn were not attempted in a run. The vb1 line's noise comes mostly from its two rppd resistors (0.17 and 0.16 uVrms at ss_hot and −50 mV), and by hand a transistor sink has about ten times the noise power of that sink resistor. The kit's nMOS has a gds/ID of 0.2 to 0.4 /V at L = 20 um, so a sink needs a cascode, which vcp at 0.27 V cannot hold at ss_cold. With ideal currents in every line the stack still passes −64.2 and +69.8 mV/V at tt (analysis of noise and CMRR at electrode offset, "Stack and well on pins of their own").
+- The lines vb1, vcp and vcn were not attempted in a run. The vb1 line's noise comes mostly from its two rppd resistors (0.17 and 0.16 uVrms at ss_hot and −50 mV), and by hand a transistor sink has about ten times the noise power of that sink resistor. The kit's nMOS has a gds/ID of 0.18 to 0.40 /V at L = 20 um (gm/ID tables), so a sink needs a cascode, and at ss_cold vcp sits at 0.27 V, which leaves a cascoded sink in weak inversion about 0.07 V of margin. With ideal currents in every line the stack still passes −64.2 and +69.8 mV/V at tt (analysis of noise and CMRR at electrode offset, "Stack and well on pins of their own").
 
 The stack row stays open. Its best figure is −47.9 and +50.0 mV/V at tt from attempt 1, which the noise budget does not allow. The target of 0.5 mV/V cannot be reached by the bias lines alone in this split, because the input common mode and the wells of the asymmetric pairs are held by other pins.
 
