@@ -5,7 +5,7 @@
 * The tail copies a diode whose current is set by rppd alone, so no reference noise reaches it.
 * At offset the unbalanced legs pass a tenth of the tail noise to the output, and this keeps it near 1 nA.
 xtail_diode vtail vtail vdd vdd sg13_lv_pmos w=450u l=42u ng=45 ; tail / 18 at its current density, the tail's area for flicker
-xtail_set vtail vss vss rppd w=2u l=3260u ; 424 kOhm, 1.8 uA at vtail 0.76 V
+xtail_set vtail vss vss rppd w=2u l=3260u ; 424 kOhm, 1.9 uA at vtail 0.82 V (tt)
 
 * VB1
 * asymmetric-pair sources at vdd - 0.29 V, which leaves the input pair 0.145 V
