@@ -114,5 +114,14 @@ foreach frequency 50 1k
   let difference_pct = 100 * mag(v(xdut.vf) - v(xdut.vwell))
   echo "wells_difference_{$frequency}hz_pct = $&difference_pct"
 end
+
+* STACK
+* Gm1 and the replica's bias lines together, which is how they share vdd on the chip
+alter vripple_gm1 ac = 1
+alter vripple_replica ac = 1
+ac lin 1 50 50
+let path = v(out)
+let share = 1e3 * real(path * conj({$plot}.whole)) / mag({$plot}.whole) / $differential
+echo "stack_mv_per_v = $&share"
 .endc
 .end
