@@ -50,6 +50,11 @@ PARAMETERS = {
     "boost_loop_pm_deg": "Phase margin, boosted cascode loop",
     "vcm_loop_pm_deg": "Phase margin, bias-electrode loop",
     "vcm_gain_50hz_db": "Loop gain of the bias electrode at 50 Hz",
+    "vcm_loop_pm_absent_deg": "Phase margin, bias-electrode loop, body floating",
+    "vcm_loop_pm_400p_deg": "Phase margin, bias-electrode loop, 400 pF body",
+    "psrr_50hz_db": "PSRR at 50 Hz, worst offset",
+    "psrr_1khz_db": "PSRR at 1 kHz, worst offset",
+    "mains_uvpp": "Mains test, referred to the input, worst offset",
     "cmrr_intrinsic": "CMRR at 50 Hz, bias-electrode loop open",
     "boost_edge": "Slew boost trip edge",
     "boost_release": "Slew boost release edge",
@@ -864,9 +869,9 @@ def integrator_notes(records):
             f"dry electrode it would drop {current_na * 10:.0f} mV, which adds to the electrode offset that the loop must "
             "cancel within ±50 mV, so a dry electrode must be judged against that range.",
             "",
-            f"Supply rejection is low, {rejection:.1f} dB at worst in the runs above, so 1 mV of ripple on vdd appears as about "
-            f"{1e3 / 10 ** (rejection / 20):.0f} µV at the input. A quiet, separate supply is needed until the "
-            "well biases follow vdd together, which `signoff/pending` lists as open."]
+            f"Supply rejection is {rejection:.1f} dB at worst in the runs above, so 1 mV of ripple on vdd appears as about "
+            f"{1e3 / 10 ** (rejection / 20):.0f} µV at the input. It is lowest with an electrode offset, so in-band ripple "
+            f"on vdd must stay below about {10 ** (rejection / 20):.0f} µV to add less than 1 µV at the input."]
 
 
 def recovery_section(pages, runs):

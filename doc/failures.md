@@ -73,8 +73,9 @@ Recorded attempts at the supply rows (psrr, 50 Hz and 1 kHz, dB; Gmf's share in 
 |---|---|---|---|---|---|---|
 | before | rppd divider at 0.73 vdd, nMOS Miller stage on rppd | 30.3, 19.0, 15.1 | 34.1, 20.0, 15.4 | not split | not split (whole Gmf share −80.3, −24.7, −20.7 at tt) | not run |
 | 1 | the circuit of commit 92fb170 | 33.9 / 32.6, 61.9 / 57.2, 35.2 / 33.5 | 33.5 / 31.8, 54.1 / 52.5, 34.5 / 32.6 | 0.10 to 0.28 except 2.87 at ss_hot, +50 mV | −22.0 to −28.1 at ±50 mV, −0.26 to −0.58 at zero | 0.21 to 2.6 at ±50 mV, 0.02 to 0.11 at zero |
+| 2 | attempt 1 with the bias-electrode driver's target one VSG below the Gm1 supply (commit 4ba0afd) | 39.2 / 37.8, 59.8 / 58.1, 42.1 / 39.5 | 38.7 / 36.3, 50.4 / 49.9, 40.8 / 38.0 | 0.13 at tt, −50 mV | −22.7 at tt, −50 mV | 0.74 at tt, −50 mV |
 
-The psrr columns give 50 Hz / 1 kHz, and the before row is the same bench on commit e63c88a at 50 Hz (1 kHz within 0.8 dB). The psrr_paths figures are at 50 Hz over the four corners, in mV/V, from the deck that prints the split. The row stays open. At ±50 mV the whole is held near 34 dB by the tail, the driver and the stack lines. Gmf's share there is mostly the wells moving against the sources of M6 to M9 while vb1 follows only 0.55 of vdd, and with vb1 following it still reads 0.21 to 2.6 mV/V against our target of 0.3, because the wells then move against the cascodes, the tail and the inputs. At ss_hot and +50 mV the difference part is the junction path of the third note above, at its smaller size. A scratch what-if that forced vb1 at Gm1 to follow vdd brought vf − vwell there from 0.55% to 0.12% of the ripple at 50 Hz.
+The psrr columns give 50 Hz / 1 kHz, and the before row is the same bench on commit e63c88a at 50 Hz (1 kHz within 0.8 dB). Attempt 2 is `signoff sim signoff/preamp.toml psrr --corner C` on commit 03ba1fd, which holds its circuit, with the offset on one electrode and in the bias electrode as well; the first reads as the split offset within 0.02 dB and the second as zero offset. At ss_cold it reads 35.6 / 34.6, 58.7 / 56.4 and 37.5 / 35.8 dB, and at ff_hot 47.2 / 42.0, 60.4 / 61.1 and 55.9 / 42.9 dB. Its psrr_paths figures are at tt only, from the run on commit 4ba0afd, where the stack (Gm1 and the replica) passes +43.9 mV/V at −50 mV and Gmf −22.2 mV/V. The psrr_paths figures are at 50 Hz over the four corners, in mV/V, from the deck that prints the split. The row stays open. At ±50 mV the whole is held near 34 dB by the tail, the driver and the stack lines. Gmf's share there is mostly the wells moving against the sources of M6 to M9 while vb1 follows only 0.55 of vdd, and with vb1 following it still reads 0.21 to 2.6 mV/V against our target of 0.3, because the wells then move against the cascodes, the tail and the inputs. At ss_hot and +50 mV the difference part is the junction path of the third note above, at its smaller size. A scratch what-if that forced vb1 at Gm1 to follow vdd brought vf − vwell there from 0.55% to 0.12% of the ripple at 50 Hz.
 
 On the noise bench attempt 1 reads 3.22, 2.82, 3.25 uVrms at −50, 0 and +50 mV at tt (3.30, 2.83, 3.24 on commit e63c88a) and 3.65, 3.21, 3.67 uVrms at ss_hot (3.81, 3.22, 3.66 on e63c88a), with the bias-electrode points at 2.82 and 3.21 (2.83 and 3.22 before). The supply bench reads 46.0 uA at tt (45.4 before, on commit e63c88a).
 
