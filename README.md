@@ -88,7 +88,7 @@ Power-up and recovery are records too long for CI. `make powerup` and `make step
 | block | file | topology |
 |---|---|---|
 | Gm1 | `design/gm1.spice` | pMOS pair with an rppd leg each on a plain tail that copies an rppd-defined diode, bulk-driven asymmetric pairs (alpha 4), pMOS cascodes, nMOS mirror with a gain-boosted output cascode |
-| replica biases | `design/gm1_replica.spice` | rppd-defined tail diode, diode replicas for vb1, vcp and vcn on rppd-defined currents |
+| replica biases | `design/gm1_replica.spice` | tail diode on a self-biased sink (VGS of an sg13_hv diode over rppd), vcn stack and the vb1 reference fed by degenerated copies of the tail diode, diodes from vdd for vbl, vb1 and vcp on nMOS copies, so that every line but vcn follows vdd on a current that does not |
 | bias-electrode driver | `design/vcm_driver.spice` | pMOS differential-difference pair on the Gm1 gates against a replica of the tail, leg and input-device drops, one-stage OTA whose dominant pole is the body's capacitance |
 | Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices |
 | Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv pMOS common-source Miller stage on a cascoded, degenerated vbn copy, the well bias vwell from an sg13_lv pMOS diode on an identical sink, slew boost of a few nA into vint once out leaves vref by more than its edge (boost_current and boost_edge in the table), from rppd-offset comparators, MIM-capacitor memories and sg13_hv mirror outputs |
