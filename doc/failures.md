@@ -97,6 +97,21 @@ What failed, with its cause:
 
 The stack row stays open. Its best figure is −47.9 and +50.0 mV/V at tt from attempt 1, which the noise budget does not allow. The target of 0.5 mV/V cannot be reached by the bias lines alone in this split, because the input common mode and the wells of the asymmetric pairs are held by other pins.
 
+### Attempt 3: every line on a supply-independent current
+
+Commit 8fdebc6 puts the tail diode on the self-biased sink of attempt 1, feeds the vcn stack and a vb1 reference from degenerated copies of the tail diode, and hangs vbl, vb1 and vcp as diodes from vdd on nMOS copies (analysis of noise and CMRR at electrode offset, "Lines on supply-independent currents"). All figures are schematic blocks with the extracted Gm1 on that commit, against the same bench on commit 4ba0afd.
+
+- `psrr` (`signoff sim tools/characterise.toml psrr --corner C`) reads 61.6 to 78.4 dB at ±50 mV and 72.5 to 75.7 dB at zero offset at 50 Hz over the four corners, against 35.6 to 60.4 dB before. At 1 kHz it reads 48.0 to 52.3 dB at ±50 mV, so the row stays open.
+- Noise at ss_hot reads 3.80, 3.18 and 3.78 uVrms at −50, 0 and +50 mV (3.68, 3.22 and 3.71 before), and 3.42, 2.83 and 3.42 uVrms at tt. Supply current at tt is 49.16 uA (48.20 before).
+
+What failed, with its cause:
+
+- The 1 kHz figures at offset are held by the driver, not by the stack. Its loop gain near 1 kHz is about 13 with the body's 200 pF (by hand from the 12.5 kHz crossover), so the input common mode follows vdd to only 5.7% of the ripple, and the intrinsic CMRR at offset (49 mV/V at the input per volt of common mode) turns that into 2.4 to 2.7 mV/V. A scratch deck written by hand and not committed, with the committed replica and an ideal source in place of the driver, reads 63.5, 74.7 and 71.6 dB at 1 kHz at tt.
+- A first version copied the small boost device (4/18 um) into the vb1 sink. Its flicker reached the input through vb1, and the noise bench read 3.95 uVrms at ss_hot and +50 mV and 3.61 at tt (work-tree runs). vb1 now has a feed and a 24/70 um reference diode of its own.
+- With the first drops (vdd − 0.34 V for the asymmetric pairs, vdd − 0.38 V for the cascodes), gout1_high at ss_hot read 162 nS in `gm1_block` (work-tree run), because at 1.14 V the cascode sources sat 34 mV lower than before. The drops are now 10% smaller and it reads 58.2 nS, against 59.9 nS on commit 4ba0afd. Both miss the limit of 34.5 nS, as in the crossings of `doc/crossings.md`. gout1_low and gout1_high read 5.0 and 5.4 nS at tt (2.8 and 6.0 before) and 8.4 and 6.7 nS at ff_hot (12.4 and 19.6 before). The input pair at tt and −50 mV now keeps 142 mV of VSD (195 mV before), and `offset` reads gain_change_db 0.701 dB at tt (0.673 before).
+- On commit 8fdebc6, `gm1_block` at ss_cold stops with "transconductance measurement failed". Its operating point at +25 mV, solved from the zero-offset point, falls back to ngspice's transient solution, with vf at the servo's lower bound and vcp at 0.71 V. The same bench converged with the first drops (gout1_low 9.6 nS and gout1_high 14.8 nS at ss_cold, against 2.9 and 7.1 nS before), so we take it for a convergence fault of the block bench, not of the preamplifier, whose walked psrr points converge at every corner. It is not resolved.
+- vb1 follows vdd at 0.991 at tt, short of 1.00 by the gds of its single-cascode copy, and at ±50 mV its share offsets part of the floor of Gm1 itself (0.47 mV/V). The margin at −50 mV therefore rests on that partial cancellation over corners and has not been checked over mismatch samples.
+
 ## Bias-electrode driver
 
 - The first cut of the driver gave 35.5 dB of loop gain at 50 Hz (tt, unity at 3.9 kHz) with the body's 200 pF. Its 0.5 uA tail gave about 5.5 uS into some 240 pF, and its output sat on a plain nMOS mirror drain. Each input now has a pair of its own at 0.75 uA, and the mirror is cascoded, which gives 47.7 to 49.6 dB at every corner.
