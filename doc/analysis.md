@@ -326,7 +326,7 @@ All figures below are schematic blocks with the extracted Gm1 on commit 8fdebc6,
 | ss_hot | 61.6 / 48.0 | 72.5 / 78.2 | 69.2 / 48.0 | 38.7, 50.4, 40.8 |
 | ff_hot | 64.4 / 51.6 | 75.7 / 82.0 | 78.4 / 52.3 | 47.2, 60.4, 55.9 |
 
-- 50 Hz now reaches 60 dB at every corner and offset. 1 kHz reaches it at zero offset only, because of the driver's tracking above. In a scratch deck written by hand from the same tt point decks, with the committed replica and the driver replaced by an ideal source, tt reads 63.5, 74.7 and 71.6 dB at 1 kHz.
+- 50 Hz now reaches 60 dB at every corner and offset. Over 30 mismatch samples (`--samples 30`) the smallest 50 Hz figures are 63.2, 74.5 and 71.0 dB at tt and 61.3, 72.2 and 68.7 dB at ss_hot. 1 kHz reaches 60 dB at zero offset only, because of the driver's tracking above. In a scratch deck written by hand from the same tt point decks, with the committed replica and the driver replaced by an ideal source, tt reads 63.5, 74.7 and 71.6 dB at 1 kHz.
 - `psrr_paths` at tt: whole 0.67, 0.18 and 0.26 mV/V at −50, 0 and +50 mV. The stack column reads 23.5, 0.14 and 29.7 mV/V and Gmf's common part −22.9, −0.46 and −28.5, because vb1 now follows the replica's pin while the wells sit on Gmf's. The two cancel on the chip, and with vb1 following, Gmf's share is 6.8, 0.10 and 2.5 mV/V. The driver's column is 1.6, 0.0 and 1.5 mV/V.
 - Noise (`signoff sim signoff/preamp.toml noise`): 3.42, 2.83 and 3.42 uVrms at tt and 3.80, 3.18 and 3.78 uVrms at ss_hot (−50, 0, +50 mV), against 3.27, 2.82, 3.30 and 3.68, 3.22, 3.71. The replica's share rises from 0.91 to 1.23 uVrms at tt and from 1.07 to 1.23 uVrms at ss_hot. At −50 mV the vb1 branch (sink, reference, feed and drop) gives 0.73 to 0.75 uVrms of it and the tail set cell with its diode 0.96 to 0.97 uVrms, of which the diode alone gives 0.89 to 0.90 (root sum of squares of each group's devices).
 - Supply current at tt 49.16 uA, against 48.20 uA (`supply`).
