@@ -16,10 +16,11 @@ ibp vbp 0 {0.5u * 260 / rsh_rppd}
 xbp vbp vbp vdd_reference vdd_reference sg13_lv_pmos w=5u l=5u
 
 * INPUTS
-* The bias-electrode driver sets the common mode at DC only, through a filter far below 1 Hz.
-rcommon_hold vcm vcm_hold 1e9
-ccommon_hold vcm_hold 0 1
-ecommon common 0 vcm_hold 0 1
+* The inputs sit on the driver's target, where its loop holds them in the preamplifier. Closing that
+* loop here as well, with its integrator and the null servo both at DC, sent the operating point at
+* ss_cold and +25 mV to the transient fallback, which settled with Gm1 unbiased.
+ecommon common 0 xdriver.target 0 1
+rdriver_load vcm 0 1e9
 vcommon common_shifted common dc 0 ac 0
 vdifference difference 0 dc 0 ac 0
 einp inp common_shifted difference 0 0.5
@@ -48,7 +49,7 @@ xdut inp inn out vf vwell vb1 vcp vcn vtail tail vbl vdd 0 gm1
 
 .control
 set num_threads=1
-save vf vcm vout#branch vsupply#branch
+save vf common vout#branch vsupply#branch
 
 * Every figure is copied to the const plot, because each analysis opens a new plot.
 * NULL AND SUPPLY
@@ -59,7 +60,7 @@ if abs(vout#branch) > 1e-9
 end
 let result = vector(3)
 let result[0] = v(vf)
-let result[1] = v(vcm)
+let result[1] = v(common)
 let result[2] = -1e6 * vsupply#branch
 set plot = $curplot
 setplot const

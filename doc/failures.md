@@ -110,8 +110,9 @@ What failed, with its cause:
 - The 1 kHz figures at offset are held by the driver, not by the stack. Its loop gain near 1 kHz is about 13 with the body's 200 pF (by hand from the 12.5 kHz crossover), so the input common mode follows vdd to only 5.7% of the ripple, and the intrinsic CMRR at offset (49 mV/V at the input per volt of common mode) turns that into 2.4 to 2.7 mV/V. A scratch deck written by hand and not committed, with the committed replica and an ideal source in place of the driver, reads 63.5, 74.7 and 71.6 dB at 1 kHz at tt.
 - A first version copied the small boost device (4/18 um) into the vb1 sink. Its flicker reached the input through vb1, and the noise bench read 3.95 uVrms at ss_hot and +50 mV and 3.61 at tt (work-tree runs). vb1 now has a feed and a 24/70 um reference diode of its own.
 - With the first drops (vdd − 0.34 V for the asymmetric pairs, vdd − 0.38 V for the cascodes), gout1_high at ss_hot read 162 nS in `gm1_block` (work-tree run), because at 1.14 V the cascode sources sat 34 mV lower than before. The drops are now 10% smaller and it reads 58.2 nS, against 59.9 nS on commit 4ba0afd. Both miss the limit of 34.5 nS, as in the crossings of `doc/crossings.md`. gout1_low and gout1_high read 5.0 and 5.4 nS at tt (2.8 and 6.0 before) and 8.4 and 6.7 nS at ff_hot (12.4 and 19.6 before). The input pair at tt and −50 mV now keeps 142 mV of VSD (195 mV before), and `offset` reads gain_change_db 0.701 dB at tt (0.673 before).
-- On commit 8fdebc6, `gm1_block` at ss_cold stops with "transconductance measurement failed". Its operating point at +25 mV, solved from the zero-offset point, falls back to ngspice's transient solution, with vf at the servo's lower bound and vcp at 0.71 V. The same bench converged with the first drops (gout1_low 9.6 nS and gout1_high 14.8 nS at ss_cold, against 2.9 and 7.1 nS before), and in a scratch copy of that run with ideal sources holding the replica's lines at the same levels, the sweep fails at +27.5 mV instead and passes +25 mV. In a finer sweep of 5 to 10 mV steps, the replica of commit 4ba0afd fails the same way at −30 mV, a point that the bench does not visit. We therefore take it for a convergence fault of the block bench's null servo at these line levels, not of the replica's own loops, and the preamplifier's walked psrr points converge at every corner. It is not resolved.
+- On commit 8fdebc6, `gm1_block` at ss_cold stops with "transconductance measurement failed". Its operating point at +25 mV, solved from the zero-offset point, falls back to ngspice's transient solution, with vf at the servo's lower bound and vcp at 0.71 V. The same bench converged with the first drops (gout1_low 9.6 nS and gout1_high 14.8 nS at ss_cold, against 2.9 and 7.1 nS before), and in a scratch copy of that run with ideal sources holding the replica's lines at the same levels, the sweep fails at +27.5 mV instead and passes +25 mV. In a finer sweep of 5 to 10 mV steps, the replica of commit 4ba0afd fails the same way at −30 mV, a point that the bench does not visit. We therefore took it for a convergence fault of the block bench's null servo at these line levels, not of the replica's own loops, and the preamplifier's walked psrr points converge at every corner. The bench closed the driver's loop at DC as well as the null servo. Its inputs now sit on the driver's target through a controlled source, the driver's own loop is left open, and the bench converges at all four corners with the drop below (`signoff sim signoff/preamp.toml gm1_block --corner C` in the work tree). `.option noopiter` alone had passed ss_cold with the 0.30 V drop and failed it again with 0.26 V, so it was not kept.
 - Other rows at tt move a little (same benches, commit 8fdebc6 against 4ba0afd): cmrr_db 98.04 dB at worst over 30 samples (98.74), cmrr_intrinsic 24.94 dB (25.84, missed before as well), thd_pct 0.299% (0.290%), function 41.17 dB (41.27 dB). loop (89.8 and 87.3 degrees), vcm_loop (70.2 to 80.5 degrees) and boost_loop (88.9 degrees) keep their margins, and startup reads 36.3 us as before. A scratch deck with the schematic reference and replica alone (not committed) starts the replica at tt, ss_cold and ff_hot with 2 us and 1 ms supply ramps, and the ss_cold 2 us ramp needed Gear integration at reltol 1e-4 to pass the reference's own edge.
+- gout1_high at ss_hot stayed above its limit with the 0.30 V drop for the asymmetric pairs. The wells now sit below the sources of M6 to M9, so their body effect holds those sources 20 to 50 mV under b1_source, and at out = vref + 0.1 V M8 and the output cascode shared 0.24 V (work-tree operating point at ss_hot). With the drop at 0.26 V gout1_high read 13.7 nS at ss_hot, but the noise bench read 3.97 uVrms at ss_hot and −50 mV, with the driver's share up from 0.87 to 1.44 uVrms, because the squeezed input pair passes more of the driver's common-mode noise. A cascode gate 20 mV lower on top of that gave 16.6 nS, worse. The drop is now 0.28 V, which reads 26.4 nS at ss_hot (2.9 to 7.0 nS at the other corners) and 3.84 uVrms at ss_hot and −50 mV. All from `gm1_block` and `noise` at single corners in the work tree.
 - vb1 follows vdd at 0.991 at tt, short of 1.00 by the gds of its single-cascode copy, and at ±50 mV its share offsets part of the floor of Gm1 itself (0.47 mV/V). The margin at −50 mV therefore rests on that partial cancellation. Over 30 mismatch samples (`psrr --samples 30`) the 50 Hz figure at −50 mV stays within 63.2 to 64.0 dB at tt and 61.3 to 62.1 dB at ss_hot, and no other corner has been sampled.
 
 ## Bias-electrode driver
