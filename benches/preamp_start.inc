@@ -3,8 +3,8 @@
 .nodeset v(vdd) = 1.19995
 .nodeset v(vref_source) = 0.45
 .nodeset v(vref) = 0.45
-.nodeset v(bias_source) = 0.711366
-.nodeset v(vcm) = 0.711366
+.nodeset v(bias_source) = 0.711364
+.nodeset v(vcm) = 0.711364
 .nodeset v(body) = 0.711572
 .nodeset v(bodyx) = 0.711572
 .nodeset v(signal_p) = 0.711572
@@ -204,21 +204,21 @@
 .nodeset v(xdut.xreplica.bl_1) = 0.291127
 .nodeset v(xdut.xreplica.bl_2) = 0.262454
 .nodeset v(xdut.xreplica.bl_sink) = 0.244356
-.nodeset v(xdut.xreplica.b1_source) = 0.896067
+.nodeset v(xdut.xreplica.b1_source) = 0.916301
 .nodeset v(xdut.xreplica.xb1_drop.dt) = 0
-.nodeset v(xdut.vb1) = 0.577285
+.nodeset v(xdut.vb1) = 0.597489
 .nodeset v(xdut.xreplica.b1_gate) = 0.159158
 .nodeset v(xdut.xreplica.b1_feed_source) = 1.13265
 .nodeset v(xdut.xreplica.xb1_feed_source.dt) = 0
-.nodeset v(xdut.xreplica.b1_sink) = 0.121459
-.nodeset v(xdut.xreplica.cp_source) = 0.854265
+.nodeset v(xdut.xreplica.b1_sink) = 0.121917
+.nodeset v(xdut.xreplica.cp_source) = 0.854266
 .nodeset v(xdut.xreplica.xcp_drop.dt) = 0
 .nodeset v(xdut.xreplica.cp_1) = 0.84346
-.nodeset v(xdut.vcp) = 0.404268
-.nodeset v(xdut.xreplica.cp_2) = 0.831125
-.nodeset v(xdut.xreplica.cp_3) = 0.816503
-.nodeset v(xdut.xreplica.cp_4) = 0.797969
-.nodeset v(xdut.xreplica.cp_5) = 0.770633
+.nodeset v(xdut.vcp) = 0.404269
+.nodeset v(xdut.xreplica.cp_2) = 0.831126
+.nodeset v(xdut.xreplica.cp_3) = 0.816504
+.nodeset v(xdut.xreplica.cp_4) = 0.79797
+.nodeset v(xdut.xreplica.cp_5) = 0.770634
 .nodeset v(xdut.xreplica.cp_sink) = 0.118282
 .nodeset v(xdut.xdriver.target) = 0.712544
 .nodeset v(xdut.xdriver.regulate_gate) = 0.434145
@@ -240,35 +240,35 @@
 .nodeset v(xdut.xdriver.sink_mid) = 0.198741
 .nodeset v(xdut.xdriver.integrator_feed_mid) = 0.197652
 .nodeset v(xdut.xdriver.integrator_gate) = 0.731527
-.nodeset v(xdut.xdriver.drive_p) = 0.865653
+.nodeset v(xdut.xdriver.drive_p) = 0.865659
 .nodeset v(xdut.xdriver.sink_cascode_source) = 0.170147
-.nodeset v(xdut.xdriver.drive_n) = 0.590952
-.nodeset v(xdut.xdriver.xcint_1.1) = 0.865653
-.nodeset v(xdut.xdriver.xcint_2.1) = 0.865653
-.nodeset v(xdut.xdriver.xcint_3.1) = 0.865653
-.nodeset v(xdut.xdriver.xcint_4.1) = 0.865653
-.nodeset v(xdut.xdriver.xcomp_1.1) = 0.711366
-.nodeset v(xdut.xdriver.xcomp_2.1) = 0.711366
-.nodeset v(xdut.xdriver.xcomp_3.1) = 0.711366
-.nodeset v(xdut.xdriver.xcomp_4.1) = 0.711366
+.nodeset v(xdut.xdriver.drive_n) = 0.590957
+.nodeset v(xdut.xdriver.xcint_1.1) = 0.865659
+.nodeset v(xdut.xdriver.xcint_2.1) = 0.865659
+.nodeset v(xdut.xdriver.xcint_3.1) = 0.865659
+.nodeset v(xdut.xdriver.xcint_4.1) = 0.865659
+.nodeset v(xdut.xdriver.xcomp_1.1) = 0.711364
+.nodeset v(xdut.xdriver.xcomp_2.1) = 0.711364
+.nodeset v(xdut.xdriver.xcomp_3.1) = 0.711364
+.nodeset v(xdut.xdriver.xcomp_4.1) = 0.711364
 .nodeset v(xdut.xdriver.bias_p) = 0.474318
 .nodeset v(xdut.xdriver.bias_n) = 0.739991
 .nodeset v(xdut.xdriver.bias_p_mid) = 0.830325
 .nodeset v(xdut.xdriver.bias_n_mid) = 0.532792
-.nodeset v(xdut.xgm1.source_p) = 1.06811
-.nodeset v(xdut.tail) = 1.11421
+.nodeset v(xdut.xgm1.source_p) = 1.06816
+.nodeset v(xdut.tail) = 1.11425
 .nodeset v(xdut.xgm1.x0.dt) = 0
-.nodeset v(xdut.xgm1.drain_n) = 0.877261
-.nodeset v(xdut.xgm1.source_n) = 1.06811
-.nodeset v(xdut.xgm1.cascode_p) = 0.7663
-.nodeset v(xdut.xgm1.drain_p) = 0.877228
-.nodeset v(xdut.vf) = 0.801017
-.nodeset v(xdut.xgm1.mirror_n) = 0.238801
-.nodeset v(xdut.xgm1.boost) = 0.473294
-.nodeset v(xdut.xgm1.cascode_n) = 0.766533
+.nodeset v(xdut.xgm1.drain_n) = 0.893969
+.nodeset v(xdut.xgm1.source_n) = 1.06816
+.nodeset v(xdut.xgm1.cascode_p) = 0.766342
+.nodeset v(xdut.xgm1.drain_p) = 0.893935
+.nodeset v(xdut.vf) = 0.801016
+.nodeset v(xdut.xgm1.mirror_n) = 0.2388
+.nodeset v(xdut.xgm1.boost) = 0.473338
+.nodeset v(xdut.xgm1.cascode_n) = 0.766575
 .nodeset v(xdut.vwell) = 0.801339
-.nodeset v(xdut.xgm1.mirror_p) = 0.239753
-.nodeset v(xdut.xgm1.mirror_in) = 0.310182
+.nodeset v(xdut.xgm1.mirror_p) = 0.239737
+.nodeset v(xdut.xgm1.mirror_in) = 0.31027
 .nodeset v(xdut.xgm1.x899.dt) = 0
 .nodeset v(xdut.xgm1.net_339_31_489_06) = 0
 .nodeset v(xdut.xgm1.net_345_31_489_06) = 0
