@@ -205,8 +205,8 @@ The revision was then read once more, by hand and with small ngspice runs of the
    * - R3
      - tt, zero offset, 50 to 150 Hz: out/vdd is 13.9 V/V against a differential gain of 125, so supply ripple appears at the input at 0.11 V/V. The well-bias divider follows 0.73 of vdd while vf follows about 0.13, so the two wells of each asymmetric pair move apart with the supply.
      - serious
-     - Not fixed. A ground-referenced well bias as quiet as the divider needs either a large filter capacitor or a low-noise diode stack of several thousand um². Listed in ``signoff/pending`` as psrr; the specification holds no supply-rejection row.
-     - none yet; ``psrr`` in ``signoff/pending``
+     - Fixed later, with the supply and mains revision below: both wells now follow vdd, and so do the lines of the stack (cases P1 to P7 and M1).
+     - ``psrr_50hz_db``, ``psrr_1khz_db``
    * - R4
      - ss_cold: every stepping method failed, ngspice took the end of a transient as the operating point, and the offset walk reported figures from it.
      - serious
@@ -236,7 +236,7 @@ The revision was then read once more, by hand and with small ngspice runs of the
 Reading of the plan for supply and mains rejection
 --------------------------------------------------
 
-Cases P1 to P12 come from one reading of the plan in ``doc/analysis.md`` (sections on supply rejection and the mains test), made from the netlists and from the operating points and Miller-stage figures of the runs of ``make characterise`` and ``make model-records``. No simulation was made for the reading, so every figure below is a hand estimate from those records. None of the fixes has been built yet, and no row covers them yet.
+Cases P1 to P12 come from one reading of the plan in ``doc/analysis.md`` (sections on supply rejection and the mains test), made from the netlists and from the operating points and Miller-stage figures of the runs of ``make characterise`` and ``make model-records``. No simulation was made for the reading, so every figure below is a hand estimate from those records. The fix column gives what the reading proposed, and the last column what was built and the row or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -251,59 +251,89 @@ Cases P1 to P12 come from one reading of the plan in ``doc/analysis.md`` (sectio
      - The well path depends on the offset. vf's in-band supply coefficient is about 1 / (1 + beta A) of the Miller stage, with A set by the drop across its rppd load. That drop is 22 to 80 mV at -50 mV, about 0.32 V at zero and 0.56 to 0.58 V at +50 mV over the corners, which gives a coefficient of 0.42 to 0.71, 0.13 to 0.15 and 0.08 to 0.09. A fixed replica matched at zero offset leaves 0.05 to 0.10 V/V at the input at -50 mV (20 to 26 dB), worse than the divider today. The divider's 0.73 nearly meets vf at -50 mV, which is why -50 mV reads best now, so the share that the analysis gave the tail is overstated.
      - blocking
      - Make vf's in-band coefficient independent of the offset, for example with a constant-current Miller load (a cascoded pMOS with rppd degeneration, its gate a fixed drop below vdd). This takes 0.1 to 0.15 V from the top of vf's range, so vwell must come down and the +50 mV side and the well noise must be checked again.
-     - none yet
+     - Built as proposed in spirit: the Miller stage is an sg13_hv pMOS common source from vdd on a degenerated, cascoded sink, so vf's supply coefficient no longer follows the offset. ``psrr_50hz_db`` and ``psrr_1khz_db`` at every offset point; vf − vwell by corner in ``doc/analysis.md``
    * - P2
      - A diode-connected sg13_hv replica at the Miller stage's current density sits at vint (0.43 to 0.59 V), not at vf_null (0.83 to 0.92 V). Any extra drop or density changes its coefficient, and even at the same density and drop it lacks the capacitive division by Cf, so it reads 0.113 to 0.134 against vf's 0.127 to 0.149, about 50 dB at zero offset.
      - blocking
      - Specify the well bias by the supply coefficient that it must have, not by its level, or drop tracking in favour of P1.
-     - none yet
+     - Built: vwell comes from an lv pMOS diode on a copy of the Miller stage's sink, sized by its supply coefficient, not by its level. ``psrr_50hz_db``, ``psrr_1khz_db``
    * - P3
      - A replica level of 0.876 V at 1.2 V reads about 0.868 V at 1.14 V, 36 mV above the divider's level, before any threshold shift. At -50 mV at ss_cold and ss_hot vf already sits 31 and 22 mV below vdd, so the offset loop would lose its null there, and gain_change_db and function would fail.
      - blocking
      - Keep the DC level of vwell near 0.73 vdd or low enough for ss_hot at -50 mV, and print the room of vf at every offset.
-     - none yet
+     - vwell sits one diode drop below vdd, and the room of vf at ±50 mV is printed by corner in ``doc/analysis.md``. ``gain_change_db``, ``gain_change_single``, ``function``
    * - P4
      - A filter capacitor split between vdd and ground holds one ratio from the layout, while the replica's coefficient moves from 0.113 to 0.134 over the corners. With its corner near 180 Hz the mismatch at 1 kHz is about 1.9 mV/V (54 dB), and a capacitor to vdd puts supply glitches straight on a signal input.
      - serious
      - Place the corner above 10 kHz and budget the noise, or give up tracking (P1).
-     - none yet
+     - No filter capacitor was built, so the case does not arise. ``psrr_1khz_db``
    * - P5
      - A replica at the Miller stage's current and area puts about 0.54 uVrms on vwell at ss_hot, below the divider's 0.71 to 0.85. At a quarter of the current and area it would put about 1.1 uVrms.
      - minor
      - Keep a full-size replica (about 8,000 um² of sg13_hv at 1.1 uA) and budget it.
-     - none yet
+     - The well diode is 3,200 um² at 2.2 uA. ``noise_uvrms``
    * - P6
      - Other supply paths at offset. The driver's target follows about 0.80 of vdd, vb1 about 0.55 and vcp about 0.40, so the input devices' VSD moves by 0.2 to 0.35 of the ripple, which the intrinsic CMRR at ±50 mV (25 to 28.7 dB) passes as 8 to 19 mV/V (34 to 42 dB). With the wells tracking each other, the common source-to-well voltage of M6 to M9 still moves by about 0.3 of the ripple (about 44 dB). The analysis also puts 0.063 to 0.081 V/V on the tail, while its own estimate of a tenth of the tail change gives 0.030.
      - blocking
      - Before choosing circuits, run a what-if AC analysis with each bias branch on a supply source of its own (tail set, target, vb1, vcp, vcn and vbl, well, Miller load, vbn and vbp), ripple on one at a time, at ±50 mV at tt and ss_cold. Then every line that places a voltage across a device of the stack must share one supply coefficient within about 2%.
-     - none yet
+     - Built: ``benches/psrr_paths.sp`` splits the supply path by block. The driver's target follows the Gm1 supply, and the replica's lines follow vdd on supply-independent currents. ``psrr_50hz_db``, ``psrr_1khz_db``
    * - P7
      - The tail's VSD is 0.078 to 0.104 V and moves by about 0.2 of the ripple, because the tail node follows the input common mode and so the target. At tt that alone gives about 2.2 uA/V, eight times what a 60 dB row allows, and tens of uA/V at ss_cold, where the tail is near triode. A plain nMOS sink for the set current gives about 0.4 of its current per volt, a third of today's 1.3.
      - serious
      - A cascoded sink, a target (and so the tail's drain) that follows vdd at 1.00, both checked in the what-if of P6.
-     - none yet
+     - Built: the tail diode sits on a cascoded, degenerated sink, and the target follows vdd. ``psrr_50hz_db`` and ``psrr_1khz_db`` at ±50 mV, ``noise_uvrms``
    * - P8
      - A VGS / R set current rises at the slow corners where today's (vdd - VSG) / R falls. By hand the tail would run about 45% higher at ss_cold and 35% lower at ff_hot. At ss_cold the legs gain about 20 mV, the tail goes deeper into triode and the gain rises toward 43 dB. The cell also has a zero-current state, needs about 90 mV of margin at 1.14 V and 0 C, and its sink adds at least the diode's own noise (0.9 to 1.3 uVrms at ss_hot and ±50 mV).
      - serious
      - A set current whose corner behaviour copies today's, with a cascode, a start-up with a row of its own and flicker area of at least the diode's 18,900 um².
-     - none yet
+     - A VGS / R cell was tried and not kept (``doc/failures.md``). The tail's set cell in the design copies the VGS of a weak-inversion sg13_hv diode, has a start-up and its own row. ``tail_startup_us`` with the planted fault ``tail_inject``, ``noise_uvrms``, ``gain_db`` at every corner
    * - P9
      - In the mains test the 200 pF goes to the generator, an AC ground, so the loop still sees 200 or 400 pF. With the body's capacitance truly absent only the Gm1 gates load it (about 37 pF), and the crossover moves from 13 kHz to about 80 kHz. A second integrator with a current output makes the loop conditionally stable, and a class A bias from the reference falls about 21% at ss_cold.
      - serious
      - Phase-margin rows at 37, 200 and 400 pF for the three electrodes at every corner, power-up and electrode-step transients with the new driver at every corner, the 10-period mains transient at ss_cold and ff_hot, and class AB or a class A bias of at least three times 0.89 uA at ss_cold.
-     - none yet
+     - Built: class AB output and phase-margin rows with the body's capacitance absent, at 200 pF and at 400 pF. ``vcm_loop_pm_absent_deg``, ``vcm_loop_pm_deg``, ``vcm_loop_pm_400p_deg``, ``make mains`` (the transient at ss_cold, ``doc/mains.md``). Power-up and electrode steps with the new driver: ``make powerup`` and ``make step``
    * - P10
      - The supply current is 45.4 uA at tt, which leaves 4.6 uA. The plan's additions come to about 47.7 uA with a class A output at three times the generator's peak, and 48.6 uA at four times.
      - minor
      - A current table for each added item.
-     - none yet
+     - ``supply_current_ua``
    * - P11
      - The planned rows cover -50, 0 and +50 mV of split offset only, while noise and CMRR also cover the offset on one electrode and ±50 mV in the bias electrode.
      - minor
      - Add those points to the supply and mains benches.
-     - none yet
+     - Built: the psrr and mains benches run the split offset, the offset on one electrode and the offset in the bias electrode. ``psrr_50hz_db``, ``psrr_1khz_db``, ``mains_uvpp``
    * - P12
      - Three suspicions: that vwell must equal vf at zero offset by design (the loop enforces it, vf - vwell is -3.9 to +1.9 mV), that the supply reaches out through vbn and vbp in Gm2 and Gmf (about 90 dB for Gm2, microvolts per volt for Gmf), and that the next stage is a path (it has a supply of its own in the fixture).
      - rejected
      - None needed.
      - none
+
+Supply and mains rejection at electrode offset
+----------------------------------------------
+
+Cases M1 to M3 were found on commit 8a4c207 with decks of the same kind as ``benches/``, run one bench at a time with ``signoff sim`` (schematic blocks with the extracted Gm1). Their figures are those reported for that commit and were not rerun here. The fixes are described in ``doc/analysis.md`` and the attempts in ``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Supply rejection, vdd driven for AC in the fixture and out referred to the input: 18.9 to 20.0 dB at zero offset over the corners, the same at 50 Hz and 1 kHz, and 27 to 44 dB at -50 mV. vwell followed 0.73 of vdd from its divider while vf followed about 0.13, and at offset the tail copied a diode whose current was (vdd - VSG) / R.
+     - serious
+     - Three recorded attempts. The wells follow vdd together (pMOS Miller stage and an lv pMOS well diode in the Gmf block), the driver's target hangs one VSG below the Gm1 supply, and every line of the replica runs on a supply-independent current, with the tail diode on a cascoded, degenerated sink. At 1 kHz and ±50 mV the input common mode still follows vdd through the driver's finite loop gain, and the row stays in ``signoff/pending``.
+     - ``psrr_50hz_db`` and ``psrr_1khz_db`` at the seven offset points of the noise bench, every corner; ``benches/psrr_paths.sp`` by block
+   * - M2
+     - Mains test at offset (10 V rms at 50 Hz through 200 pF to the floating body, 51 kOhm with 47 nF in one input lead and in the bias electrode): 4.25 mV p-p at the input at -50 mV at tt and up to 5.90 mV p-p over the corners, against 1 mV p-p. The bias-electrode loop had 48 dB of gain at 50 Hz, and the intrinsic CMRR at offset of 27 dB passed the common mode that it left.
+     - serious
+     - The driver gained an integrating path beside its direct one and a class AB output, which raises the loop gain at 50 Hz without moving the crossover and carries the generator's current.
+     - ``mains_uvpp`` at seven offset points, every corner; ``vcm_gain_50hz_db``; ``vcm_loop_pm_deg``, ``vcm_loop_pm_absent_deg``, ``vcm_loop_pm_400p_deg``; ``make mains`` (``doc/mains.md``)
+   * - M3
+     - The cmrr bench stopped in all 30 samples at ff_hot with +50 mV in the bias electrode: with the loop opened, its own guard found 0.987 of the common mode at the inputs against 0.99, so the intrinsic CMRR could not be printed beyond tt.
+     - minor
+     - With the loop opened the driver's output is held at AC ground as well, so it no longer couples back to the inputs through the driver's own capacitance.
+     - ``cmrr_db`` and ``cmrr_intrinsic`` (stretch, printed) over 30 samples at tt in the sign-off run, and the cmrr bench of ``make characterise`` at every corner (``doc/characterisation.csv``)

@@ -38,7 +38,37 @@ def own_deck(name):
     return title, [line for line in body if not re.match(rf"^\.include\s+{design}/", line.strip())], control
 
 
-def block_deck(folder, name, parameters=None, extra=(), walk=True, transient_op=False):
+NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
+
+# The Gmf deck starts from the preamplifier's own nodesets, renamed to its instances
+GMF_NAMES = {"xdut.xgmf.": "xdut.", "xdut.xbias.": "xbias.", "xdut.xcaps.": "xcaps."}
+GMF_NETS = {"xdut.vf": "vf", "xdut.vint": "vint", "xdut.vwell": "vwell", "xdut.vbn": "vbn", "xdut.vbp": "vbp"}
+
+
+def renamed_nodesets(source, target, prefixes, nets):
+    """The nodesets of SOURCE whose nodes lie in PREFIXES or NETS, renamed, written to TARGET."""
+    kept = []
+    for number, line in enumerate(source.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODESET.match(line.strip())
+        if not match:
+            raise ValueError(f"{source.name}, line {number}: not a nodeset")
+        node, value = match.groups()
+        float(value)
+        if node in nets:
+            kept.append(f".nodeset v({nets[node]}) = {value}")
+            continue
+        prefix = next((prefix for prefix in prefixes if node.startswith(prefix)), None)
+        if prefix:
+            kept.append(f".nodeset v({prefixes[prefix]}{node[len(prefix):]}) = {value}")
+    if not kept:
+        raise ValueError(f"{source.name} holds no nodeset of these instances")
+    target.write_text("\n".join(kept) + "\n")
+    return target
+
+
+def block_deck(folder, name, parameters=None, extra=(), walk=True, transient_op=False, start=None):
     """Runs benches/NAME.sp on the corner's netlist and returns the figures that it prints."""
     title, body, control = own_deck(name)
     for key, value in (parameters or {}).items():
@@ -49,7 +79,7 @@ def block_deck(folder, name, parameters=None, extra=(), walk=True, transient_op=
     if walk:
         # a cold operating point of a block with the reference does not converge at every corner,
         # so the deck starts from nodesets walked from 27 C to the corner's temperature
-        body = body + [f".include {start_point(folder, title, body, None).name}"]
+        body = body + [f".include {start_point(folder, title, body, start).name}"]
     write(folder / f"{name}.sp", title, body, control + list(extra))
     figures = figures_of(simulate(folder, f"{name}.sp", transient_op=transient_op))
     if not figures:
@@ -91,7 +121,9 @@ def measure(folder):
     gm1 = block_deck(folder, "model_gm1")
     gm1_us, gmpa_us, gout1_ns, cout1_pf, vf_null = need(gm1, "gm1_us", "gmpa_us", "gout1_ns", "cout1_pf", "vf_null")
     gm2_us, cout2_pf = need(block_deck(folder, "model_gm2"), "gm2_us", "cout2_pf")
-    gmf = block_deck(folder, "model_gmf", {"vf_target": vf_null})
+    # from the default guess the Gmf deck's first point at 27 C found no operating point at ss_cold
+    guess = renamed_nodesets(ROOT / "benches" / "preamp_start.inc", folder / "model_gmf_guess.inc", GMF_NAMES, GMF_NETS)
+    gmf = block_deck(folder, "model_gmf", {"vf_target": vf_null}, start=guess)
     gmf_ps, high_pa, low_pa, goutf_fs, miller, cinf_pf, cint_pf = need(
         gmf, "gmf_ps", "gmf_full_scale_high_pa", "gmf_full_scale_low_pa", "goutf_fs", "miller_gain", "cinf_pf", "cint_pf"
     )
