@@ -41,9 +41,15 @@ end
 let tfrom = tstop - 20u
 let iend = -1
 meas tran iend avg itail from=$&tfrom to=$&tstop
+* a tail still below half its design current at the end has not started within the
+* record: its settling time is then at least the record after the ramp's 90% point,
+* which is what it prints, far above the row's limit
 if iend < 18u
-  echo "error: tail current stays below half its design current"
-  quit 1
+  let settle_us = (tstop - 0.9 * tramp) * 1e6
+  let iend_ua = iend * 1e6
+  echo "settle_us = $&settle_us"
+  echo "iend_ua = $&iend_ua"
+  quit 0
 end
 
 * SETTLING

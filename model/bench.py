@@ -216,28 +216,58 @@ def label(offset):
     return f"{'m' if offset < 0 else 'p'}{abs(offset)}"
 
 
+# The offset record's servo keeps vf within the range of the Gmf block's Miller stage, 0.10 V to
+# vdd - 0.06 V (gmf_block at tt, where its gain falls to 3), with a gain of 100 so that a vf a few mV
+# inside that range still nulls; the specification's offsets must null, wider ones may not
+SWEEP_SERVO = "efollow vf_drive 0 vol='(vdd / 2 + 0.02) + (vdd / 2 - 0.08) * tanh(100 * v(integrator) / (vdd / 2 - 0.08))'"
+SPEC_OFFSET_MV = 50
+
+
+def sweep_result(figures, offsets=OFFSETS_MV):
+    """Gm1 in siemens at each offset that nulled, and vf at each that did not, from the sweep's figures."""
+    nulled, unnulled = {}, {}
+    for offset in offsets:
+        gm1, vf = figures.get(f"gm1_{label(offset)}"), figures.get(f"unnulled_{label(offset)}")
+        if (gm1 is None) == (vf is None):
+            raise RuntimeError(f"the offset sweep gives {'no' if gm1 is None else 'two'} results at {offset} mV")
+        if gm1 is None:
+            if abs(offset) <= SPEC_OFFSET_MV:
+                raise RuntimeError(f"output current not nulled at {offset} mV, within the specification's offsets")
+            unnulled[offset] = vf
+        else:
+            if not gm1 > 0:
+                raise RuntimeError(f"Gm1 of {gm1:g} uS at {offset} mV")
+            nulled[offset] = gm1 * 1e-6
+    return nulled, unnulled
+
+
 def offset_sweep(folder):
-    """Gm1 at electrode offsets in fine steps, with vf nulled at each, from the Gm1 deck's own netlist."""
+    """Gm1 at electrode offsets in fine steps, with vf nulled at each, from the Gm1 deck's own netlist.
+    An offset whose output current cannot be nulled with vf in the Miller stage's range is left out."""
     title, body, _ = own_deck("model_gm1")
     body = body + [f".include {start_point(folder, title, body, None).name}"]
+    servo = [index for index, line in enumerate(body) if line.startswith("efollow vf_drive 0 ")]
+    if len(servo) != 1:
+        raise RuntimeError("the Gm1 deck has no single efollow servo")
+    body[servo[0]] = SWEEP_SERVO
     control = ["set num_threads=1"]
     for offset in OFFSETS_MV:
         control += [
             f"alter vdifference dc = {offset * 1e-3:.6g}",
             "op",
             "if abs(vout#branch) > 1e-9",
-            f'  echo "error: output current not nulled at {offset} mV"',
-            "  quit 1",
+            "  let vf_left = v(vf)",
+            f'  echo "unnulled_{label(offset)} = $&vf_left"',
+            "else",
+            "  alter vdifference acmag = 1",
+            "  ac lin 1 1 1",
+            "  let gm1_us = 1e6 * real(vout#branch)",
+            f'  echo "gm1_{label(offset)} = $&gm1_us"',
+            "  alter vdifference acmag = 0",
             "end",
-            "alter vdifference acmag = 1",
-            "ac lin 1 1 1",
-            "let gm1_us = 1e6 * real(vout#branch)",
-            f'echo "gm1_{label(offset)} = $&gm1_us"',
-            "alter vdifference acmag = 0",
         ]
     write(folder / "model_gm1_offset.sp", title, body, control)
-    figures = figures_of(simulate(folder, "model_gm1_offset.sp"))
-    return {offset: need(figures, f"gm1_{label(offset)}")[0] * 1e-6 for offset in OFFSETS_MV}
+    return sweep_result(figures_of(simulate(folder, "model_gm1_offset.sp")))
 
 
 def records(folder, blocks, slewing, trajectories, noise):
@@ -256,9 +286,12 @@ def records(folder, blocks, slewing, trajectories, noise):
     (folder / "record_thd.csv").write_text("\n".join(lines) + "\n")
 
     lines = ["offset_mv,gain_db"]
-    for offset, gm1 in offset_sweep(folder).items():
+    nulled, unnulled = offset_sweep(folder)
+    for offset, gm1 in nulled.items():
         lines.append(f"{offset},{20 * math.log10(malbiq.midband_gain(replace(blocks, gm1=gm1))):.6g}")
     (folder / "record_gain_offset.csv").write_text("\n".join(lines) + "\n")
+    lines = ["offset_mv,vf_v"] + [f"{offset},{vf:.6g}" for offset, vf in unnulled.items()]
+    (folder / "record_offset_unnulled.csv").write_text("\n".join(lines) + "\n")
 
     frequency, density = noise
     lines = ["frequency_hz,density_nv"] + [f"{f:.6g},{d * 1e9:.6g}" for f, d in zip(frequency, density)]

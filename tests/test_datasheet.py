@@ -262,7 +262,7 @@ def test_whole_datasheet(tree):
     assert "| CMRR at 50 Hz, bias-electrode loop closed | offset -50 mV | 75.70 | 76.00 | 76.30 | dB | all |" in text
     assert "| Differential input impedance at 50 Hz | 0 mV | 850.0 | 850.0 | 850.0 | MOhm | tt, ss_hot, ff_hot |" in text
     assert "197,193 µm² (351.0 × 561.7 µm" in text
-    assert "| whole IP | 0.40 |" in text
+    assert "| whole IP | 0.53 |" in text
     assert "| -50 mV on one electrode | 11.0 ms | 11.0 ms | 11.0 ms | 0.5 s |" in text
     assert "inp --> Gm1 --> out" in text
     assert "| vcm | output | 0.7060 V |" in text and "| vdd | supply | 1.140 to 1.260 V |" in text

@@ -53,3 +53,47 @@ def test_garbled_or_empty_sources_fail(tmp_path, text):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bench.renamed_nodesets(tmp_path / "none.inc", tmp_path / "guess.inc", PREFIXES, NETS)
+
+
+# OFFSET SWEEP
+
+OFFSETS = [-60, -50, 0, 50, 60]
+
+
+def sweep_figures(**changes):
+    figures = {"gm1_m60": 120.0, "gm1_m50": 130.0, "gm1_p0": 140.0, "gm1_p50": 131.0, "gm1_p60": 121.0}
+    for name, value in changes.items():
+        if value is None:
+            figures.pop(name)
+        else:
+            figures[name] = value
+    return figures
+
+
+def test_sweep_gives_siemens_at_each_offset():
+    nulled, unnulled = bench.sweep_result(sweep_figures(), OFFSETS)
+    assert nulled == pytest.approx({-60: 120e-6, -50: 130e-6, 0: 140e-6, 50: 131e-6, 60: 121e-6})
+    assert unnulled == {}
+
+
+def test_sweep_keeps_unnulled_offsets_past_the_specification_on_either_side():
+    nulled, unnulled = bench.sweep_result(sweep_figures(gm1_m60=None, unnulled_m60=1.247), OFFSETS)
+    assert -60 not in nulled and unnulled == {-60: 1.247}
+    nulled, unnulled = bench.sweep_result(sweep_figures(gm1_p60=None, unnulled_p60=0.11), OFFSETS)
+    assert 60 not in nulled and unnulled == {60: 0.11}
+
+
+@pytest.mark.parametrize("changes", [
+    {"gm1_m50": None, "unnulled_m50": 1.2},   # within the specification's offsets
+    {"gm1_p0": None},                          # no result
+    {"unnulled_p60": 1.0},                     # two results
+    {"gm1_p50": -3.0},                         # a sign that Gm1 cannot have
+])
+def test_sweep_fails_on_a_bad_or_missing_point(changes):
+    with pytest.raises(RuntimeError):
+        bench.sweep_result(sweep_figures(**changes), OFFSETS)
+
+
+def test_sweep_servo_is_one_line_of_the_deck():
+    title, body, _ = bench.own_deck("model_gm1")
+    assert sum(line.startswith("efollow vf_drive 0 ") for line in body) == 1

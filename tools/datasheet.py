@@ -87,12 +87,14 @@ PIN_NOTES = {
     "vss": ("ground", "Ground and substrate."),
 }
 
-# Area of the parts that are not drawn yet, from their schematics' gate and resistor areas scaled
-# by the ratio of the drawn core to its own schematic (1.57), with no routing between blocks.
+# Area of the parts that are not drawn yet, from their schematics' gate, resistor and MIM areas (W x L of
+# each device line in design/ on commit 898ea10), gates and resistors scaled by the ratio of the drawn
+# core to its own schematic (1.57), MIM arrays with 10% added, and no routing between blocks.
 AREA_ESTIMATE_MM2 = [
     ("Cf and CL, with 10% for their arrays", 0.086),
-    ("replica biases (tail diode, well-bias capacitors, rppd of the replica currents)", 0.083),
-    ("bias-electrode driver, Gm2, Gmf and reference", 0.036),
+    ("replica biases (tail diode and its sink, the line copies, rppd of the replica currents)", 0.092),
+    ("bias-electrode driver, Gm2, Gmf and reference, gates and resistors", 0.080),
+    ("MIM capacitors of the driver (target bypass, integrator, compensation), Gmf and reference, with 10%", 0.071),
 ]
 
 BLOCK_NAMES = {"gm1": "Gm1", "gm2": "Gm2", "gmf": "Gmf"}
@@ -902,7 +904,7 @@ def area_section(core, run_tag):
              f"The drawn Gm1 core takes {area:,.0f} µm² ({width:.1f} × {height:.1f} µm, from LVS, which "
              f"{'passed' if lvs == 'pass' else 'reported ' + lvs}, run {run_tag}). The other blocks are not drawn yet. We estimate "
              "their area from the gate and resistor areas of their schematics, each scaled by the ratio of the drawn core to its own "
-             "schematic (1.57), with no routing between blocks.", ""]
+             "schematic (1.57), and from their MIM capacitors with 10% for the arrays, with no routing between blocks.", ""]
     return lines + table(["part", "area (mm²)", "source"],
                          [["drawn Gm1 core", f"{area / 1e6:.3f}", f"extracted layout, run {run_tag}"]]
                          + [[name, f"{part:.3f}", "schematic estimate"] for name, part in AREA_ESTIMATE_MM2]

@@ -37,6 +37,29 @@ def read_record(path):
     return rows
 
 
+UNNULLED = "record_offset_unnulled.csv"
+
+
+def read_unnulled(path):
+    """The offsets, in mV, at which the sweep could not null Gm1's output current, with vf left there in V."""
+    if not path.exists():
+        raise ValueError(f"no record {path.name}")
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["offset_mv", "vf_v"]:
+            raise ValueError(f"{path.name} does not have the columns offset_mv,vf_v")
+        try:
+            return {int(row["offset_mv"]): float(row["vf_v"]) for row in reader}
+        except (TypeError, ValueError):
+            raise ValueError(f"{path.name} holds a row that is not two numbers") from None
+
+
+def unnulled_text(corner, unnulled):
+    points = ", ".join(f"{offset:+d} mV (vf at {vf:.3f} V)" for offset, vf in sorted(unnulled.items()))
+    return (f"{corner}: the gain record leaves out {points}, where Gm1's output current could not be nulled with vf"
+            " between 0.10 V and vdd - 0.06 V, the range of the Gmf block's Miller stage")
+
+
 def model_thd(rows, amplitude):
     for row in rows:
         if float(row["amplitude_mvpp"]) == amplitude:
@@ -54,7 +77,7 @@ def merge(name, runs):
     return "\n".join(lines) + "\n"
 
 
-def page(results, thd_checks, failures, commit):
+def page(results, thd_checks, failures, commit, limits=()):
     lines = [
         "# Model records",
         "",
@@ -79,6 +102,8 @@ def page(results, thd_checks, failures, commit):
             f" | {figures['model_step_up_s'] * 1e3:.1f} / {figures['model_step_down_s'] * 1e3:.1f}"
             f" | {figures['model_powerup_s'] * 1e3:.1f} | {thd} |"
         )
+    if limits:
+        lines += ["", "Offsets past the loop's range:", ""] + [f"- {text}" for text in limits]
     if failures:
         lines += ["", "Runs that gave no record:", ""] + [f"- {text}" for text in failures]
     lines += ["", "The curves are in thd.csv, gain_offset.csv, noise_psd.csv and recovery.csv, and the parameters of each corner in parameters.csv.", ""]
@@ -97,7 +122,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
         outputs = dict(zip(jobs, pool.map(lambda job: run(*job, args.runs), jobs)))
 
-    results, thd_checks, failures, records, parameters = {}, {}, [], {name: {} for name in RECORDS}, []
+    results, thd_checks, failures, records, parameters, limits = {}, {}, [], {name: {} for name in RECORDS}, [], []
     for corner in CORNERS:
         try:
             figures, reason = parse_result("model", corner, outputs["model", corner], names=MODEL_FIGURES)
@@ -105,10 +130,13 @@ def main(argv=None):
                 raise ValueError(reason)
             folder = args.runs / f"model_{corner}" / "spec" / "model" / corner
             corner_records = {name: read_record(folder / file) for name, file in RECORDS.items()}
+            unnulled = read_unnulled(folder / UNNULLED)
         except ValueError as error:
             failures.append(f"{corner}, model: {error}")
             continue
         results[corner] = figures
+        if unnulled:
+            limits.append(unnulled_text(corner, unnulled))
         for name, rows in corner_records.items():
             records[name][corner] = rows
         parameters += [f"{corner},{name},{value:.6g}" for name, value in figures.items()]
@@ -125,7 +153,7 @@ def main(argv=None):
         if runs:
             (args.out / f"{name}.csv").write_text(merge(name, runs))
     (args.out / "parameters.csv").write_text("\n".join(["corner,name,value"] + parameters) + "\n")
-    text = page(results, thd_checks, failures, commit)
+    text = page(results, thd_checks, failures, commit, limits)
     (args.out / "README.md").write_text(text)
     print(text)
     return 1 if failures else 0

@@ -1,6 +1,6 @@
 # Malbiq
 
-Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 within 3% of Gm2 at both ends of the output swing (1.8 to 25.7 nS over the corners, extracted core, in the run named under Results), so gain and band edges no longer follow Gm1's output conductance.
+Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2 (sg13_lv MOS, sg13_hv MOS on the picoampere nodes, rppd and cap_cmim). It is a modified biquad: the input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gout1 within 3% of Gm2 at both ends of the output swing (2.9 to 26.4 nS over the corners, extracted core, in the run named under Results), so gain and band edges no longer follow Gm1's output conductance.
 
 ## Block diagram
 
@@ -15,61 +15,67 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
        |                          Cf 100 pF       Gm2 <----------+ (vref, out)
  vref -+-- gates of Gm2 and Gmf only
  bias: constant-gm rppd reference with a static start-up feeds vbn and vbp to Gm2, Gmf and the driver;
-       the Gm1 replica lines (vb1, vcp, vcn, booster load, tail) take their currents from rppd
+       the Gm1 replica lines (vb1, vcp, vcn, booster load, tail) run on currents that do not follow vdd
 ```
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/preamp.toml` that `.ci/run` made on a clean clone of commit ec6f6e5 with an empty HOME (SIGNOFF PASS for both configurations, 136 tests passed, 9 min 36 s for the whole CI job on 8 cores). The commits after it change no design file and no bench of `signoff/preamp.toml`. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise and CMRR are the worst of -50, 0 and +50 mV of differential offset and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
+Every figure in this table comes from `signoff run signoff/preamp.toml -j 8` in the work tree on commit 898ea10 (SIGNOFF OPEN: every binding row met, psrr_1khz_db missed and listed in `signoff/pending`, 3 of 3 planted faults caught after the change to the tail start-up bench described under Verification). The commits after it change no design file, and the one bench that they change, `benches/tail_startup.sp`, prints the same figures when the tail starts. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise, CMRR, supply rejection and the mains test are the worst of -50, 0 and +50 mV of differential offset, the same on one electrode, and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain_db | ≥ 37 and ≤ 43 | dB | 42 | 41.92 | 41.27 | 41.87 | met |
-| gain_change_db | ≤ 1 | dB | 0.6489 | 0.8718 | 0.8206 | 0.5363 | met |
-| noise_uvrms | ≤ 4 | uVrms | 3.298 | 3.407 | 3.809 | 3.403 | met |
-| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.3253 | 0.2427 | 0.2174 | 0.4285 | met |
-| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.033e+04 | 8494 | 8314 | 1.223e+04 | met |
-| supply_current_ua | ≤ 50 | uA | 45.39 |  |  |  | met |
-| cmrr_db | ≥ 60 | dB | 75.88 to 76.27 |  |  |  | met |
-| thd_pct | ≤ 2 | % | 0.2547 | 0.2724 | 0.4499 | 0.3559 | met |
-| function_tt | ≥ 37 and ≤ 43 | dB | 41.33 |  |  |  | met |
-| function | ≥ 37 and ≤ 43 | dB | 41.33 | 41.04 | 40.4 | 41.31 | met |
-| gmf_loop_pm_deg | ≥ 60 | deg | 89.85 | 89.88 | 89.9 | 89.84 | met |
-| gm2_loop_pm_deg | ≥ 60 | deg | 87.27 | 87.84 | 87.93 | 86.86 | met |
+| gain_db | ≥ 37 and ≤ 43 | dB | 41.91 | 42.43 | 41.55 | 41 | met |
+| gain_change_db | ≤ 1 | dB | 0.6993 | 0.6865 | 0.7035 | 0.7523 | met |
+| noise_uvrms | ≤ 4 | uVrms | 3.521 | 3.486 | 3.844 | 3.768 | met |
+| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.399 | 0.3566 | 0.2962 | 0.4253 | met |
+| f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.035e+04 | 8527 | 8371 | 1.242e+04 | met |
+| supply_current_ua | ≤ 50 | uA | 49.16 |  |  |  | met |
+| cmrr_db | ≥ 60 | dB | 96.72 to 97.66 |  |  |  | met |
+| thd_pct | ≤ 2 | % | 0.2881 | 0.8131 | 0.5396 | 0.2222 | met |
+| function_tt | ≥ 37 and ≤ 43 | dB | 41.21 |  |  |  | met |
+| function | ≥ 37 and ≤ 43 | dB | 41.21 | 41.72 | 40.8 | 40.25 | met |
+| gmf_loop_pm_deg | ≥ 60 | deg | 89.8 | 89.8 | 89.86 | 89.83 | met |
+| gm2_loop_pm_deg | ≥ 60 | deg | 87.29 | 87.97 | 87.93 | 86.73 | met |
 | startup_us | ≤ 200 | us | 0 to 36.31 | 0 to 33.53 | 0 to 52.9 | 0 to 43.78 | met |
-| model_f_high_error_pct | ≤ 10 | % | 1.097 | 1.033 | 1.22 | 0.9635 | met |
-| thd_stretch | ≤ 0.5 | % | 0.2547 | 0.2724 | 0.4499 | 0.3559 | met (stretch) |
-| noise_stretch | ≤ 2.5 | uVrms | 3.298 | 3.407 | 3.809 | 3.403 | missed (stretch) |
-| gout1_low | ≤ 34.5 | nS | 2.685 | 1.781 | 3.934 | 16.81 | met |
-| gout1_high | ≤ 34.5 | nS | 4.688 | 2.731 | 25.72 | 21.71 | met |
-| vint_leakage | ≤ 0.1 | pA |  |  |  | 0.007105 | met |
-| gain_change_single | ≤ 1 | dB | 0.6491 | 0.8716 | 0.8203 | 0.5366 | met |
-| gain_change_bias | ≤ 1 | dB | 0.0007 | 0.0006 | 0.001 | 0.0009 | met |
+| model_f_high_error_pct | ≤ 10 | % | 1.307 | 1.146 | 1.459 | 1.431 | met |
+| thd_stretch | ≤ 0.5 | % | 0.2881 | 0.8131 | 0.5396 | 0.2222 | missed (stretch) |
+| noise_stretch | ≤ 2.5 | uVrms | 3.521 | 3.486 | 3.844 | 3.768 | missed (stretch) |
+| gout1_low | ≤ 34.5 | nS | 3.878 | 8.051 | 6.143 | 7.783 | met |
+| gout1_high | ≤ 34.5 | nS | 2.913 | 6.968 | 26.38 | 5.719 | met |
+| vint_leakage | ≤ 0.1 | pA |  |  |  | 0.01595 | met |
+| gain_change_single | ≤ 1 | dB | 0.6993 | 0.6865 | 0.7036 | 0.7523 | met |
+| gain_change_bias | ≤ 1 | dB | 0 | 0 | 0 | 0 | met |
+| tail_startup_us | ≤ 200 | us | 0 to 37.29 | 0 to 44.34 | 0 to 45.2 | 0 to 22.71 | met |
 | bias_op_current | ≥ 0.25 | uA | 0.4981 | 0.3933 | 0.5119 | 0.6755 | met |
 | bias_op_drift | ≤ 1 | % | 0.0001807 | 0.0001271 | 7.815e-05 | 0.0002665 | met |
 | bias_dip | ≤ 200 | us | 30.26 | 30.85 | 29.62 | 28.69 | met |
-| boost_loop_pm_deg | ≥ 60 | deg | 89.14 | 89.74 | 89.34 | 88.8 | met |
-| vcm_loop_pm_deg | ≥ 60 | deg | 82.06 to 82.1 | 82.77 to 82.81 | 82.26 to 82.31 | 81.15 to 81.17 | met |
-| vcm_gain_50hz_db | ≥ 40 | dB | 48.68 to 48.96 | 47.7 to 47.92 | 47.64 to 47.86 | 48.43 to 49.8 | met |
-| cmrr_intrinsic | ≥ 30 | dB | 27.16 to 27.41 |  |  |  | missed (stretch) |
-| boost_edge | ≥ 0.25 | V | 0.266 | 0.2923 | 0.3278 | 0.2668 | met |
-| boost_release | ≤ 0.2 | V | 0.1156 | 0.1272 | 0.1429 | 0.1163 | met |
-| boost_current | ≥ 1 | nA | 3.108 | 2.902 | 3.775 | 3.77 | met |
+| boost_loop_pm_deg | ≥ 60 | deg | 88.86 | 88.85 | 88.85 | 87.98 | met |
+| vcm_loop_pm_deg | ≥ 60 | deg | 80.5 to 80.53 | 79.44 to 79.52 | 81.58 to 81.58 | 80.66 to 80.73 | met |
+| vcm_gain_50hz_db | ≥ 40 | dB | 72.99 to 73.35 | 73.58 to 74 | 69.15 to 69.6 | 70.9 to 71.19 | met |
+| vcm_loop_pm_absent_deg | ≥ 60 | deg | 70.32 to 70.48 | 71.84 to 71.99 | 73.28 to 73.46 | 69.15 to 69.25 | met |
+| vcm_loop_pm_400p_deg | ≥ 60 | deg | 79.5 to 79.68 | 76.9 to 77.2 | 80.83 to 80.97 | 80.69 to 80.88 | met |
+| cmrr_intrinsic | ≥ 30 | dB | 23.62 to 23.98 |  |  |  | missed (stretch) |
+| psrr_50hz_db | ≥ 60 | dB | 63.77 | 63.14 | 61.72 | 65.39 | met |
+| psrr_1khz_db | ≥ 60 | dB | 49.1 | 47.83 | 47.37 | 50.05 | missed |
+| mains_uvpp | ≤ 1000 | uVpp | 335.6 | 337.3 | 477 | 380 | met |
+| boost_edge | ≥ 0.25 | V | 0.2659 | 0.2922 | 0.3278 | 0.2667 | met |
+| boost_release | ≤ 0.2 | V | 0.1156 | 0.1271 | 0.1429 | 0.1162 | met |
+| boost_current | ≥ 1 | nA | 3.107 | 2.901 | 3.775 | 3.768 | met |
 
-In the CI run of d6275e2, `signoff run signoff/gm1.toml` passed with zero DRC errors and an LVS match, and its gain bench gave 42.00 dB at tt, 41.92 at ss_cold, 41.27 at ss_hot and 41.87 at ff_hot (its values.csv marks them as layout). On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since, and the CI run of ec6f6e5 passed signoff/gm1.toml again.
+In the same work-tree run on commit 898ea10, `signoff run signoff/gm1.toml -j 8` passed with zero DRC errors and an LVS match, and its gain bench gave 41.91 dB at tt, 42.43 at ss_cold, 41.56 at ss_hot and 41.00 at ff_hot (its values.csv marks them as layout), the same as the gain_db row above within 0.01 dB. On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt on an earlier revision, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since.
 
 The figures below come from the same run, with the extracted Gm1 (offset and noise benches, tail and supply current at zero offset).
 
 | corner | tail current (uA) | supply current (uA) | noise at -50 / 0 / +50 mV (uVrms) |
 |---|---|---|---|
-| tt | 33.3 | 45.4 | 3.30 / 2.83 / 3.24 |
-| ss_cold | 26.1 | 36.0 | 3.41 / 2.81 / 3.31 |
-| ss_hot | 26.7 | 37.8 | 3.81 / 3.22 / 3.66 |
-| ff_hot | 42.3 | 57.5 | 3.40 / 3.16 / 3.37 |
+| tt | 32.9 | 49.2 | 3.52 / 2.84 / 3.43 |
+| ss_cold | 31.4 | 45.6 | 3.49 / 2.84 / 3.45 |
+| ss_hot | 29.7 | 46.0 | 3.84 / 3.18 / 3.80 |
+| ff_hot | 33.3 | 53.0 | 3.77 / 3.08 / 3.61 |
 
-The supply limit applies at tt alone. At zero offset the noise density is 500 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). With the bias-electrode loop opened for AC, the intrinsic CMRR printed beside the cmrr row is 27.16 to 27.41 dB over the 30 samples at tt, worst at ±50 mV of offset. The CMRR bench now holds the driver's output at AC ground while the loop is open, because left free it coupled 1.3% of the common mode back to the inputs through the driver's own capacitance at ff_hot with +50 mV in the bias electrode, and the bench's guard stopped there. `doc/characterisation.csv` holds both CMRR figures at every point and corner.
+The supply limit applies at tt alone. The tail's set current no longer follows vdd or the corner as it did (26.1 to 42.3 uA before the revision), so the tail current spans 29.7 to 33.3 uA. At zero offset the noise density is 529 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). With the bias-electrode loop opened for AC, the intrinsic CMRR printed beside the cmrr row is 23.62 to 23.98 dB over the 30 samples at tt, worst at ±50 mV of offset, and the loop closed brings cmrr_db to 96.7 dB or more. The CMRR bench holds the driver's output at AC ground while the loop is open, because left free it coupled 1.3% of the common mode back to the inputs through the driver's own capacitance at ff_hot with +50 mV in the bias electrode, and the bench's guard stopped there. `doc/characterisation.csv` holds both CMRR figures at every point and corner. Supply rejection at 50 Hz is 61.7 dB or more at every corner and offset, and at 1 kHz 47.4 to 50.1 dB at ±50 mV (72 dB or more at zero offset), where the bias-electrode loop's gain has fallen to about 13; `doc/analysis.md` ("State after the revision") gives every point. In the mains test of `benches/mains.sp` (10 V rms at 50 Hz through 200 pF to a floating body, 51 kΩ ∥ 47 nF in one input lead and in the bias electrode), the input sees 267 to 477 uV p-p at ±50 mV and 1.6 to 2.4 uV p-p at zero offset, against 1 mV p-p.
 
-The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the whole IP we estimate about 0.40 mm²: the drawn core, Cf and CL (0.086 mm² with 10% for their arrays), the replica biases (0.083 mm², mostly the tail diode, the well-bias capacitors and the long rppd of the replica currents) and the driver, Gm2, Gmf and reference (0.036 mm²). The estimate scales each block's gate and resistor area by the ratio of the drawn core's area to its own (1.57) and adds no routing between blocks.
+The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the whole IP we estimate about 0.53 mm²: the drawn core, Cf and CL (0.086 mm² with 10% for their arrays), the replica biases (0.092 mm², mostly the tail diode and its sink, the line copies and the rppd of their currents), the gates and resistors of the driver, Gm2, Gmf and reference (0.080 mm²), and the MIM capacitors of the driver's target bypass, integrator and compensation, of Gmf and of the reference (0.071 mm² with 10%). The estimate sums W × L of each device line in `design/` on commit 898ea10, scales the gate and resistor areas by the ratio of the drawn core's area to its own (1.57), and adds no routing between blocks.
 
 ![Gain against frequency at the four corners, extracted Gm1](doc/ac_response.png)
 
@@ -77,13 +83,13 @@ The drawn Gm1 core takes 197,190 µm² (351.0 × 561.7 µm, from LVS). For the w
 
 ## Datasheet
 
-`doc/datasheet.md` is the document for an integrator. It holds the pins, the conditions of use, every row with its minimum, typical and maximum over the corners and the source of each figure, the figures that the specification does not name (input bias current and impedance, supply rejection, output offset over mismatch, CMRR with the bias-electrode loop closed and opened), its curves and the area. `tools/datasheet.py` typed it out from the CI run named at its top, with `doc/characterisation.csv` from `make characterise` and the model records from `make model-records`.
+`doc/datasheet.md` is the document for an integrator. It holds the pins, the conditions of use, every row with its minimum, typical and maximum over the corners and the source of each figure, the figures that the specification does not name (input bias current and impedance, supply rejection, the mains test, output offset over mismatch, CMRR with the bias-electrode loop closed and opened), its curves and the area. `tools/datasheet.py` typed it out from the sign-off run named at its top, with `doc/characterisation.csv` from `make characterise` and the model records from `make model-records`.
 
-Malbiq has no logic, so no RTL, OpenROAD flow or logic fault belongs to it. Its planted faults are two circuit faults, `cascode_on_vb1` in the Gm1 netlist and `cl_units` in the capacitor block, and one layout fault, `m6_well_on_vf`.
+Malbiq has no logic, so no RTL, OpenROAD flow or logic fault belongs to it. Its planted faults are three circuit faults, `cascode_on_vb1` in the Gm1 netlist, `cl_units` in the capacitor block and `tail_inject` in the replica biases, and one layout fault, `m6_well_on_vf`.
 
 ## Blocks
 
-Power-up and recovery are records too long for CI. `make powerup` and `make step` ran on commit 9f563f9, whose design and recovery decks are those of d6275e2 (schematic blocks with the extracted Gm1, 600 ms records). Out came back within vref ± 0.1 V 7.2 to 10.5 ms after a 10 µs supply ramp began and 15.2 to 16.6 ms after a 10 ms ramp began, and 3.5 to 28.3 ms after a step of ±50 mV on one electrode, against 0.5 s. The tables are in `doc/recovery/powerup.md` and `doc/recovery/step.md`. The boost takes over from Gmf's own current at ±0.09 V, which moves vf by about 7 mV/s into 100 pF. That current is 0.66 pA at ff_hot in the same CI run, and 0.63 to 0.71 pA over the four corners in single gmf_block runs in the work tree while designing (schematic Gmf on ideal bias currents).
+Power-up and recovery are records too long for CI. `make powerup` and `make step` ran on commit 9f563f9, whose design and recovery decks are those of d6275e2 (schematic blocks with the extracted Gm1, 600 ms records), and have not been run on the design since the supply and mains revision. Out came back within vref ± 0.1 V 7.2 to 10.5 ms after a 10 µs supply ramp began and 15.2 to 16.6 ms after a 10 ms ramp began, and 3.5 to 28.3 ms after a step of ±50 mV on one electrode, against 0.5 s. The tables are in `doc/recovery/powerup.md` and `doc/recovery/step.md`. The boost takes over from Gmf's own current at ±0.09 V, which moves vf by about 7 mV/s into 100 pF. That current is 0.66 pA at ff_hot in the same CI run, and 0.63 to 0.71 pA over the four corners in single gmf_block runs in the work tree while designing (schematic Gmf on ideal bias currents).
 
 | block | file | topology |
 |---|---|---|
@@ -114,9 +120,9 @@ The `model` bench of `signoff/preamp.toml` fits the model at the corner it runs 
 
 The benches in `benches/` are plain ngspice decks around the fixture of `benches/fixture.inc`: the body with 200 pF to earth, driven from vcm through a bias electrode with its own DC offset, inp and inn from the body through 51 kΩ ∥ 47 nF each (the impedance is a parameter that the loop bench changes), vref at 0.45 V through 1 kΩ, vdd through 1 Ω, and the next stage's pMOS pair with a transistor tail on out. A cold operating point with the offset loop closed converges only near zero offset, so the preamplifier benches run through `benches/offset_walk.py`. It walks each offset up from zero with a DC sweep, turns the last node voltages into nodesets, runs the deck's own analyses about that point, and fails any point that ngspice reached by its transient fallback. The cold point at zero offset is guided by `benches/preamp_start.inc`, which `make nodeset` types out from the tt operating point.
 
-Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, and the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes. The boost_block bench walks out above and below vref and back and gives the slew boost's trip edge, release edge and current at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
+Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes, the latter also with the body's capacitance to earth absent and at 400 pF, the start-up time of the tail's set current from supply ramps of 2 µs and 1 ms, supply rejection at 50 Hz and 1 kHz, and the mains test, each at the seven offset points. The psrr bench drives vdd for AC in the fixture and refers out to the input. The mains bench adds the 10 V rms, 50 Hz generator through 200 pF to a body with no other path to earth and 51 kΩ ∥ 47 nF in one input lead only, and gives the input-referred peak-to-peak error by AC analysis about each offset's operating point. `make mains` runs the same case in transient at -50 mV for 10 periods and writes `doc/mains.md`. The boost_block bench walks out above and below vref and back and gives the slew boost's trip edge, release edge and current at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
 
-Two planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In one run of the model bench at tt (`signoff sim`) on a patched copy of the files of commit 36a69ee, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' (schematic blocks with the extracted Gm1) from 10,331 to 16,366 Hz. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
+Three planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In one run of the model bench at tt (`signoff sim`) on a patched copy of the files of commit 36a69ee, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' (schematic blocks with the extracted Gm1) from 10,331 to 16,366 Hz. `tail_inject` takes the start-up injector out of the tail's self-biased set cell, which can then rest with no current, and fails tail_startup_us: the bench prints the record after the supply's 90% point as the settling time of a tail that has not started by the end of the record, a lower bound far above the limit of 200 µs. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
 
 ## Set-up and sign-off
 

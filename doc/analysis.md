@@ -122,7 +122,7 @@ The loop must also carry the generator's current. Read from its netlist, the dri
 | driver | a second stage with an integrator and a zero near 500 Hz, and an output stage of a few µA, in class AB or with its bias set well above 0.89 µA | a mains bench of our own at -50, 0 and +50 mV, every corner, at most 1 mV p-p at the input; vcm_gain_50hz_db; vcm_loop_pm_deg over wet and dry electrodes with the body's capacitance absent and at 200 pF; a transient of 10 periods at -50 mV at one corner |
 | budgets | supply current within 50 µA at tt with the added stages, noise within 4 µVrms | supply_current_ua, noise_uvrms |
 
-A reading of this plan (design review P1 to P12) found it short in three places. A replica of the Miller stage cannot track vf at offset, because vf's own supply coefficient moves with the offset. Its level does not fit vf's range at -50 mV at the slow corners. And the bias lines of the stack (the driver's target, vb1, vcp and the tail's drain) place the supply across the devices at offset with coefficients of 0.4 to 0.8, which the intrinsic CMRR passes at 34 to 44 dB. The next step is therefore a what-if analysis with each bias branch on a supply of its own, at ±50 mV at tt and ss_cold, before any circuit is chosen. The plan table above stands as it was read, and none of it has been built.
+A reading of this plan (design review P1 to P12) found it short in three places. A replica of the Miller stage cannot track vf at offset, because vf's own supply coefficient moves with the offset. Its level does not fit vf's range at -50 mV at the slow corners. And the bias lines of the stack (the driver's target, vb1, vcp and the tail's drain) place the supply across the devices at offset with coefficients of 0.4 to 0.8, which the intrinsic CMRR passes at 34 to 44 dB. The next step is therefore a what-if analysis with each bias branch on a supply of its own, at ±50 mV at tt and ss_cold, before any circuit is chosen. The plan table above stands as it was read. What was built in its place is in the sections below: a pMOS Miller stage with its well diode ("Well bias and Miller stage"), a driver with an integrating path and a target one VSG below the Gm1 supply ("Driver with an integrating path"), and the replica's lines on supply-independent currents ("Lines on supply-independent currents"). "State after the revision" gives the figures of the sign-off run.
 
 ### Supply paths by block
 
@@ -343,3 +343,28 @@ The lines now hang from vdd at fixed drops, where the rppd-defined ones sat at n
 | ff_hot | 237 | 156 | 78 | 92 | 650 | 768 |
 
 The tail VSD at ss_cold shrinks because the self-biased set current is nearly flat over corners, while (vdd − VSG) / R fell there (Design failures, "Revision: supply rejection of the stack").
+
+## State after the revision
+
+All figures here come from `signoff run signoff/preamp.toml` on commit 898ea10, whose design is that of 983d431 (schematic blocks with the extracted Gm1, each figure from the run's bench logs). Supply rejection, referred to the input, in dB at 50 Hz / 1 kHz, the offset split between the electrodes (the offset on one electrode reads within 0.03 dB, and the offset in the bias electrode as zero offset within 3.5 dB):
+
+| corner | −50 mV | 0 | +50 mV |
+|---|---|---|---|
+| tt | 63.8 / 49.1 | 74.9 / 77.2 | 71.1 / 50.6 |
+| ss_cold | 63.1 / 47.8 | 74.0 / 76.7 | 71.0 / 48.3 |
+| ss_hot | 61.7 / 47.4 | 72.9 / 78.5 | 67.9 / 48.0 |
+| ff_hot | 65.4 / 50.1 | 75.7 / 81.9 | 78.4 / 52.1 |
+
+The mains test (`mains`, AC about each offset's operating point), referred to the input, in uV p-p:
+
+| corner | −50 mV | 0 | +50 mV | worst (row mains_uvpp) |
+|---|---|---|---|---|
+| tt | 335.1 | 2.08 | 267.2 | 335.6 |
+| ss_cold | 337.0 | 1.57 | 302.6 | 337.3 |
+| ss_hot | 477.0 | 2.44 | 425.1 | 477.0 |
+| ff_hot | 378.8 | 2.02 | 277.1 | 380.0 |
+
+- The worst column is the worst of the seven points, where the offset on one electrode reads within 1.3 uV of the split offset. The body moves by 4.3 to 7.7 mV p-p over the corners and points, against 100 mV p-p before the revision.
+- The bias-electrode loop has 69.2 to 74.0 dB of gain at 50 Hz over the corners and electrodes (vcm_gain_50hz_db), against 47.6 to 49.8 dB before, and 69.2 to 81.6 degrees of phase margin with the body's capacitance to earth absent, at 200 pF and at 400 pF.
+- psrr_1khz_db misses its 60 dB at ±50 mV at every corner, and stays in `signoff/pending`. The cause is the one found with attempt 3 ("Lines on supply-independent currents"): the driver's loop gain near 1 kHz is about 13, and the intrinsic CMRR at offset (23.6 to 24.0 dB over 30 samples at tt) passes the input common mode that it leaves. A fix needs either a loop with more gain at 1 kHz, whose crossover the body's capacitance and the electrodes bound (vcm_loop_pm_absent_deg is the smallest margin at 69.2 degrees), or a higher intrinsic CMRR at offset, which means a change in Gm1 and its layout (design review M1 to M3).
+- Supply current at tt is 49.16 uA, within the limit of 50 uA by 0.84 uA. Noise reads 3.49 to 3.84 uVrms at the worst offset over the corners.

@@ -37,6 +37,7 @@ Each entry gives what failed, its cause and the fix. Every figure here comes fro
 - The reference has a zero-current state that is a DC solution, because its start-up capacitor leaves the start node free at DC. A weak always-on pull-down on that node removed the state, but the 2 us supply ramp then stopped with "timestep too small" at every corner, so the pull-down was taken out again. The benches reach the running state through their nodesets, and a supply dip that does not return to about 0 V can still leave the reference off (open).
 - The 20 pF that stabilises the tail-regulation loop raised the noise at zero offset from 4.11 to 5.02 uVrms at tt, with the reference block's share going from 1.9 to 3.4 uVrms (the same deck with that capacitor removed, in a scratch run). The slower loop leaves more of the reference's noise in the tail. A compensation that keeps the loop fast is not found yet.
 - With -50 mV on one electrode at ss_cold the gain falls 1.17 dB (own row, open). The offset loop still nulls out there (vf 1.033 V), but the input device on the low side is left 0.066 V of VSD, because the asymmetric-pair source rises as vf lifts the well of M7. Dropping Vb1 by 25 mV gave the pair 0.17 V and brought the row to 0.88 dB, but Gout1 at out = 0.58 V rose to 44 nS at ss_hot against 34.5 nS, so the change was taken back.
+- The planted fault tail_inject, which takes the start-up injector out of the tail's set cell, was not caught in the sign-off run of commit 898ea10: without the injector the tail settled in 255 us at tt but never started at ss_cold, where `benches/tail_startup.sp` stopped with an error and so gave the row no value, and sign-off counts an item that gives no value as no change from pass to fail. The bench now prints, for a tail still below half its design current at the end of the record, the record after the supply's 90% point as its settling time (600 us for the 2 us ramp, 700 us for the 1 ms ramp), a lower bound that fails the row of 200 us. A tail that starts prints the same figures as before.
 
 ## Revision: quiet tail and bias lines
 
@@ -74,8 +75,9 @@ Recorded attempts at the supply rows (psrr, 50 Hz and 1 kHz, dB; Gmf's share in 
 | before | rppd divider at 0.73 vdd, nMOS Miller stage on rppd | 30.3, 19.0, 15.1 | 34.1, 20.0, 15.4 | not split | not split (whole Gmf share −80.3, −24.7, −20.7 at tt) | not run |
 | 1 | the circuit of commit 92fb170 | 33.9 / 32.6, 61.9 / 57.2, 35.2 / 33.5 | 33.5 / 31.8, 54.1 / 52.5, 34.5 / 32.6 | 0.10 to 0.28 except 2.87 at ss_hot, +50 mV | −22.0 to −28.1 at ±50 mV, −0.26 to −0.58 at zero | 0.21 to 2.6 at ±50 mV, 0.02 to 0.11 at zero |
 | 2 | attempt 1 with the bias-electrode driver's target one VSG below the Gm1 supply (commit 4ba0afd) | 39.2 / 37.8, 59.8 / 58.1, 42.1 / 39.5 | 38.7 / 36.3, 50.4 / 49.9, 40.8 / 38.0 | 0.13 at tt, −50 mV | −22.7 at tt, −50 mV | 0.74 at tt, −50 mV |
+| 3 | attempt 2 with every line of the replica on a supply-independent current (commit 8fdebc6, "Revision: supply rejection of the stack", attempt 3) | 63.5 / 50.6, 74.7 / 77.0, 71.6 / 50.8 | 61.6 / 48.0, 72.5 / 78.2, 69.2 / 48.0 | not split | −22.9, −0.46, −28.5 at tt | 6.8, 0.10, 2.5 at tt |
 
-The psrr columns give 50 Hz / 1 kHz, and the before row is the same bench on commit e63c88a at 50 Hz (1 kHz within 0.8 dB). Attempt 2 is `signoff sim signoff/preamp.toml psrr --corner C` on commit 03ba1fd, which holds its circuit, with the offset on one electrode and in the bias electrode as well; the first reads as the split offset within 0.02 dB and the second as zero offset. At ss_cold it reads 35.6 / 34.6, 58.7 / 56.4 and 37.5 / 35.8 dB, and at ff_hot 47.2 / 42.0, 60.4 / 61.1 and 55.9 / 42.9 dB. Its psrr_paths figures are at tt only, from the run on commit 4ba0afd, where the stack (Gm1 and the replica) passes +43.9 mV/V at −50 mV and Gmf −22.2 mV/V. The psrr_paths figures are at 50 Hz over the four corners, in mV/V, from the deck that prints the split. The row stays open. At ±50 mV the whole is held near 34 dB by the tail, the driver and the stack lines. Gmf's share there is mostly the wells moving against the sources of M6 to M9 while vb1 follows only 0.55 of vdd, and with vb1 following it still reads 0.21 to 2.6 mV/V against our target of 0.3, because the wells then move against the cascodes, the tail and the inputs. At ss_hot and +50 mV the difference part is the junction path of the third note above, at its smaller size. A scratch what-if that forced vb1 at Gm1 to follow vdd brought vf − vwell there from 0.55% to 0.12% of the ripple at 50 Hz.
+The psrr columns give 50 Hz / 1 kHz, and the before row is the same bench on commit e63c88a at 50 Hz (1 kHz within 0.8 dB). Attempt 2 is `signoff sim signoff/preamp.toml psrr --corner C` on commit 03ba1fd, which holds its circuit, with the offset on one electrode and in the bias electrode as well; the first reads as the split offset within 0.02 dB and the second as zero offset. At ss_cold it reads 35.6 / 34.6, 58.7 / 56.4 and 37.5 / 35.8 dB, and at ff_hot 47.2 / 42.0, 60.4 / 61.1 and 55.9 / 42.9 dB. Its psrr_paths figures are at tt only, from the run on commit 4ba0afd, where the stack (Gm1 and the replica) passes +43.9 mV/V at −50 mV and Gmf −22.2 mV/V. The psrr_paths figures are at 50 Hz over the four corners, in mV/V, from the deck that prints the split. Attempts 1 and 2 left both rows open: at ±50 mV the whole was held near 34 dB by the tail, the driver and the stack lines. Attempt 3 is `signoff sim tools/characterise.toml psrr --corner C` and `psrr_paths` on commit 8fdebc6; its Gmf columns are at −50, 0 and +50 mV, and with vb1 on the replica's pin the common part cancels the stack's share on the chip (analysis of noise and CMRR at electrode offset, "Lines on supply-independent currents"). After it, the design took the vb1 drop of 0.28 V (commit f31c00c), and the sign-off run of commit 983d431 reads psrr_50hz_db 63.8, 63.1, 61.7 and 65.4 dB and psrr_1khz_db 49.1, 47.8, 47.4 and 50.1 dB at tt, ss_cold, ss_hot and ff_hot, each the worst of the seven offset points. psrr_50hz_db is met. psrr_1khz_db stays in `signoff/pending` after three attempts: at ±50 mV its figure is held by the driver's loop gain near 1 kHz (about 13 with the body's 200 pF), so the input common mode follows vdd by about 6% of the ripple and Gm1's intrinsic CMRR at offset passes that to the input; with an ideal driver in a scratch deck on commit 8fdebc6 the same point read 63.5 dB at tt. In attempts 1 and 2, Gmf's share at ±50 mV was mostly the wells moving against the sources of M6 to M9 while vb1 follows only 0.55 of vdd, and with vb1 following it still reads 0.21 to 2.6 mV/V against our target of 0.3, because the wells then move against the cascodes, the tail and the inputs. At ss_hot and +50 mV the difference part is the junction path of the third note above, at its smaller size. A scratch what-if that forced vb1 at Gm1 to follow vdd brought vf − vwell there from 0.55% to 0.12% of the ripple at 50 Hz.
 
 On the noise bench attempt 1 reads 3.22, 2.82, 3.25 uVrms at −50, 0 and +50 mV at tt (3.30, 2.83, 3.24 on commit e63c88a) and 3.65, 3.21, 3.67 uVrms at ss_hot (3.81, 3.22, 3.66 on e63c88a), with the bias-electrode points at 2.82 and 3.21 (2.83 and 3.22 before). The supply bench reads 46.0 uA at tt (45.4 before, on commit e63c88a).
 

@@ -1,12 +1,16 @@
 # Model records
 
-Typed out by tools/model_records.py from `make model-records` on commit 0d976d4, 2026-12-24. The model takes its parameters from block decks at each corner (schematic blocks with the extracted Gm1), and the transistor figures come from the AC and THD decks of the whole preamplifier in the same runs. The recovery times assume vf at 0 V at power-up, and out back within vref ± 0.1 V.
+Typed out by tools/model_records.py from `make model-records` on commit 898ea10, 2026-12-25. The model takes its parameters from block decks at each corner (schematic blocks with the extracted Gm1), and the transistor figures come from the AC and THD decks of the whole preamplifier in the same runs. The recovery times assume vf at 0 V at power-up, and out back within vref ± 0.1 V.
 
 | corner | gain (dB) | f_low (Hz) | f_high (Hz) | f_high error (%) | noise (uVrms) | step +50 / -50 mV (ms) | power-up (ms) | THD at 2 mVpp, model / transistors (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 41.99 | 0.3278 | 10445 | 1.10 | 2.80 | 4.7 / 9.7 | 32.3 | 0.245 / 0.255 |
-| ss_cold | 41.91 | 0.2458 | 8581 | 1.03 | 2.78 | 71.3 / 11.8 | 36.0 | 0.296 / 0.272 |
-| ss_hot | 41.26 | 0.2178 | 8415 | 1.22 | 3.18 | 287.8 / 9.6 | 28.4 | 0.237 / 0.450 |
-| ff_hot | 41.87 | 0.4323 | 12350 | 0.96 | 3.13 | 3.9 / 7.0 | 25.4 | 0.221 / 0.356 |
+| tt | 41.89 | 0.4006 | 10488 | 1.31 | 2.81 | 3.8 / 7.8 | 25.6 | 0.240 / 0.288 |
+| ss_cold | 42.41 | 0.3571 | 8625 | 1.15 | 2.81 | 3.9 / 8.6 | 25.9 | 0.319 / 0.813 |
+| ss_hot | 41.53 | 0.2969 | 8494 | 1.46 | 3.13 | 147.8 / 7.3 | 20.7 | 0.241 / 0.540 |
+| ff_hot | not run | | | | | | | |
+
+Runs that gave no record:
+
+- ff_hot, model: the command of bench model exited with 1: error: ngspice failed on model_gm1_offset.sp, see model_gm1_offset.log; see build/model/model_ff_hot/spec/model/ff_hot/command.log
 
 The curves are in thd.csv, gain_offset.csv, noise_psd.csv and recovery.csv, and the parameters of each corner in parameters.csv.
