@@ -241,15 +241,37 @@ def sweep_result(figures, offsets=OFFSETS_MV):
     return nulled, unnulled
 
 
+def sweep_nodesets(source, target, vdd):
+    """SOURCE's nodesets with the integrator's value moved to give the same vf through the sweep's servo."""
+    centre, half = vdd / 2 + 0.02, vdd / 2 - 0.08
+    lines = source.read_text().splitlines()
+    values = {}
+    for line in lines:
+        match = NODESET.match(line.strip())
+        if match and match.group(1) in ("vf", "integrator"):
+            values[match.group(1)] = float(match.group(2))
+    if set(values) != {"vf", "integrator"}:
+        raise RuntimeError(f"{source.name} holds no nodesets for both vf and integrator")
+    ratio = (values["vf"] - centre) / half
+    if not abs(ratio) < 1:
+        raise RuntimeError(f"vf of {values['vf']:g} V lies outside the sweep servo's range")
+    integrator = half / 100 * math.atanh(ratio)
+    kept = [line for line in lines if not re.match(r"^\.nodeset\s+v\(integrator\)", line.strip())]
+    target.write_text("\n".join(kept + [f".nodeset v(integrator) = {integrator:.6g}"]) + "\n")
+    return target
+
+
 def offset_sweep(folder):
     """Gm1 at electrode offsets in fine steps, with vf nulled at each, from the Gm1 deck's own netlist.
     An offset whose output current cannot be nulled with vf in the Miller stage's range is left out."""
     title, body, _ = own_deck("model_gm1")
-    body = body + [f".include {start_point(folder, title, body, None).name}"]
+    start = start_point(folder, title, body, None)
     servo = [index for index, line in enumerate(body) if line.startswith("efollow vf_drive 0 ")]
     if len(servo) != 1:
         raise RuntimeError("the Gm1 deck has no single efollow servo")
     body[servo[0]] = SWEEP_SERVO
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    body = body + [f".include {sweep_nodesets(start, folder / 'nodeset_sweep.inc', vdd).name}"]
     control = ["set num_threads=1"]
     for offset in OFFSETS_MV:
         control += [

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -97,3 +98,20 @@ def test_sweep_fails_on_a_bad_or_missing_point(changes):
 def test_sweep_servo_is_one_line_of_the_deck():
     title, body, _ = bench.own_deck("model_gm1")
     assert sum(line.startswith("efollow vf_drive 0 ") for line in body) == 1
+
+
+def test_sweep_nodesets_keep_vf_through_the_new_servo(tmp_path):
+    source = write(tmp_path / "start.inc", ".nodeset v(xdut.out) = 0.45\n.nodeset v(integrator) = -0.097\n.nodeset v(vf) = 0.9\n")
+    target = bench.sweep_nodesets(source, tmp_path / "sweep.inc", 1.2)
+    lines = target.read_text().splitlines()
+    assert ".nodeset v(xdut.out) = 0.45" in lines and ".nodeset v(vf) = 0.9" in lines
+    value = float([line for line in lines if "v(integrator)" in line][0].split("=")[1])
+    centre, half = 0.62, 0.52
+    assert centre + half * math.tanh(100 * value / half) == pytest.approx(0.9, abs=1e-6)
+    assert value > 0
+
+
+@pytest.mark.parametrize("text", [".nodeset v(vf) = 0.9\n", ".nodeset v(integrator) = 0\n.nodeset v(vf) = 1.19\n"])
+def test_sweep_nodesets_fail_without_vf_or_past_the_range(tmp_path, text):
+    with pytest.raises(RuntimeError):
+        bench.sweep_nodesets(write(tmp_path / "start.inc", text), tmp_path / "sweep.inc", 1.2)

@@ -20,7 +20,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/preamp.toml -j 8` in the work tree on commit 898ea10 (SIGNOFF OPEN: every binding row met, psrr_1khz_db missed and listed in `signoff/pending`, 3 of 3 planted faults caught after the change to the tail start-up bench described under Verification). The commits after it change no design file, and the one bench that they change, `benches/tail_startup.sp`, prints the same figures when the tail starts. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise, CMRR, supply rejection and the mains test are the worst of -50, 0 and +50 mV of differential offset, the same on one electrode, and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
+Every figure in this table comes from `signoff run signoff/preamp.toml -j 8` in the work tree on commit 0e9ecc1 (SIGNOFF OPEN: every binding row met, psrr_1khz_db missed and listed in `signoff/pending`, 3 of 3 planted faults caught). The commits after it change no design file and no bench. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise, CMRR, supply rejection and the mains test are the worst of -50, 0 and +50 mV of differential offset, the same on one electrode, and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Every figure in this table comes from `signoff run signoff/preamp.toml -j 8` in 
 | boost_release | ≤ 0.2 | V | 0.1156 | 0.1271 | 0.1429 | 0.1162 | met |
 | boost_current | ≥ 1 | nA | 3.107 | 2.901 | 3.775 | 3.768 | met |
 
-In the same work-tree run on commit 898ea10, `signoff run signoff/gm1.toml -j 8` passed with zero DRC errors and an LVS match, and its gain bench gave 41.91 dB at tt, 42.43 at ss_cold, 41.56 at ss_hot and 41.00 at ff_hot (its values.csv marks them as layout), the same as the gain_db row above within 0.01 dB. On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt on an earlier revision, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since.
+In a work-tree run on the same commit, `signoff run signoff/gm1.toml -j 8` passed with zero DRC errors and an LVS match, and its gain bench gave 41.91 dB at tt, 42.43 at ss_cold, 41.56 at ss_hot and 41.00 at ff_hot (its values.csv marks them as layout), the same as the gain_db row above within 0.01 dB. On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt on an earlier revision, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since.
 
 The figures below come from the same run, with the extracted Gm1 (offset and noise benches, tail and supply current at zero offset).
 

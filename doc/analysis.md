@@ -346,7 +346,7 @@ The tail VSD at ss_cold shrinks because the self-biased set current is nearly fl
 
 ## State after the revision
 
-All figures here come from `signoff run signoff/preamp.toml` on commit 898ea10, whose design is that of 983d431 (schematic blocks with the extracted Gm1, each figure from the run's bench logs). Supply rejection, referred to the input, in dB at 50 Hz / 1 kHz, the offset split between the electrodes (the offset on one electrode reads within 0.03 dB, and the offset in the bias electrode as zero offset within 3.5 dB):
+All figures here come from `signoff run signoff/preamp.toml` on commit 0e9ecc1, whose design is that of 983d431 (schematic blocks with the extracted Gm1, each figure from the run's bench logs). Supply rejection, referred to the input, in dB at 50 Hz / 1 kHz, the offset split between the electrodes (the offset on one electrode reads within 0.03 dB, and the offset in the bias electrode as zero offset within 3.5 dB):
 
 | corner | −50 mV | 0 | +50 mV |
 |---|---|---|---|
