@@ -337,3 +337,8 @@ Cases M1 to M3 were found on commit 8a4c207 with decks of the same kind as ``ben
      - minor
      - With the loop opened the driver's output is held at AC ground as well, so it no longer couples back to the inputs through the driver's own capacitance.
      - ``cmrr_db`` and ``cmrr_intrinsic`` (stretch, printed) over 30 samples at tt in the sign-off run, and the cmrr bench of ``make characterise`` at every corner (``doc/characterisation.csv``)
+   * - M4
+     - Found in the model records on commit 0e9ecc1, after the revision: at ff_hot and -50 mV of split offset, vf sits at 1.197 V with vdd at 1.26 V (offset bench of the sign-off run of 0e9ecc1), where gmf_block puts the upper end of the Miller stage's range (gain 3) at 1.197 V. At -55 mV the model's Gm1 deck cannot null the output current with vf inside that range. Every row still holds at -50 mV on the nominal devices, but no run has checked it under mismatch.
+     - serious
+     - None yet. The offset loop has no margin past the specification's -50 mV at ff_hot. Lowering vf's level there (the asymmetric pairs' drop or the well bias) is a change to Gm1's lines and belongs with the signal range.
+     - ``gain_change_db`` and the offset bench at ±50 mV, every corner; the gain record of ``make model-records`` (``doc/model/README.md``)

@@ -114,7 +114,7 @@ Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench
 
 The `model` bench of `signoff/preamp.toml` fits the model at the corner it runs at, from block decks on the run's netlist: `benches/model_gm1.sp` (Gm1, GmPA, Gout1, output capacitance and output-current noise, with vf nulled), `benches/model_gm2.sp`, `benches/model_gmf.sp` (Gmf, its full scale, its output conductance and Miller gain, the integrating capacitance and the noise at vf), `benches/model_caps.sp` and the boost bench. It then runs the AC deck of the whole preamplifier and prints model_f_high_error_pct, the one row on the model, with the model's gain, edges, noise and recovery times beside it. The load at out is CL with the output capacitances of Gm1, Gm2 and Gmf and the wire estimate of `design/preamp.spice`; the next stage's gate is left out.
 
-`make model-records` writes the records too long for CI into `doc/model/`: THD against input amplitude from 0.5 to 10 mVpp (from the DC transfer curves of Gm1 and Gm2, with vf held), the gain from -60 to +60 mV of offset in 5 mV steps, the noise density from 0.1 Hz to 100 kHz and the settling curves, with the transistor THD at 2 mVpp beside the model's. In that run (`make model-records` on commit 0d976d4, model figures against the AC and THD decks of schematic blocks with the extracted Gm1 in the same run) the model's upper edge lies 0.96 to 1.22% above the transistors', its gain within 0.01 dB of theirs, and its THD at 2 mVpp is 0.245% against 0.255% at tt. Its noise at zero offset lies within 0.04 uVrms of the noise bench of the CI run named under Results. The model's THD reads about half the transistors' at the hot corners (0.237 against 0.450% at ss_hot). We expect the cause to be that the model keeps vf and the bias lines still, but no run has checked it. Its step recovery agrees with `make step` on commit 9f563f9 (schematic blocks with the extracted Gm1) at tt and ff_hot, 4.7 and 9.7 ms against 4.2 and 11.0 ms at tt, but not where the boost releases far from vref + 0.1 V, 288 ms against 28.3 ms at ss_hot for +50 mV. The model stops the boost at once at its release edge and holds Gmf at the current it gives at ±0.09 V, and we expect that the transistors' boost and Gmf keep pushing past those points, which no run has shown yet.
+`make model-records` writes the records too long for CI into `doc/model/`: THD against input amplitude from 0.5 to 10 mVpp (from the DC transfer curves of Gm1 and Gm2, with vf held), the gain from -60 to +60 mV of offset in 5 mV steps, the noise density from 0.1 Hz to 100 kHz and the settling curves, with the transistor THD at 2 mVpp beside the model's. In that run (`make model-records` on commit bf8878e, model figures against the AC and THD decks of schematic blocks with the extracted Gm1 in the same run) the model's upper edge lies 1.15 to 1.46% above the transistors', its gain within 0.02 dB of theirs, and its THD at 2 mVpp is 0.240% against 0.288% at tt. Its noise at zero offset lies within 0.05 uVrms of the noise bench in the sign-off run named under Results. The model's THD reads well below the transistors' at the slow corners (0.319 against 0.813% at ss_cold, 0.241 against 0.540% at ss_hot). We expect the cause to be that the model keeps vf, the bias lines and the output cascode's headroom still, but no run has checked it. At ff_hot the gain record stops at -50 mV: at -55 and -60 mV Gm1's output current cannot be nulled with vf inside the Miller stage's range (0.10 V to vdd - 0.06 V), and in the preamplifier vf already sits at 1.197 V at -50 mV with vdd at 1.26 V (offset bench of the same sign-off run), so the offset range there ends just past the specification's ±50 mV. The model's step recovery reads 3.5 to 8.6 ms at tt, ss_cold and ff_hot and 147.8 ms for +50 mV at ss_hot. `make step` has not been rerun on this design, so it has no transistor figure to compare. The model stops the boost at once at its release edge and holds Gmf at the current it gives at ±0.09 V.
 
 ## Verification
 

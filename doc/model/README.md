@@ -1,16 +1,16 @@
 # Model records
 
-Typed out by tools/model_records.py from `make model-records` on commit 898ea10, 2026-12-25. The model takes its parameters from block decks at each corner (schematic blocks with the extracted Gm1), and the transistor figures come from the AC and THD decks of the whole preamplifier in the same runs. The recovery times assume vf at 0 V at power-up, and out back within vref ± 0.1 V.
+Typed out by tools/model_records.py from `make model-records` on commit bf8878e, 2026-12-25. The model takes its parameters from block decks at each corner (schematic blocks with the extracted Gm1), and the transistor figures come from the AC and THD decks of the whole preamplifier in the same runs. The recovery times assume vf at 0 V at power-up, and out back within vref ± 0.1 V.
 
 | corner | gain (dB) | f_low (Hz) | f_high (Hz) | f_high error (%) | noise (uVrms) | step +50 / -50 mV (ms) | power-up (ms) | THD at 2 mVpp, model / transistors (%) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 41.89 | 0.4006 | 10488 | 1.31 | 2.81 | 3.8 / 7.8 | 25.6 | 0.240 / 0.288 |
 | ss_cold | 42.41 | 0.3571 | 8625 | 1.15 | 2.81 | 3.9 / 8.6 | 25.9 | 0.319 / 0.813 |
 | ss_hot | 41.53 | 0.2969 | 8494 | 1.46 | 3.13 | 147.8 / 7.3 | 20.7 | 0.241 / 0.540 |
-| ff_hot | not run | | | | | | | |
+| ff_hot | 40.99 | 0.4298 | 12601 | 1.43 | 3.05 | 3.5 / 6.4 | 21.8 | 0.189 / 0.222 |
 
-Runs that gave no record:
+Offsets past the loop's range:
 
-- ff_hot, model: the command of bench model exited with 1: error: ngspice failed on model_gm1_offset.sp, see model_gm1_offset.log; see build/model/model_ff_hot/spec/model/ff_hot/command.log
+- ff_hot: the gain record leaves out -60 mV (vf at 1.200 V), -55 mV (vf at 1.200 V), where Gm1's output current could not be nulled with vf between 0.10 V and vdd - 0.06 V, the range of the Gmf block's Miller stage
 
 The curves are in thd.csv, gain_offset.csv, noise_psd.csv and recovery.csv, and the parameters of each corner in parameters.csv.
