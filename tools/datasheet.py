@@ -52,6 +52,8 @@ PARAMETERS = {
     "vcm_gain_50hz_db": "Loop gain of the bias electrode at 50 Hz",
     "vcm_loop_pm_absent_deg": "Phase margin, bias-electrode loop, body floating",
     "vcm_loop_pm_400p_deg": "Phase margin, bias-electrode loop, 400 pF body",
+    "f_low_mismatch": "Lower -3 dB edge, 30 mismatch samples",
+    "f_high_mismatch": "Upper -3 dB edge, 30 mismatch samples",
     "psrr_50hz_db": "PSRR at 50 Hz, worst offset",
     "psrr_1khz_db": "PSRR at 1 kHz, worst offset",
     "mains_uvpp": "Mains test, referred to the input, worst offset",
