@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step mains model-records datasheet characterise
+.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step beats mains model-records datasheet characterise
 
 all: deps tables signoff
 
@@ -51,9 +51,9 @@ nodeset: extracted
 	  cat build/signoff/preamp.sim.ac/spec/ac/tt/nodeset_zero.inc; } > benches/preamp_start.inc.new
 	mv benches/preamp_start.inc.new benches/preamp_start.inc
 
-# power-up and step recovery of the whole preamplifier at every corner, records too long for CI;
-# each writes doc/recovery/BENCH.md, misses and failed runs too
-powerup step: tables extracted
+# power-up, step recovery and the baseline shift after beats of the whole preamplifier at every
+# corner, records too long for CI; each writes doc/recovery/BENCH.md, misses and failed runs too
+powerup step beats: tables extracted
 	$(PYTHON) tools/recovery.py $@
 
 # the mains test in transient at one corner (ss_cold unless CORNER is given); writes doc/mains.md

@@ -61,8 +61,27 @@ if slow_end <= 0
 end
 set powerup_slow = "$&slow_end"
 wrdata powerup_slow.txt v(out) v(xdut.vf) v(vdd_dut)
+
+* REST RUN
+* The same run with the supply up from the start, so that the numerical drift of the record reads on
+* its own. The operating point is then the powered one.
+alter @vramp[pwl] = [ 0 $supply 10m $supply ]
+tran 10u 600m 0 200u
+if time[length(time) - 1] < 0.599
+  echo "error: the rest run stopped early"
+  quit 1
+end
+let out_start = v(out)[0]
+if abs(out_start - v(vref)[0]) > 0.1
+  echo "error: the rest run did not start at the operating point"
+  quit 1
+end
+let rest_drift = 1e3 * (v(out)[length(time) - 1] - out_start)
+set powerup_rest_drift = "$&rest_drift"
+wrdata powerup_rest.txt v(out) v(xdut.vf) v(vdd_dut)
 * Vectors of the first run are gone once the second one starts, so the figures travel in variables
 echo "powerup_fast_s = $powerup_fast"
 echo "powerup_slow_s = $powerup_slow"
+echo "powerup_rest_drift_mv = $powerup_rest_drift"
 .endc
 .end

@@ -56,11 +56,20 @@ def analyse(time, output, source, frequency, periods=2, windows=2):
     return {"thd_pct": worst[0], "gain_db": results[-1][1], "thd_spread_pct": abs(results[0][0] - results[-1][0])}
 
 
+def tagged(name, tag):
+    """thd_pct with tag 4mvpp becomes thd_4mvpp_pct."""
+    if not tag:
+        return name
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{tag}_{unit}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file with v(out) and the differential input, in the run folder")
     parser.add_argument("--frequency", type=float, required=True)
     parser.add_argument("--periods", type=int, default=2, help="whole periods in each window")
+    parser.add_argument("--tag", help="word put before the unit of every figure name (thd_TAG_pct)")
     args = parser.parse_args(argv)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.record
     try:
@@ -69,7 +78,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{tagged(name, args.tag)} = {value:.6g}")
     return 0
 
 

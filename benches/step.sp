@@ -62,8 +62,21 @@ end
 let step_down_s = step_end - 1m
 set step_down = "$&step_down_s"
 wrdata step_down.txt v(out) v(xdut.vf)
+
+* REST RUN
+* The same run without the step, so that the numerical drift of the record reads on its own
+alter @vstep_p[pwl] = [ 0 0 1m 0 1.001m 0 ]
+tran 10u 600m 0 200u
+if time[length(time) - 1] < 0.599
+  echo "error: the rest run stopped early"
+  quit 1
+end
+let rest_drift = 1e3 * (v(out)[length(time) - 1] - v(out)[0])
+set step_rest_drift = "$&rest_drift"
+wrdata step_rest.txt v(out) v(xdut.vf)
 * Vectors of the first run are gone once the second one starts, so the figures travel in variables
 echo "step_up_s = $step_up"
 echo "step_down_s = $step_down"
+echo "step_rest_drift_mv = $step_rest_drift"
 .endc
 .end

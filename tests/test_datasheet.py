@@ -102,9 +102,10 @@ def fake_tree(base):
         for corner in CORNERS for case in ("step_up", "step_down", "powerup") for time in (0, 0.001, 0.01, 0.1, 0.5)))
 
     pages = base / "recovery"
-    ok = {corner: ({"powerup_fast_s": 0.0097, "powerup_slow_s": 0.0166}, None) for corner in CORNERS}
+    ok = {corner: ({"powerup_fast_s": 0.0097, "powerup_slow_s": 0.0166, "powerup_rest_drift_mv": 1.5}, None)
+          for corner in CORNERS}
     write(pages / "powerup.md", recovery.page("powerup", ok, "9f563f9")[0])
-    steps = {corner: ({"step_up_s": 0.0042, "step_down_s": 0.011}, None) for corner in CORNERS}
+    steps = {corner: ({"step_up_s": 0.0042, "step_down_s": 0.011, "step_rest_drift_mv": -2.0}, None) for corner in CORNERS}
     steps["ss_hot"] = (None, "timestep too small")
     write(pages / "step.md", recovery.page("step", steps, "9f563f9")[0])
 
@@ -232,13 +233,15 @@ def test_garbled_characterisation_fails(tmp_path, row):
 
 
 def test_recovery_page_of_tools_recovery(tmp_path):
-    results = {corner: ({"step_up_s": 0.0042, "step_down_s": 0.011 + index * 1e-3}, None) for index, corner in enumerate(CORNERS)}
+    results = {corner: ({"step_up_s": 0.0042, "step_down_s": 0.011 + index * 1e-3, "step_rest_drift_mv": -2.0}, None)
+               for index, corner in enumerate(CORNERS)}
     results["ss_cold"] = (None, "timestep too small")
     path = write(tmp_path / "step.md", recovery.page("step", results, "9f563f9")[0])
     run, times = datasheet.recovery_page(path, CORNERS)
     assert run == "make step on commit 9f563f9"
     assert times["-50 mV on one electrode"]["ff_hot"] == pytest.approx(0.014)
     assert times["+50 mV on one electrode"]["ss_cold"] is None
+    assert set(times) == {"+50 mV on one electrode", "-50 mV on one electrode"}
     write(path, path.read_text().replace("| ff_hot | 4.2 ms", "| ff_hot | 4,2 ms"))
     with pytest.raises(datasheet.InputError):
         datasheet.recovery_page(path, CORNERS)

@@ -97,3 +97,16 @@ def test_silent_input_fails(tmp_path):
     path = record(tmp_path / "wave.txt", sine(0.1), lambda time: 0 * time)
     with pytest.raises(ValueError):
         spectrum.analyse(*spectrum.read_record(path), FREQUENCY)
+
+
+# TAGGED NAMES
+
+def test_tag_goes_before_the_unit(tmp_path):
+    record(tmp_path / "wave.txt", sine(0.1, 0.01, offset=0.48), sine(1e-3))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/spectrum.py"), "wave.txt", "--frequency", "600",
+                             "--tag", "4mvpp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0
+    names = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(names) == {"thd_4mvpp_pct", "gain_4mvpp_db", "thd_spread_4mvpp_pct"}
+    assert float(names["thd_4mvpp_pct"]) == pytest.approx(1.0, abs=0.05)

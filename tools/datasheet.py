@@ -357,6 +357,9 @@ def numbers_of(records, path, *columns):
     return [tuple(number(record[column], f"{path}: {column}") for column in columns) for record in records]
 
 
+REST_DRIFT = "rest run drift"
+
+
 def recovery_page(path, corners):
     """(run, {column: {corner: seconds or None}}) from a page that tools/recovery.py typed out."""
     text = need(path, "recovery record").read_text()
@@ -369,12 +372,15 @@ def recovery_page(path, corners):
     if len(lines) < 3 or not lines[0].startswith("| corner |"):
         raise InputError(f"{path} holds no corner table")
     columns = [cell.strip() for cell in lines[0].strip("|").split("|")][1:]
-    times = {column: {} for column in columns}
+    times = {column: {} for column in columns if column != REST_DRIFT}
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != len(columns) + 1 or cells[0] not in corners:
             raise InputError(f"{path}: garbled row {line!r}")
         for column, cell in zip(columns, cells[1:]):
+            # the rest run's drift stands beside the times on the page and is no time of its own
+            if column == REST_DRIFT:
+                continue
             match = re.fullmatch(r"([0-9.]+) ms( \(missed\))?", cell)
             if match:
                 times[column][cells[0]] = number(match.group(1), f"{path}, {cells[0]}") * 1e-3
@@ -382,7 +388,7 @@ def recovery_page(path, corners):
                 times[column][cells[0]] = None
             else:
                 raise InputError(f"{path}: {cell!r} at {cells[0]} is no time")
-    for column in columns:
+    for column in times:
         if set(times[column]) != set(corners):
             raise InputError(f"{path}: the column {column!r} lacks a corner")
     return f"{origin.group(1)} on commit {origin.group(2)}", times
