@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout extracted rules signoff test clean nodeset plots powerup step beats mains model-records datasheet characterise
+.PHONY: all deps tables layout extracted rules signoff test clean nodeset paces plots powerup step beats mains model-records datasheet characterise
 
 all: deps tables signoff
 
@@ -50,6 +50,14 @@ nodeset: extracted
 	{ echo "* Typed out by make nodeset from the tt operating point at zero offset"; \
 	  cat build/signoff/preamp.sim.ac/spec/ac/tt/nodeset_zero.inc; } > benches/preamp_start.inc.new
 	mv benches/preamp_start.inc.new benches/preamp_start.inc
+
+# breakpoint sources that hold the time step short where a deck needs it
+BOOST_RAMPS = 1e-3 81.5e-3 100e-3 401e-3 420e-3 500.5e-3 520e-3 821e-3
+paces:
+	$(PYTHON) benches/pace.py benches/pace.inc
+	$(PYTHON) benches/pace.py benches/boost_pace.inc --step 2e-6 --name vboost_pace \
+	  $(foreach start,$(BOOST_RAMPS),--window $(start):$(shell python3 -c "print($(start) + 3e-3)")) \
+	  --why "A 1 us step of out slammed Gmf's femtoampere division at ff_hot and stopped ngspice, so out ramps in 1 ms and the ramps are paced."
 
 # power-up, step recovery and the baseline shift after beats of the whole preamplifier at every
 # corner, records too long for CI; each writes doc/recovery/BENCH.md, misses and failed runs too

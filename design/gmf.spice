@@ -149,9 +149,11 @@ xcascode_diode cascode_gate cascode_gate vss vss sg13_hv_nmos w=1u l=40u ; W/L 0
 * SLEW BOOST
 * Outside a window about vref a few nA charge vint in place of Gmf's picoamperes. Four
 * comparators see out (inp) against vref (inn), each offset by a reference current times
-* rppd. One pair of each side trips the boost and one releases it once out is back near vref.
-* A capacitor holds the state between the two, so nothing regenerates, and vint sees only
-* the drains of two hv mirror outputs.
+* rppd. Once out passes a trip edge, a picoampere copy of the Gmf tail charges that side's
+* memory, and the boost comes on only when the memory crosses a level of its own, about
+* 0.14 s later, so an R wave or an EMG burst never reaches it. The release comparator
+* empties the memory at once when out is back near vref. Nothing regenerates, and vint sees
+* only the drains of two hv mirror outputs.
 
 * BOOST BIAS
 * Stage loads, limiters and memory switches hang on local diodes, not on vbn and vbp. Their
@@ -161,6 +163,17 @@ xboost_feed boost_bias_p vbn vss vss sg13_lv_nmos w=1u l=50u ; the same device a
 xboost_diode_p boost_bias_p boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xboost_copy_p boost_bias_n boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xboost_diode_n boost_bias_n boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
+* The level detectors' tails follow their memories, so they have diodes of their own: on the
+* stages' diodes their swing fed back into the stage limiters at the level crossing.
+xlevel_feed level_bias_p vbn vss vss sg13_lv_nmos w=1u l=50u ; the same device as the high tails
+xlevel_diode_p level_bias_p level_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xlevel_copy_p level_bias_n level_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xlevel_diode_n level_bias_n level_bias_n vss vss sg13_lv_nmos w=1u l=10u
+* 0.5 pF on each local diode, so that an edge's charge through a gate moves it by millivolts
+xboost_hold_p boost_bias_p vdd cap_cmim w=18u l=18u
+xboost_hold_n boost_bias_n vss cap_cmim w=18u l=18u
+xlevel_hold_p level_bias_p vdd cap_cmim w=18u l=18u
+xlevel_hold_n level_bias_n vss cap_cmim w=18u l=18u
 
 * HIGH TRIP AND RELEASE
 * nMOS pairs with R under the out side. The sense source sits I R above the tail, so the
@@ -184,20 +197,80 @@ xrelease_high_stage release_high_idle release_high_out release_high_supply vdd s
 xrelease_high_limit release_high_supply boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
 xrelease_high_load release_high_idle boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
 
+* QUALIFICATION CURRENT
+* A second copy of the Gmf tail (0.22 nA) into 16 parallel units, and 4 series units for
+* each memory, give 3.4 pA, four times what the off switches leak at ff_hot (0.09 pA each at
+* l = 5 um, 0.77 pA at l = 1 um). The memory level over that current sets the qualification
+* time, and the level is a reference current times rppd, so the reference cancels.
+xqualify_tail1 qualify_tail1 bias_feed vdd vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail2 qualify_tail2 bias_feed qualify_tail1 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail3 qualify_tail3 bias_feed qualify_tail2 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail4 qualify_tail4 bias_feed qualify_tail3 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail5 qualify_tail5 bias_feed qualify_tail4 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail6 qualify_tail6 bias_feed qualify_tail5 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail7 qualify_tail7 bias_feed qualify_tail6 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail8 qualify_tail8 bias_feed qualify_tail7 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail9 qualify_tail9 bias_feed qualify_tail8 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail10 qualify_tail10 bias_feed qualify_tail9 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail11 qualify_tail11 bias_feed qualify_tail10 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail12 qualify_tail12 bias_feed qualify_tail11 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail13 qualify_tail13 bias_feed qualify_tail12 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail14 qualify_tail14 bias_feed qualify_tail13 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail15 qualify_tail15 bias_feed qualify_tail14 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_tail16 qualify_feed bias_feed qualify_tail15 vdd sg13_hv_pmos w=0.5u l=5u
+xqualify_diode1 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode2 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode3 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode4 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode5 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode6 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode7 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode8 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode9 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode10 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode11 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode12 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode13 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode14 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode15 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_diode16 qualify_feed qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_high1 qualify_high1 qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_high2 qualify_high2 qualify_feed qualify_high1 vss sg13_hv_nmos w=0.5u l=5u
+xqualify_high3 qualify_high3 qualify_feed qualify_high2 vss sg13_hv_nmos w=0.5u l=5u
+xqualify_high4 qualify_mirror qualify_feed qualify_high3 vss sg13_hv_nmos w=0.5u l=5u
+xqualify_mirror_diode qualify_mirror qualify_mirror vdd vdd sg13_hv_pmos w=0.5u l=10u
+xqualify_mirror_copy high_set qualify_mirror vdd vdd sg13_hv_pmos w=0.5u l=10u
+xqualify_low1 qualify_low1 qualify_feed vss vss sg13_hv_nmos w=0.5u l=5u
+xqualify_low2 qualify_low2 qualify_feed qualify_low1 vss sg13_hv_nmos w=0.5u l=5u
+xqualify_low3 qualify_low3 qualify_feed qualify_low2 vss sg13_hv_nmos w=0.5u l=5u
+xqualify_low4 low_set qualify_feed qualify_low3 vss sg13_hv_nmos w=0.5u l=5u
+
 * HIGH MEMORY
-* Set through an hv pMOS while tripped and emptied through an hv nMOS once released.
+* Charged through an hv pMOS while tripped and emptied through an hv nMOS once released.
 * Thin-oxide switches would leak the state away at ff_hot within a millisecond.
-xhigh_set_limit high_set boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
-xhigh_set high_memory trip_high_idle high_set vdd sg13_hv_pmos w=0.5u l=1u
-xhigh_reset high_memory release_high_idle high_reset vss sg13_hv_nmos w=0.5u l=1u
+xhigh_set high_memory trip_high_idle high_set vdd sg13_hv_pmos w=0.5u l=5u ; long, so that it leaks little when off
+xhigh_reset high_memory release_high_idle high_reset vss sg13_hv_nmos w=0.5u l=5u
 xhigh_reset_limit high_reset boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
-xhigh_hold high_memory vss cap_cmim w=18u l=18u ; 0.5 pF
+xhigh_hold high_memory vss cap_cmim w=51u l=51u ; 4 pF, so 3.4 pA moves it at 0.86 V/s
+
+* HIGH LEVEL
+* hv pMOS pair in wells on their sources, the memory against vss with R under the vss side.
+* Its tail follows the memory, so it hangs on a diode of its own (LEVEL BIAS above).
+xhigh_level_reference high_level_mirror vss high_level_drop high_level_drop sg13_hv_pmos w=8u l=2u
+xhigh_level_drop high_level_tail high_level_drop vss rppd w=0.5u l=6800u ; 3.4 Mohm, for about 0.11 s at ff_hot
+xhigh_level_sense high_level_out high_memory high_level_tail high_level_tail sg13_hv_pmos w=8u l=2u
+xhigh_level_diode high_level_mirror high_level_mirror vss vss sg13_lv_nmos w=1u l=5u
+xhigh_level_copy high_level_out high_level_mirror vss vss sg13_lv_nmos w=1u l=5u
+xhigh_level_tail high_level_tail level_bias_p vdd vdd sg13_lv_pmos w=2u l=10u ; about 65 nA
+xhigh_level_stage high_level_on high_level_out high_level_return vss sg13_lv_nmos w=1u l=2u
+xhigh_level_limit high_level_return boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
+xhigh_level_load high_level_on boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
 
 * HIGH BOOST
 * A copy of the local diode feeds an hv diode of 18 units, and one unit sources the boost
 * (6.5 nA at tt in boost_block)
 xhigh_limit high_limit boost_bias_n vss vss sg13_lv_nmos w=1u l=10u
-xhigh_enable high_diode high_memory high_limit vss sg13_hv_nmos w=1u l=5u
+xhigh_enable high_diode high_level_on high_limit vss sg13_hv_nmos w=1u l=5u
 xhigh_diode high_diode high_diode vdd vdd sg13_hv_pmos w=9u l=5u
 xhigh_boost vint high_diode vdd vdd sg13_hv_pmos w=0.5u l=5u
 
@@ -223,17 +296,28 @@ xrelease_low_limit release_low_return boost_bias_n vss vss sg13_lv_nmos w=1u l=1
 xrelease_low_load release_low_on boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
 
 * LOW MEMORY
-* Low while the low boost is on
-xlow_set_limit low_set boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
-xlow_set low_memory trip_low_on low_set vss sg13_hv_nmos w=0.5u l=1u
-xlow_reset low_memory release_low_on low_reset vdd sg13_hv_pmos w=0.5u l=1u
+* Empty at vdd, and pulled down by the qualification current while tripped
+xlow_set low_memory trip_low_on low_set vss sg13_hv_nmos w=0.5u l=5u
+xlow_reset low_memory release_low_on low_reset vdd sg13_hv_pmos w=0.5u l=5u
 xlow_reset_limit low_reset boost_bias_p vdd vdd sg13_lv_pmos w=2u l=20u
-xlow_hold low_memory vss cap_cmim w=18u l=18u
+xlow_hold low_memory vss cap_cmim w=51u l=51u
+
+* LOW LEVEL
+* hv nMOS pair, the memory against vdd with R under the vdd side
+xlow_level_reference low_level_mirror vdd low_level_drop vss sg13_hv_nmos w=8u l=2u
+xlow_level_drop low_level_drop low_level_tail vss rppd w=0.5u l=5000u ; 2.5 Mohm, as the high side
+xlow_level_sense low_level_out low_memory low_level_tail vss sg13_hv_nmos w=8u l=2u
+xlow_level_diode low_level_mirror low_level_mirror vdd vdd sg13_lv_pmos w=2u l=5u
+xlow_level_copy low_level_out low_level_mirror vdd vdd sg13_lv_pmos w=2u l=5u
+xlow_level_tail low_level_tail level_bias_n vss vss sg13_lv_nmos w=1u l=10u ; about 65 nA
+xlow_level_stage low_level_idle low_level_out low_level_supply vdd sg13_lv_pmos w=1u l=2u
+xlow_level_limit low_level_supply boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
+xlow_level_load low_level_idle boost_bias_n vss vss sg13_lv_nmos w=1u l=20u
 
 * LOW BOOST
 * The same 1:18 division sinks the boost (3.1 nA at tt in boost_block)
 xlow_limit low_limit boost_bias_p vdd vdd sg13_lv_pmos w=2u l=10u
-xlow_enable low_diode low_memory low_limit vdd sg13_hv_pmos w=1u l=5u
+xlow_enable low_diode low_level_idle low_limit vdd sg13_hv_pmos w=1u l=5u
 xlow_diode low_diode low_diode vss vss sg13_hv_nmos w=9u l=5u
 xlow_boost vint low_diode vss vss sg13_hv_nmos w=0.5u l=5u
 
@@ -254,4 +338,10 @@ xwire_high_diode high_diode vss cparasitic c=2f
 xwire_trip_low_on trip_low_on vss cparasitic c=2f
 xwire_release_low_on release_low_on vss cparasitic c=2f
 xwire_low_diode low_diode vss cparasitic c=2f
+xwire_qualify_feed qualify_feed vss cparasitic c=5f
+xwire_qualify_mirror qualify_mirror vss cparasitic c=2f
+xwire_high_set high_set vss cparasitic c=2f
+xwire_low_set low_set vss cparasitic c=2f
+xwire_high_level_on high_level_on vss cparasitic c=2f
+xwire_low_level_idle low_level_idle vss cparasitic c=2f
 .ends gmf

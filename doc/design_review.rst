@@ -342,3 +342,43 @@ Cases M1 to M3 were found on commit 8a4c207 with decks of the same kind as ``ben
      - serious
      - None yet. The offset loop has no margin past the specification's -50 mV at ff_hot. Lowering vf's level there (the asymmetric pairs' drop or the well bias) is a change to Gm1's lines and belongs with the signal range.
      - ``gain_change_db`` and the offset bench at ±50 mV, every corner; the gain record of ``make model-records`` (``doc/model/README.md``)
+
+Signal range and edges under mismatch
+-------------------------------------
+
+Cases S1 to S5 were found on commit 8a4c207 with decks of the same kind as ``benches/``, run one bench at a time with ``signoff sim`` (schematic blocks with the extracted Gm1). Their figures are those reported for that commit and were not rerun here. The attempts are in ``doc/failures.md`` and the plan in ``doc/analysis.md`` (section on the signal range).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Large signals set the slew boost. The thd deck at 600 Hz and zero offset gave 0.25 to 0.45% THD at 2 mVpp over the corners, 5.3 to 8.6% at 4 mVpp, 39% at tt and 12% at ss_hot at 5 mVpp, and at 10 mVpp ngspice stopped at tt. About 2.4 mV peak at the input takes out past the boost's edge (0.266 V at tt), so an R wave or an EMG burst would set the boost and kick vf.
+     - serious
+     - The trip comparator no longer sets the boost: while out stays past the edge a 3.4 pA copy of the Gmf tail charges a 4 pF memory, and the boost comes on only when a level detector sees the memory at its level, after about 0.1 to 0.25 s over the corners. The release empties the memory at once.
+     - ``boost_held_80ms`` (out held 80 ms past its edge leaves the boost off), ``boost_current`` (held 0.3 s, it is on), ``boost_edge`` and ``boost_release``; THD at 2, 4 and 5 mVpp as figures of our own (thd_2mvpp, thd_4mvpp, thd_5mvpp); ``make beats``, ``make powerup`` and ``make step`` (``doc/recovery/``)
+   * - S2
+     - Lower edge under mismatch at ss_hot: 30 samples gave f_low from 0.192 to 0.233 Hz (sigma 0.0097 Hz), 4 below the 0.2 Hz limit, with the nominal 0.217 Hz 1.8 sigma above it.
+     - serious
+     - None in this revision: the supply and mains revision had already moved the lower edge at ss_hot to 0.296 Hz nominal. Over 30 samples at ss_hot f_low has a mean of 0.2913 Hz and a sigma of 0.0140 Hz (mean less three sigma 0.249 Hz), and at ff_hot a mean of 0.4185 Hz and a sigma of 0.0214 Hz (mean plus three sigma 0.483 Hz, against 1 Hz), from single ``signoff sim`` runs of the ac bench in the work tree before the boost changed (the sign-off run named in the README gives the rows).
+     - ``f_low_mismatch`` and ``f_high_mismatch``, 30 samples at ss_hot and ff_hot, three sigma inside the limits of ``f_low_hz`` and ``f_high_hz``
+   * - S3
+     - The boost bench's operating point came only from ngspice's transient fallback, so its memories started in no defined state.
+     - minor
+     - Nodesets put both memories empty. Joined to Gmf, the reference still found no operating point at ss_cold and ss_hot, so the bench holds vbn and vbp with sources set to the reference's own operating point and then turns the reference's supply off.
+     - boost_block at every corner in the sign-off run
+   * - S4
+     - Long records drift: with no input at tt, out moved -42 mV in 0.2 s with Gear at a 100 us step, -12 mV with Gear at 5 us and +4 mV with trapezoidal integration at 100 us, more than a beat's baseline shift.
+     - serious
+     - Every long record runs a rest run of the same deck with the same method and step and prints its drift beside its figure. The beat record takes trapezoidal integration at a 100 us limit and subtracts its rest run, and its figure is not trusted when the rest run drifts by a tenth of the expected shift or more.
+     - ``make powerup``, ``make step`` and ``make beats`` (``doc/recovery/``)
+   * - S5
+     - crossing_gout1_high (110.6 nS at fast, 70 C and 1.14 V) stays listed; at that crossing the preamplifier keeps 41.5 dB and both edges.
+     - minor
+     - None; Gm1 does not change in this revision.
+     - ``signoff/pending``

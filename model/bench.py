@@ -68,7 +68,7 @@ def renamed_nodesets(source, target, prefixes, nets):
     return target
 
 
-def block_deck(folder, name, parameters=None, extra=(), walk=True, transient_op=False, start=None):
+def block_deck(folder, name, parameters=None, extra=(), walk=True, start=None):
     """Runs benches/NAME.sp on the corner's netlist and returns the figures that it prints."""
     title, body, control = own_deck(name)
     for key, value in (parameters or {}).items():
@@ -81,7 +81,7 @@ def block_deck(folder, name, parameters=None, extra=(), walk=True, transient_op=
         # so the deck starts from nodesets walked from 27 C to the corner's temperature
         body = body + [f".include {start_point(folder, title, body, start).name}"]
     write(folder / f"{name}.sp", title, body, control + list(extra))
-    figures = figures_of(simulate(folder, f"{name}.sp", transient_op=transient_op))
+    figures = figures_of(simulate(folder, f"{name}.sp"))
     if not figures:
         raise RuntimeError(f"{name} printed no figures")
     return figures
@@ -129,11 +129,12 @@ def measure(folder):
     )
     cl_pf, cf_pf = need(block_deck(folder, "model_caps", walk=False), "cl_pf", "cf_pf")
     boost = need(
-        # the boost bench settles its memories in its first 2 ms, from ngspice's transient operating point
-        block_deck(folder, "boost_block", extra=BOOST_SIDES, walk=False, transient_op=True),
+        # the boost bench sets its own bias from the reference's operating point
+        block_deck(folder, "boost_block", extra=BOOST_SIDES, walk=False),
         "boost_high_na", "boost_low_na", "boost_edge_high_v", "boost_edge_low_v", "boost_release_high_v", "boost_release_low_v",
+        "boost_qualify_high_s", "boost_qualify_low_s",
     )
-    boost_high, boost_low, edge_high, edge_low, release_high, release_low = boost
+    boost_high, boost_low, edge_high, edge_low, release_high, release_low, qualify_high, qualify_low = boost
 
     load = cl_pf + cout1_pf + cout2_pf + cinf_pf + wire_load("out") * 1e12
     blocks = malbiq.Blocks(
@@ -156,6 +157,8 @@ def measure(folder):
         edge_low=-edge_low,
         release_high=release_high,
         release_low=-release_low,
+        qualify_high=qualify_high,
+        qualify_low=qualify_low,
         swing=SWING,
         vdd=vdd,
     )
@@ -165,7 +168,7 @@ def measure(folder):
         "cint_pf": cint_pf, "gmf_full_scale_high_pa": high_pa, "gmf_full_scale_low_pa": low_pa,
         "boost_high_na": boost_high, "boost_low_na": boost_low, "boost_edge_high_v": edge_high,
         "boost_edge_low_v": edge_low, "boost_release_high_v": release_high, "boost_release_low_v": release_low,
-        "vf_null_v": vf_null,
+        "boost_qualify_high_s": qualify_high, "boost_qualify_low_s": qualify_low, "vf_null_v": vf_null,
     }
     return blocks, slewing, vf_null, parameters
 

@@ -159,12 +159,14 @@ class Slewing:
     edge_low: float  # V, vref - out that sets it below
     release_high: float  # V, out - vref that clears it above vref
     release_low: float  # V, vref - out that clears it below
+    qualify_high: float  # s, time out must stay past edge_high before the boost comes on
+    qualify_low: float  # s, and past edge_low
     swing: float = 0.1  # V, |out - vref| that counts as recovered
     vref: float = 0.45
     vdd: float = 1.2
 
     def __post_init__(self):
-        _checked(self, allow_zero=("boost_high", "boost_low"))
+        _checked(self, allow_zero=("boost_high", "boost_low", "qualify_high", "qualify_low"))
         if self.release_high >= self.edge_high or self.release_low >= self.edge_low:
             raise ValueError("the boost must release inside its edge")
 
@@ -175,13 +177,34 @@ def gmf_current(blocks, slewing, excursion):
     return scale * math.tanh(blocks.gmf * excursion / scale)
 
 
-def boost_current(slewing, excursion, on):
-    """The boost's current (A) and whether it stays set, with its hysteresis on each side."""
+def boost_current(slewing, excursion, held):
+    """The boost's current (A) at out - vref, with its memory holding held (s) on this side.
+
+    The boost is on once out has spent the side's qualification time past its edge, and stays on
+    until out is back inside the release.
+    """
     if excursion >= 0:
-        on = excursion >= slewing.edge_high or (on and excursion > slewing.release_high)
-        return (slewing.boost_high if on else 0.0), on
-    on = -excursion >= slewing.edge_low or (on and -excursion > slewing.release_low)
-    return (-slewing.boost_low if on else 0.0), on
+        on = held >= slewing.qualify_high and excursion > slewing.release_high
+        return slewing.boost_high if on else 0.0
+    on = -held >= slewing.qualify_low and -excursion > slewing.release_low
+    return -slewing.boost_low if on else 0.0
+
+
+def boost_memory(slewing, excursion, held, interval):
+    """The memory after interval (s): time past the edge, positive above vref and negative below.
+
+    It counts while out is past the trip edge of its side, keeps its count between the edge and the
+    release, and empties once out is inside the release or on the other side of vref.
+    """
+    if excursion >= 0:
+        held = max(held, 0.0)
+        if excursion <= slewing.release_high:
+            return 0.0
+        return held + interval if excursion >= slewing.edge_high else held
+    held = min(held, 0.0)
+    if -excursion <= slewing.release_low:
+        return 0.0
+    return held - interval if -excursion >= slewing.edge_low else held
 
 
 def settle(blocks, slewing, step=0.0, shift=0.0, duration=1.0, resolution=1e-3):
@@ -189,7 +212,8 @@ def settle(blocks, slewing, step=0.0, shift=0.0, duration=1.0, resolution=1e-3):
 
     Gmf and the boost charge the integrating capacitance, Cf dvf/dt = -(I_gmf + I_boost) - Goutf shift,
     and out follows its target (Gm1 step + GmPA shift) / Gout, held within the supply, through the
-    upper pole CL / Gout. Within each interval the target ramps and out is solved exactly, and the
+    upper pole CL / Gout. The boost comes on once out has stayed past its edge for the qualification
+    time, counted by boost_memory. Within each interval the target ramps and out is solved exactly, and the
     target never moves by more than resolution (V), nor out by much more while it lags. Returns time (s) and out - vref (V).
     """
     b, s = blocks, slewing
@@ -200,10 +224,10 @@ def settle(blocks, slewing, step=0.0, shift=0.0, duration=1.0, resolution=1e-3):
         level = (b.gm1 * step + b.gmpa * value) / b.gout
         return min(max(level, -s.vref), s.vdd - s.vref)
 
-    time, excursion, on = 0.0, target(shift), False
+    time, excursion, held = 0.0, target(shift), 0.0
     times, outputs = [time], [excursion]
     while time < duration:
-        boost, on = boost_current(s, excursion, on)
+        boost = boost_current(s, excursion, held)
         rate = -(gmf_current(b, s, excursion) + boost + b.goutf * shift) / b.cf
         slope = abs(rate) * b.gmpa / b.gout
         interval = min(longest, resolution / slope if slope > 0 else longest, duration - time)
@@ -211,6 +235,7 @@ def settle(blocks, slewing, step=0.0, shift=0.0, duration=1.0, resolution=1e-3):
         if abs(excursion - start) > resolution:
             # out still catching up with its target
             interval = min(interval, upper)
+        held = boost_memory(s, excursion, held, interval)
         shift += rate * interval
         ramp = (target(shift) - start) / interval
         decay = math.exp(-interval / upper)

@@ -1,4 +1,5 @@
 import json
+import shutil
 import math
 import sys
 from pathlib import Path
@@ -66,6 +67,10 @@ def fake_tree(base):
     for sample in (1, 2):
         write(spec / "cmrr" / f"tt_sample_{sample}" / "cells.spice", CELLS_MIXED)
     write(spec / "gmf_block" / "ff_hot" / "cells.spice", CELLS_SCHEMATIC)
+    for tag, value in (("2mvpp", 0.3), ("4mvpp", 1.5), ("5mvpp", 12.0)):
+        for index, corner in enumerate(CORNERS):
+            write(spec / f"thd_{tag}" / corner / "cells.spice", CELLS_MIXED)
+            write(spec / f"thd_{tag}" / corner / "command.log", f"thd_{tag}_pct = {value + index * 0.1:g}\n")
     items = [{"name": "gain_db", "status": "pass", "text": ""},
              {"name": "model_f_high_error_pct", "status": "fail", "text": "there is no [[bench]] named model yet", "pending": "not built"}]
     write(run / "preamp" / "report.json", json.dumps({"name": "preamp", "verdict": "OPEN", "figures": {"spec.gain_db": 41.3},
@@ -247,6 +252,53 @@ def test_recovery_page_of_tools_recovery(tmp_path):
         datasheet.recovery_page(path, CORNERS)
 
 
+def range_figures(two, four, five):
+    return {"2mvpp": dict(zip(CORNERS, two)), "4mvpp": dict(zip(CORNERS, four)), "5mvpp": dict(zip(CORNERS, five))}
+
+
+def test_input_range_stops_at_the_first_amplitude_over_the_bound_in_either_order():
+    within = [0.3, 0.4, 0.5, 0.45]
+    assert datasheet.largest_within(range_figures(within, [1.5, 1.9, 1.2, 1.0], [12, 3, 1, 1]), CORNERS) == 4
+    assert datasheet.largest_within(range_figures(within, [1.0, 1.2, 1.9, 2.1], [1, 1, 1, 1]), CORNERS) == 2
+    assert datasheet.largest_within(range_figures(within, [2.1, 1.9, 1.2, 1.0], [1, 1, 1, 1]), CORNERS) == 2
+    assert datasheet.largest_within(range_figures([0.3, 2.5, 0.5, 0.4], [1, 1, 1, 1], [1, 1, 1, 1]), CORNERS) is None
+    # a corner without a figure ends the range there
+    assert datasheet.largest_within(range_figures(within, [1.5, None, 1.2, 1.0], [1, 1, 1, 1]), CORNERS) == 2
+
+
+def test_input_range_of_the_run(tree):
+    base, _, run = tree
+    figures = datasheet.input_range(run / "preamp" / "spec", CORNERS)
+    assert figures["4mvpp"]["ss_cold"] == pytest.approx(1.6)
+    (run / "preamp" / "spec" / "thd_5mvpp" / "ff_hot" / "command.log").write_text("thd_5mvpp_pct = 1,2\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.input_range(run / "preamp" / "spec", CORNERS)
+    (run / "preamp" / "spec" / "thd_5mvpp" / "ff_hot" / "command.log").unlink()
+    assert datasheet.input_range(run / "preamp" / "spec", CORNERS)["5mvpp"]["ff_hot"] is None
+
+
+def beat_page(tmp_path, results):
+    return write(tmp_path / "beats.md", recovery.beats_page(results, "abc1234")[0])
+
+
+def test_beats_page_of_tools_recovery(tmp_path):
+    figures = {"gain_db": 41.9, "f_low_hz": 0.399, "beat_shift_uv": -104.0, "beat_expected_uv": -100.0, "beat_excess_pct": 4.0,
+               "rest_drift_mv": 0.25, "rest_drift_uv": 2.0, "rest_drift_share_pct": 2.0}
+    for size in recovery.BEAT_SIZES:
+        figures.update({f"shift_{size}mv_uv": -30.0, f"expected_{size}mv_uv": -29.0, f"excess_{size}mv_pct": 3.4,
+                        f"swing_{size}mv_mv": 120.0})
+    results = {corner: (figures, None) for corner in CORNERS}
+    results["ss_hot"] = (None, "timestep too small")
+    label, rows = datasheet.beats_page(beat_page(tmp_path, results), CORNERS)
+    assert label == "make beats on commit abc1234"
+    assert rows["tt"]["shift"] == "-104.0 uV" and rows["tt"]["expected"] == "-100.0 uV" and rows["ss_hot"] is None
+    assert datasheet.beats_page(tmp_path / "absent.md", CORNERS) is None
+    path = tmp_path / "beats.md"
+    write(path, path.read_text().replace("| tt | 0.399 Hz | 41.90 dB | -100.0 uV", "| tt | 0.399 Hz | 41.90 dB | -100,0 uV"))
+    with pytest.raises(datasheet.InputError):
+        datasheet.beats_page(path, CORNERS)
+
+
 # WHOLE DATASHEET
 
 
@@ -272,6 +324,9 @@ def test_whole_datasheet(tree):
     assert "a load of 0.1 µS lowers the gain by 0.7 dB and 1 pF more lowers the upper edge by 5%" in text
     assert "4. make step on commit 9f563f9" in text and "2. make model-records on commit 36a69ee" in text and "(run 2)" in text
     assert "| cl_total_pf | pF | 18.60 | 18.60 | 18.60 | 18.60 |" in text
+    assert "| 4 mVpp | 1.50% | 1.60% | 1.70% | 1.80% |" in text
+    assert "THD stays within 2% at every corner up to 4 mVpp" in text and "At 5 mVpp it reaches 12.30% at ff_hot." in text
+    assert "The beat record (`make beats`) has not been run on this design" in text
     for name in ("gain", "noise", "gain_offset", "cmrr_offset", "thd", "recovery"):
         png = base / "doc" / f"datasheet_{name}.png"
         assert png.stat().st_size > 5000 and f"(datasheet_{name}.png)" in text
@@ -331,3 +386,23 @@ def test_integrator_notes_take_the_worst_in_either_order():
 def test_integrator_notes_without_a_bias_current_fail():
     with pytest.raises(datasheet.InputError):
         datasheet.integrator_notes(notes_records([], [19.0]))
+
+
+def test_whole_datasheet_with_beats(tree):
+    base, options, run = tree
+    figures = {"gain_db": 41.9, "f_low_hz": 0.399, "beat_shift_uv": -104.0, "beat_expected_uv": -100.0, "beat_excess_pct": 4.0,
+               "rest_drift_mv": 0.25, "rest_drift_uv": 2.0, "rest_drift_share_pct": 2.0}
+    for size in recovery.BEAT_SIZES:
+        figures.update({f"shift_{size}mv_uv": -30.0, f"expected_{size}mv_uv": -29.0, f"excess_{size}mv_pct": 3.4,
+                        f"swing_{size}mv_mv": 120.0})
+    beat_page(base / "recovery", {corner: (figures, None) for corner in CORNERS})
+    assert datasheet.main([str(run), LABEL, *options]) == 0
+    text = (base / "doc" / "datasheet.md").read_text()
+    assert "| tt | 0.399 Hz | -100.0 uV | -104.0 uV | +4.0% | met |" in text and "make beats on commit abc1234" in text
+
+
+def test_a_run_without_a_range_bench_fails(tree, capsys):
+    base, options, run = tree
+    shutil.rmtree(run / "preamp" / "spec" / "thd_4mvpp")
+    assert datasheet.main([str(run), LABEL, *options]) == 1
+    assert "thd_4mvpp" in capsys.readouterr().err

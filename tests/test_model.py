@@ -15,7 +15,7 @@ TT = malbiq.Blocks(
 )
 SLEWING = malbiq.Slewing(
     full_scale_high=0.59e-12, full_scale_low=0.70e-12, boost_high=6.5e-9, boost_low=3.1e-9,
-    edge_high=0.266, edge_low=0.278, release_high=0.116, release_low=0.089,
+    edge_high=0.266, edge_low=0.278, release_high=0.116, release_low=0.089, qualify_high=0.14, qualify_low=0.12,
 )
 
 
@@ -90,12 +90,48 @@ def test_slew_time_of_a_known_current():
 
 
 def test_step_recovers_at_the_boost_slew_rate():
-    # out sits on the rail until vf has moved by Gm1 step / GmPA less the swing, at the boost's current
-    for step, boost in ((0.05, SLEWING.boost_high), (-0.05, SLEWING.boost_low)):
-        times, excursions = malbiq.settle(TT, SLEWING, step=step, duration=0.5)
+    # out sits on the rail until vf has moved by Gm1 step / GmPA less the swing: at Gmf's full scale
+    # for the qualification time, then at the boost's current as well
+    for step, boost, scale, qualify in (
+        (0.05, SLEWING.boost_high, SLEWING.full_scale_high, SLEWING.qualify_high),
+        (-0.05, SLEWING.boost_low, SLEWING.full_scale_low, SLEWING.qualify_low),
+    ):
+        times, excursions = malbiq.settle(TT, SLEWING, step=step, duration=0.6)
         shift = (TT.gm1 * abs(step) - TT.gout * SLEWING.swing) / TT.gmpa
-        expected = malbiq.slew_time(shift, boost + (SLEWING.full_scale_high if step > 0 else SLEWING.full_scale_low), TT.cf)
+        expected = qualify + malbiq.slew_time(shift - scale * qualify / TT.cf, boost + scale, TT.cf)
         assert malbiq.recovery_time(times, excursions, SLEWING.swing) == pytest.approx(expected, rel=0.05)
+
+
+def test_boost_waits_for_its_qualification_on_each_side():
+    # 80 ms past the edge leaves the boost off, 0.3 s sets it, on either side with unequal times
+    for sign, edge, qualify, current in ((1, SLEWING.edge_high, SLEWING.qualify_high, SLEWING.boost_high),
+                                         (-1, SLEWING.edge_low, SLEWING.qualify_low, -SLEWING.boost_low)):
+        past = sign * (edge + 0.01)
+        held = malbiq.boost_memory(SLEWING, past, 0.0, 0.08)
+        assert held == pytest.approx(sign * 0.08)
+        assert malbiq.boost_current(SLEWING, past, held) == 0.0
+        held = malbiq.boost_memory(SLEWING, past, held, 0.22)
+        assert malbiq.boost_current(SLEWING, past, held) == current
+        # between edge and release the memory keeps its count and the boost stays on
+        between = sign * 0.2
+        assert malbiq.boost_memory(SLEWING, between, held, 1.0) == held
+        assert malbiq.boost_current(SLEWING, between, held) == current
+        # inside the release it empties
+        assert malbiq.boost_memory(SLEWING, sign * 0.05, held, 1e-3) == 0.0
+        assert malbiq.boost_current(SLEWING, sign * 0.05, held) == 0.0
+    # the low side's qualification is shorter: 0.13 s qualifies below vref but not above
+    assert malbiq.boost_current(SLEWING, -0.3, -0.13) == -SLEWING.boost_low
+    assert malbiq.boost_current(SLEWING, 0.3, 0.13) == 0.0
+    # a count from one side does not carry to the other
+    assert malbiq.boost_memory(SLEWING, -0.3, 0.2, 0.01) == pytest.approx(-0.01)
+
+
+def test_short_excursion_past_the_edge_leaves_out_at_gmf_rate():
+    # an 80 ms excursion keeps the boost off, so vf moves only at Gmf's full scale
+    long = replace(SLEWING, qualify_high=10.0, qualify_low=10.0)
+    _, held_off = malbiq.settle(TT, long, step=0.05, duration=0.1)
+    _, qualified = malbiq.settle(TT, SLEWING, step=0.05, duration=0.1)
+    assert np.allclose(held_off, qualified)
 
 
 def test_small_step_decays_at_the_lower_edge():
@@ -146,3 +182,9 @@ def test_missing_or_garbled_parameter_fails(name, value):
 def test_boost_that_releases_outside_its_edge_fails():
     with pytest.raises(ValueError):
         replace(SLEWING, release_high=0.3)
+
+
+@pytest.mark.parametrize("value", [-0.1, float("nan"), "0.1"])
+def test_garbled_qualification_fails(value):
+    with pytest.raises(ValueError):
+        replace(SLEWING, qualify_low=value)

@@ -360,6 +360,10 @@ def numbers_of(records, path, *columns):
 
 
 REST_DRIFT = "rest run drift"
+# THD over the input range: bench tag and peak-to-peak amplitude (mV), and the bound that states the range
+THD_RANGE = [("2mvpp", 2.0), ("4mvpp", 4.0), ("5mvpp", 5.0)]
+RANGE_LIMIT_PCT = 2.0
+BEAT_COLUMNS = ["corner", "f_low", "gain", "expected", "shift", "excess", "rest drift at out", "at the input", "share", "status"]
 
 
 def recovery_page(path, corners):
@@ -394,6 +398,61 @@ def recovery_page(path, corners):
         if set(times[column]) != set(corners):
             raise InputError(f"{path}: the column {column!r} lacks a corner")
     return f"{origin.group(1)} on commit {origin.group(2)}", times
+
+
+def input_range(spec, corners):
+    """{tag: {corner: THD (%) or None}} from the command.log of each thd_TAG bench of the run."""
+    figures = {}
+    for tag, _ in THD_RANGE:
+        folder = spec / f"thd_{tag}"
+        if not folder.is_dir():
+            raise InputError(f"the run has no bench thd_{tag}")
+        figures[tag] = {}
+        for corner in corners:
+            log = folder / corner / "command.log"
+            found = printed_figures(log).get(f"thd_{tag}_pct") if log.exists() else None
+            figures[tag][corner] = found
+    return figures
+
+
+def largest_within(figures, corners, limit=RANGE_LIMIT_PCT):
+    """The largest amplitude (mVpp) up to which every amplitude has a THD within limit at every corner, or None."""
+    reached = None
+    for tag, amplitude in sorted(THD_RANGE, key=lambda pair: pair[1]):
+        values = [figures[tag][corner] for corner in corners]
+        if any(value is None or value > limit for value in values):
+            break
+        reached = amplitude
+    return reached
+
+
+def beats_page(path, corners):
+    """(run, {corner: {column: text} or None}) from the page that make beats typed out, or None if it is absent."""
+    if not path.exists():
+        return None
+    text = path.read_text()
+    origin = re.search(r"from `(make beats)` on commit ([0-9a-f]{7,40})", text)
+    if not origin:
+        raise InputError(f"{path} names no make target and commit")
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")] if lines else []
+    if header != BEAT_COLUMNS:
+        raise InputError(f"{path} holds no beat table")
+    rows = {}
+    for line in lines[2:2 + len(corners)]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(BEAT_COLUMNS) or cells[0] not in corners:
+            raise InputError(f"{path}: garbled row {line!r}")
+        if all(cell == "not run" for cell in cells[1:]):
+            rows[cells[0]] = None
+            continue
+        for column in ("expected", "shift"):
+            if not re.fullmatch(r"-?[0-9.]+ uV", cells[BEAT_COLUMNS.index(column)]):
+                raise InputError(f"{path}: {cells[BEAT_COLUMNS.index(column)]!r} at {cells[0]} is no shift")
+        rows[cells[0]] = dict(zip(BEAT_COLUMNS, cells))
+    if set(rows) != set(corners):
+        raise InputError(f"{path}: the beat table lacks a corner")
+    return f"{origin.group(1)} on commit {origin.group(2)}", rows
 
 
 def block_diagram(readme):
@@ -905,6 +964,61 @@ def recovery_section(pages, runs):
     return lines
 
 
+def range_section(figures, corners, source, run_tag):
+    lines = ["## Input range", "",
+             f"THD of a 600 Hz sine on both electrodes at zero offset, harmonics 2 to 9, from the thd_2mvpp, thd_4mvpp "
+             f"and thd_5mvpp benches of run {run_tag} ({source}). These are figures of our own and gate nothing; the "
+             f"specification's THD row is at 2 mVpp.", ""]
+    cells, lost = [], []
+    for tag, amplitude in THD_RANGE:
+        row = [f"{amplitude:g} mVpp"]
+        for corner in corners:
+            value = figures[tag][corner]
+            row.append("no figure" if value is None else f"{value:.2f}%")
+            if value is None:
+                lost.append(f"- {amplitude:g} mVpp, {corner}: the bench printed no THD (run {run_tag})")
+        cells.append(row)
+    lines += table(["amplitude"] + corners, cells)
+    reached = largest_within(figures, corners)
+    smallest = min(amplitude for _, amplitude in THD_RANGE)
+    lines.append("")
+    if reached is None:
+        lines.append(f"THD is not within {RANGE_LIMIT_PCT:g}% at every corner even at {smallest:g} mVpp, so no input range is stated.")
+    else:
+        lines.append(f"THD stays within {RANGE_LIMIT_PCT:g}% at every corner up to {reached:g} mVpp, the input range that "
+                     "this datasheet states.")
+        beyond = [(tag, amplitude) for tag, amplitude in THD_RANGE if amplitude > reached]
+        if beyond:
+            tag, amplitude = beyond[0]
+            known = [(value, corner) for corner, value in figures[tag].items() if value is not None]
+            if known:
+                value, corner = max(known)
+                lines.append(f"At {amplitude:g} mVpp it reaches {value:.2f}% at {corner}.")
+    if lost:
+        lines += ["", "Runs that gave no figure:", ""] + lost
+    return lines
+
+
+def beats_section(page, runs):
+    lines = ["## Beat response", ""]
+    if page is None:
+        lines.append("The beat record (`make beats`) has not been run on this design, so this datasheet gives no beat response.")
+        return lines
+    label, rows = page
+    tag = runs.tag(label)
+    lines += ["Baseline shift at the input 0.4 s after an 80 ms triangle of 3 mV peak on one electrode at zero offset, "
+              "against the shift of a first-order high-pass at the measured lower edge, from the beat record "
+              f"(run {tag}, schematic blocks with the extracted Gm1). The shift may exceed the expected one by at most 10%, "
+              "and the rest run's drift must stay below a tenth of the expected shift.", ""]
+    cells = []
+    for corner, row in rows.items():
+        if row is None:
+            cells.append([corner] + ["not run"] * 5)
+            continue
+        cells.append([corner, row["f_low"], row["expected"], row["shift"], row["excess"], row["status"]])
+    return lines + table(["corner", "f_low", "expected", "shift", "excess", "status"], cells)
+
+
 def area_section(core, run_tag):
     area, width, height, lvs = core
     estimate = sum(part for _, part in AREA_ESTIMATE_MM2)
@@ -988,6 +1102,9 @@ def build(args):
     records = characterisation(args.characterisation, corners)
     model = read_model(args.model, corners)
     pages, marks = read_recovery(args.recovery, corners)
+    beats = beats_page(args.recovery / "beats.md", corners)
+    thd_range = input_range(args.run / "preamp" / "spec", corners)
+    range_source = bench_source(args.run / "preamp" / "spec", "thd_2mvpp")
     diagram = block_diagram(args.readme)
     fixture = fixture_values(ROOT / "benches" / "fixture.inc")
     pins = preamp_pins(ROOT / "design" / "preamp.spice")
@@ -1019,7 +1136,9 @@ def build(args):
     lines += conditions(corner_table, fixture, vcm_rows, load)
     lines += [""] + electrical_section(run, rows, own_rows, corners, run_tag)
     lines += [""] + characterisation_section(records, corners, runs)
+    lines += [""] + range_section(thd_range, corners, range_source, run_tag)
     lines += [""] + recovery_section(pages, runs)
+    lines += [""] + beats_section(beats, runs)
     lines += [""] + area_section(core, run_tag)
     lines += [""] + model_section(model, corners, model_tag)
     curves = curves_of(run, model, records, marks, fixture, thd_limit, runs, run_tag, model_tag, transistor_tags)

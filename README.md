@@ -97,7 +97,7 @@ Power-up and recovery are records too long for CI. `make powerup` and `make step
 | replica biases | `design/gm1_replica.spice` | tail diode on a self-biased sink (VGS of an sg13_hv diode over rppd), vcn stack and the vb1 reference fed by degenerated copies of the tail diode, diodes from vdd for vbl, vb1 and vcp on nMOS copies, so that every line but vcn follows vdd on a current that does not |
 | bias-electrode driver | `design/vcm_driver.spice` | pMOS differential-difference pair on the Gm1 gates against a replica of the tail, leg and input-device drops, one-stage OTA whose dominant pole is the body's capacitance |
 | Gm2 | `design/gm2.spice` | symmetric OTA connected as a resistor, weak-inversion pMOS pair with rppd source degeneration in place of Krummenacher devices |
-| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv pMOS common-source Miller stage on a cascoded, degenerated vbn copy, the well bias vwell from an sg13_lv pMOS diode on an identical sink, slew boost of a few nA into vint once out leaves vref by more than its edge (boost_current and boost_edge in the table), from rppd-offset comparators, MIM-capacitor memories and sg13_hv mirror outputs |
+| Gmf | `design/gmf.spice` | symmetric sg13_hv OTA with series-parallel current division (divide by 256), sg13_hv pMOS common-source Miller stage on a cascoded, degenerated vbn copy, the well bias vwell from an sg13_lv pMOS diode on an identical sink, slew boost of a few nA into vint once out has stayed past its edge for longer than a beat or an EMG burst (boost_edge, boost_held_80ms and boost_current in the table), from rppd-offset comparators, a picoampere copy of the Gmf tail that charges a MIM memory while out is past the edge, a level detector on each memory, and sg13_hv mirror outputs |
 | reference | `design/bias.spice` | self-biased constant-gm reference (rppd beta multiplier) with a static start-up, typed out by `design/bias_gen.py` |
 | capacitors | `design/caps.spice` | cap_cmim arrays of 33 × 33 µm units, 11 for CL and 61 for Cf |
 | preamp | `design/preamp.spice` | top level joining the blocks, with estimated wire loads between them |
@@ -110,7 +110,7 @@ Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench
 
 ## Model
 
-`model/malbiq.py` is the preamplifier as the modified biquad of "BINTEP: Integrated Preamplifier for Biological Signals" (section 2.2, eq. 2.43 to 2.48), with GmPA in place of Gm3 and Gout1 kept beside Gm2. It gives the transfer function, the midband gain and both -3 dB edges from |H|, the input-referred noise density as the blocks' own densities referred to the input (section 2.6) and integrated from 1 Hz to 10 kHz, and the settling of the offset loop. The settling integrates vf with Gmf's current, limited at its full scale, and the slew boost's current with its hysteresis on each side, while out follows through the upper pole. Power-up starts from vf at 0 V.
+`model/malbiq.py` is the preamplifier as the modified biquad of "BINTEP: Integrated Preamplifier for Biological Signals" (section 2.2, eq. 2.43 to 2.48), with GmPA in place of Gm3 and Gout1 kept beside Gm2. It gives the transfer function, the midband gain and both -3 dB edges from |H|, the input-referred noise density as the blocks' own densities referred to the input (section 2.6) and integrated from 1 Hz to 10 kHz, and the settling of the offset loop. The settling integrates vf with Gmf's current, limited at its full scale, and the slew boost's current with its hysteresis on each side, once out has stayed past the boost's edge for that side's qualification time, while out follows through the upper pole. Power-up starts from vf at 0 V.
 
 The `model` bench of `signoff/preamp.toml` fits the model at the corner it runs at, from block decks on the run's netlist: `benches/model_gm1.sp` (Gm1, GmPA, Gout1, output capacitance and output-current noise, with vf nulled), `benches/model_gm2.sp`, `benches/model_gmf.sp` (Gmf, its full scale, its output conductance and Miller gain, the integrating capacitance and the noise at vf), `benches/model_caps.sp` and the boost bench. It then runs the AC deck of the whole preamplifier and prints model_f_high_error_pct, the one row on the model, with the model's gain, edges, noise and recovery times beside it. The load at out is CL with the output capacitances of Gm1, Gm2 and Gmf and the wire estimate of `design/preamp.spice`; the next stage's gate is left out.
 
@@ -120,7 +120,7 @@ The `model` bench of `signoff/preamp.toml` fits the model at the corner it runs 
 
 The benches in `benches/` are plain ngspice decks around the fixture of `benches/fixture.inc`: the body with 200 pF to earth, driven from vcm through a bias electrode with its own DC offset, inp and inn from the body through 51 kΩ ∥ 47 nF each (the impedance is a parameter that the loop bench changes), vref at 0.45 V through 1 kΩ, vdd through 1 Ω, and the next stage's pMOS pair with a transistor tail on out. A cold operating point with the offset loop closed converges only near zero offset, so the preamplifier benches run through `benches/offset_walk.py`. It walks each offset up from zero with a DC sweep, turns the last node voltages into nodesets, runs the deck's own analyses about that point, and fails any point that ngspice reached by its transient fallback. The cold point at zero offset is guided by `benches/preamp_start.inc`, which `make nodeset` types out from the tt operating point.
 
-Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes, the latter also with the body's capacitance to earth absent and at 400 pF, the start-up time of the tail's set current from supply ramps of 2 µs and 1 ms, supply rejection at 50 Hz and 1 kHz, and the mains test, each at the seven offset points. The psrr bench drives vdd for AC in the fixture and refers out to the input. The mains bench adds the 10 V rms, 50 Hz generator through 200 pF to a body with no other path to earth and 51 kΩ ∥ 47 nF in one input lead only, and gives the input-referred peak-to-peak error by AC analysis about each offset's operating point. `make mains` runs the same case in transient at -50 mV for 10 periods and writes `doc/mains.md`. The boost_block bench walks out above and below vref and back and gives the slew boost's trip edge, release edge and current at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
+Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes, the latter also with the body's capacitance to earth absent and at 400 pF, the start-up time of the tail's set current from supply ramps of 2 µs and 1 ms, supply rejection at 50 Hz and 1 kHz, and the mains test, each at the seven offset points. The psrr bench drives vdd for AC in the fixture and refers out to the input. The mains bench adds the 10 V rms, 50 Hz generator through 200 pF to a body with no other path to earth and 51 kΩ ∥ 47 nF in one input lead only, and gives the input-referred peak-to-peak error by AC analysis about each offset's operating point. `make mains` runs the same case in transient at -50 mV for 10 periods and writes `doc/mains.md`. The boost_block bench walks out above and below vref and back and gives the trip and release edges of the slew boost's comparators, then holds out past each edge for 80 ms and for 0.3 s and gives the largest boost in the short hold, the boost after the long one and the qualification time of each side, at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
 
 Three planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In one run of the model bench at tt (`signoff sim`) on a patched copy of the files of commit 36a69ee, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' (schematic blocks with the extracted Gm1) from 10,331 to 16,366 Hz. `tail_inject` takes the start-up injector out of the tail's self-biased set cell, which can then rest with no current, and fails tail_startup_us: the bench prints the record after the supply's 90% point as the settling time of a tail that has not started by the end of the record, a lower bound far above the limit of 200 µs. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
 
@@ -133,7 +133,8 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Py
 | `make` | installs the Python packages, sweeps the gm/ID tables into `build/gmid/`, draws the Gm1 core into `build/gm1/gm1.gds`, measures its latch-up and wide-metal rules with `tools/rules.py`, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | installs the same packages and runs the tests of our own scripts |
 | `make nodeset` | renews `benches/preamp_start.inc` after a change that moves the operating point |
-| `make powerup`, `make step` | power-up from 10 us and 10 ms supply ramps and recovery from a ±50 mV step on one electrode, at every corner, too long for CI; each writes `doc/recovery/powerup.md` or `doc/recovery/step.md` |
+| `make paces` | types out the breakpoint sources `benches/pace.inc` and `benches/boost_pace.inc` |
+| `make powerup`, `make step`, `make beats` | power-up from 10 us and 10 ms supply ramps, recovery from a ±50 mV step on one electrode, and the baseline shift 0.4 s after 80 ms triangles of 1, 2 and 3 mV on one electrode, each with a rest run of the same deck, at every corner, too long for CI; each writes `doc/recovery/powerup.md`, `doc/recovery/step.md` or `doc/recovery/beats.md` |
 | `make mains` | the mains test in transient at -50 mV, 10 periods after settling and a rest case, at ss_cold (or `CORNER=...`), too long for CI; writes `doc/mains.md` |
 | `make model-records` | the model's THD, gain over offset, noise density and settling at every corner, with the transistor THD at 2 mVpp, into `doc/model/` |
 | `make characterise` | input bias current and impedance, PSRR, output offset over 30 samples and both CMRR figures at every corner, into `doc/characterisation.csv` |

@@ -368,3 +368,19 @@ The mains test (`mains`, AC about each offset's operating point), referred to th
 - The bias-electrode loop has 69.2 to 74.0 dB of gain at 50 Hz over the corners and electrodes (vcm_gain_50hz_db), against 47.6 to 49.8 dB before, and 69.2 to 81.6 degrees of phase margin with the body's capacitance to earth absent, at 200 pF and at 400 pF.
 - psrr_1khz_db misses its 60 dB at ±50 mV at every corner, and stays in `signoff/pending`. The cause is the one found with attempt 3 ("Lines on supply-independent currents"): the driver's loop gain near 1 kHz is about 13, and the intrinsic CMRR at offset (23.6 to 24.0 dB over 30 samples at tt) passes the input common mode that it leaves. A fix needs either a loop with more gain at 1 kHz, whose crossover the body's capacitance and the electrodes bound (vcm_loop_pm_absent_deg is the smallest margin at 69.2 degrees), or a higher intrinsic CMRR at offset, which means a change in Gm1 and its layout (design review M1 to M3).
 - Supply current at tt is 49.16 uA, within the limit of 50 uA by 0.84 uA. Noise reads 3.49 to 3.84 uVrms at the worst offset over the corners.
+
+## Signal range
+
+### Boost qualification
+
+The boost's trip edge sits about 0.27 V from vref at tt, which 2.2 mV peak at the input reaches at 41.9 dB, so a large R wave or an EMG burst took out past it and set the boost, and the boost's nanoamperes moved vf by millivolts during the event, which out then showed as a baseline step. The plan keeps the edges where they are and asks out to stay past an edge for longer than an event lasts before the boost comes on:
+
+- While out is past a trip edge, a copy of the Gmf tail charges that side's memory. The Gmf tail (0.22 nA at tt) into a diode of 16 parallel sg13_hv units and copies of 4 series units give I_q of about 3.4 pA, into C_m = 4 pF, so the memory moves at I_q / C_m, about 0.86 V/s.
+- A level detector (an sg13_hv pair with R_l in the source of its reference side, on a tail I_l of its own) enables the boost once the memory has moved by about I_l R_l / 2. The qualification time is then C_m I_l R_l / (2 I_q). I_q and I_l both copy the reference, but through different devices (the Gmf tail's sg13_hv chain and a long sg13_lv copy of vbn), so the time moves over the corners; R_l is set so that the shortest time, at ff_hot, stays above 0.1 s.
+- Between the release and the edge the memory keeps its charge, and inside the release it empties at once, so an excursion shorter than the qualification time leaves the boost off however often it comes, as long as out comes back inside the release in between.
+- An off sg13_hv switch of l = 1 um leaks 0.77 pA at ff_hot and 70 C (operating point of the device alone), a quarter of I_q. The switches are l = 5 um (0.09 pA).
+- Recovery from a ±50 mV step now takes the qualification time and then the slew at the boost current, about 10 ms at tt, so the longest qualification must leave the 0.5 s of the specification to the slew and the settling: at 0.25 s at ss_cold, the recovery would take about 0.27 s.
+
+### Edges under mismatch
+
+The revision for supply and mains rejection already moved the lower edge at ss_hot from 0.217 to 0.296 Hz nominal. Over 30 mismatch samples the lower edge keeps more than three sigma from 0.2 Hz at ss_hot and from 1 Hz at ff_hot (design review S2), so neither Cf nor Gmf's division changes here. The rows f_low_mismatch and f_high_mismatch hold both edges there.

@@ -177,3 +177,20 @@ What failed on the way to attempt 5, with its cause and fix:
 - The first settling model held out at its quasi-static value (Gm1 step + GmPA shift) / Gout. At tt it gave 126 and 142 ms for a ±50 mV electrode step (model bench, work-tree run), against 4.2 and 11.0 ms from the transistors in `make step` on commit 9f563f9. By hand, while the boost slews vf, out moves at about 600 V/s and lags its quasi-static value by that rate times CL/Gout (15 us), about 10 to 20 mV. When the boost clears at 0.116 V, out is already bound for a point below vref + 0.1 V, so the transistors never wait for Gmf's own 0.6 pA to cover the last 16 mV. The model now keeps the upper pole in the settling and takes the boost's current, edge and release on each side from the boost bench. At tt it gives 4.7 and 9.7 ms (model bench, work-tree run on commit 0d976d4, model figures).
 - The first model took the smaller boost current of the two sides for both. The high side delivers 6.5 nA and the low side 3.1 nA at tt (boost bench in a work-tree run of the model bench), so the model slewed toward the supply at half the high side's current.
 - At ss_cold the Gmf deck of the model found no operating point with the reference on its own supply (timestep too small in the reference's diode stack). The model's block decks now start from nodesets walked from 27 C to the corner's temperature, as the preamplifier benches do. The same deck's full-scale sweep then read -8.4 nA at vref - 0.09 V in a work-tree run at ss_cold, because a sweep that starts beyond the release edge finds the boost's memories in either state. Each sweep now starts at vref and walks outward.
+
+## Signal range: slew-boost qualification
+
+Large signals must leave the boost alone, so in this revision the trip comparator of each side no longer sets its memory at once. While out is past the trip edge, a picoampere copy of the Gmf tail charges the memory, and a level detector on the memory enables the boost; the release comparator empties the memory at once. Figures are from single runs of `benches/boost_block.sp` in the work tree while designing (schematic Gmf and reference), unless a run is named.
+
+| attempt | circuit | what it reached | what failed |
+|---|---|---|---|
+| 1 | 0.86 pA (the Gmf tail's 0.22 nA into 16 parallel units, 16 series units for each memory) into a 1 pF MIM memory through sg13_hv switches of l = 1 um; level detectors of 4.9 and 4.4 Mohm, with tails on the Gmf tail's bias line and on vbn | at tt the boost came on 0.137 s (high) and 0.160 s (low) after the trip, gave 6.48 and 3.11 nA, and stayed at 0.8 pA through an 80 ms hold past the edge | at ff_hot the low memory moved at 0.44 V/s against about 0.8 V/s at tt and had not reached its level 0.3 s into the hold (1 pA of boost). An operating point of the switch alone at ff_hot and 70 C gave 0.77 pA through the off sg13_hv pMOS (0.5/1 um, 0.11 V across it), against the 0.86 pA that charges the memory |
+| 2 | four times the current (4 series units, 3.4 pA) into 4 pF, switches of l = 5 um (0.09 pA off in the same operating point), level detectors with diodes of their own and 0.5 pF on each local bias diode | see below | see below |
+
+What failed on the way, with its cause and fix:
+
+- A slow walk of out through a comparator's threshold stopped ngspice with "timestep too small" whenever the step limit was more than a few microseconds: at 86 ms, on the way back through the release, with a 20 us limit, and at 3.06 ms with 500 us. The design before this revision stopped at the same 3.06 ms with a 500 us limit. The edges keep their walk at 0.5 us, and the qualification runs as a second transient with ramps of 1 ms, paced at 2 us by `benches/boost_pace.inc`, and a 200 us limit through the holds.
+- At a relative tolerance of 1e-4 the qualification run stopped where the memory crosses its level (236.9 ms at tt); at 1e-3 it went through, so that run takes 1e-3.
+- A 1 us step of out stopped ngspice at ff_hot 15 us after out stepped back from the long hold, whatever the step limit (200, 50 and 20 us), while the nodes of Gmf's current division moved with the step. Out now ramps in 1 ms.
+- The level detectors' tails follow their memories. With 14 copies of the Gmf tail's bias line as the high tail, the run stopped at ff_hot as the memory emptied; on the stages' local diodes, it stopped at the level crossing at ff_hot. Each detector now has its own diode pair fed by a long vbn copy, and each local diode holds 0.5 pF.
+- The reference joined to Gmf found no operating point at ss_cold and ss_hot: gmin and source stepping failed, and ngspice's transient fallback left the low memory at 0.14 V and one node below vss. Either alone converged, and nodesets from the preamplifier's tt point made ss_hot worse. The bench now holds vbn and vbp with sources that its control part sets to the reference's own operating point, and then turns the reference's supply off, so that every operating point of the bench is a solution.
