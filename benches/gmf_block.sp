@@ -52,17 +52,18 @@ let vwell_v = v(vwell)
 echo "vwell_v = $&vwell_v"
 
 * TRANSCONDUCTANCE AND FULL SCALE
-* The sweep stays inside the boost's release edges. Between release and trip its memory node
-* floats in a DC sweep and can settle either way.
-dc vinp 0.39 0.57 0.005
+* The sweep stays 10 mV inside the boost's release edges (0.0907 V at tt the nearest). With the
+* release comparator near its threshold the memory has no time in a DC sweep and settles where
+* the leakages put it: at -0.09 V the boost read -3.2 nA at ff_hot.
+dc vinp 0.40 0.56 0.005
 let iout = -i(vhold)
 let gmf = deriv(iout)
 let gmf_s = -1
 let i_high = -1
 let i_low = 1
 meas dc gmf_s find gmf at=0.48
-meas dc i_high find iout at=0.57
-meas dc i_low find iout at=0.39
+meas dc i_high find iout at=0.56
+meas dc i_low find iout at=0.40
 if gmf_s <= 0
   echo "error: Gmf not positive"
   quit 1
@@ -79,13 +80,20 @@ echo "gmf_full_scale_pa = $&gmf_full_scale_pa"
 * VF RANGE
 * The servo moves vf, and the range ends where the stage gain falls below 3, where the
 * Miller stage still multiplies Cf by three quarters of its value.
+* Each sweep starts at vf's operating level and walks outward: from vf = 0.02 V the operating
+* point fell back to a transient at ff_hot once the slew boost had its qualification stage.
 alter vinp dc = 0.48
-dc vtarget 0.02 1.24 0.01
+dc vtarget 0.76 0.02 -0.01
 let gain = abs(deriv(v(vf))) / (abs(deriv(v(vint))) + 1e-9)
 let vf_low = 2
+meas dc vf_low find v(vf) when gain=3 cross=last
+* the second sweep is a plot of its own, so the first one's end passes as a variable
+set vf_low_value = "$&vf_low"
+dc vtarget 0.76 1.24 0.01
+let gain = abs(deriv(v(vf))) / (abs(deriv(v(vint))) + 1e-9)
 let vf_high = -1
-meas dc vf_low find v(vf) when gain=3 cross=1
 meas dc vf_high find v(vf) when gain=3 cross=last
+let vf_low = $vf_low_value
 if vf_low >= vf_high
   echo "error: no Vf range"
   quit 1

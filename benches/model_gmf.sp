@@ -9,8 +9,13 @@ Gmf with its integrator for the model: Gmf, full scale, output conductance, Mill
 .csparam vf_target={vf_target}
 
 * SUPPLY AND BIAS
+* Unity buffers pass the reference's levels and noise to vbn and vbp. Joined directly to Gmf,
+* the reference found no operating point at ss_cold and ss_hot once the slew boost had its
+* qualification stage.
 vsupply vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias reference_vbn reference_vbp vdd 0 bias
+ebuffer_n vbn 0 reference_vbn 0 1
+ebuffer_p vbp 0 reference_vbp 0 1
 
 * INPUTS
 * CL of the caps block sits on a node of its own, so vinp sees Gmf's inputs alone

@@ -98,3 +98,16 @@ def test_a_figure_missing_from_one_point_is_not_run():
     missing = [row for row in table if row[5].startswith("not run")]
     assert len(missing) == 1 and missing[0][2] == "p50" and "psrr_50hz_db_p50" in missing[0][5]
     assert all(row[5] != "0" for row in table)
+
+
+def test_a_partial_run_keeps_the_other_benches(tmp_path):
+    path = tmp_path / "characterisation.csv"
+    old = [["psrr", "psrr_50hz_db", "zero", "tt", "", "75", "", "dB", "s", "commit a"],
+           ["thd_2mvpp", "thd_2mvpp_pct", "500u", "tt", "", "0.3", "", "%", "s", "commit a"]]
+    path.write_text("\n".join(",".join(row) for row in [characterise.COLUMNS] + old) + "\n")
+    new = [["thd_2mvpp", "thd_2mvpp_pct", "500u", "tt", "", "0.29", "", "%", "s", "commit b"]]
+    assert characterise.merged(path, new, ["thd_2mvpp"]) == [old[0]] + new
+    assert characterise.merged(tmp_path / "absent.csv", new, ["thd_2mvpp"]) == new
+    path.write_text("bench,figure\npsrr,psrr_50hz_db\n")
+    with pytest.raises(ValueError):
+        characterise.merged(path, new, ["thd_2mvpp"])

@@ -1,5 +1,4 @@
 import json
-import shutil
 import math
 import sys
 from pathlib import Path
@@ -67,10 +66,6 @@ def fake_tree(base):
     for sample in (1, 2):
         write(spec / "cmrr" / f"tt_sample_{sample}" / "cells.spice", CELLS_MIXED)
     write(spec / "gmf_block" / "ff_hot" / "cells.spice", CELLS_SCHEMATIC)
-    for tag, value in (("2mvpp", 0.3), ("4mvpp", 1.5), ("5mvpp", 12.0)):
-        for index, corner in enumerate(CORNERS):
-            write(spec / f"thd_{tag}" / corner / "cells.spice", CELLS_MIXED)
-            write(spec / f"thd_{tag}" / corner / "command.log", f"thd_{tag}_pct = {value + index * 0.1:g}\n")
     items = [{"name": "gain_db", "status": "pass", "text": ""},
              {"name": "model_f_high_error_pct", "status": "fail", "text": "there is no [[bench]] named model yet", "pending": "not built"}]
     write(run / "preamp" / "report.json", json.dumps({"name": "preamp", "verdict": "OPEN", "figures": {"spec.gain_db": 41.3},
@@ -89,6 +84,10 @@ def fake_tree(base):
         rows.append(f"input,zdiff_mohm,zero,{corner},,"
                     + ("not run: ngspice timestep too small,,,," if corner == "ss_cold" else "850,,MOhm,extracted gm1,")
                     + "work tree at abc1234")
+    for tag, point, value in (("2mvpp", "500u", 0.3), ("4mvpp", "1m", 1.5), ("5mvpp", "1250u", 12.0)):
+        for index, corner in enumerate(CORNERS):
+            rows.append(f"thd_{tag},thd_{tag}_pct,{point},{corner},,{value + index * 0.1:g},,%,extracted gm1 and schematic rest,"
+                        "work tree at abc1234")
     characterisation = write(base / "characterisation.csv", "\n".join(rows) + "\n")
 
     model = base / "model"
@@ -266,15 +265,17 @@ def test_input_range_stops_at_the_first_amplitude_over_the_bound_in_either_order
     assert datasheet.largest_within(range_figures(within, [1.5, None, 1.2, 1.0], [1, 1, 1, 1]), CORNERS) == 2
 
 
-def test_input_range_of_the_run(tree):
-    base, _, run = tree
-    figures = datasheet.input_range(run / "preamp" / "spec", CORNERS)
-    assert figures["4mvpp"]["ss_cold"] == pytest.approx(1.6)
-    (run / "preamp" / "spec" / "thd_5mvpp" / "ff_hot" / "command.log").write_text("thd_5mvpp_pct = 1,2\n")
+def test_input_range_of_the_characterisation(tree):
+    base, options, _ = tree
+    records = datasheet.characterisation(base / "characterisation.csv", CORNERS)
+    figures, lost = datasheet.input_range(records, CORNERS)
+    assert figures["4mvpp"]["ss_cold"] == pytest.approx(1.6) and not lost
+    failed = [dict(record, values=None, reason="timestep too small") if record["bench"] == "thd_5mvpp" and record["corner"] == "ff_hot"
+              else record for record in records]
+    figures, lost = datasheet.input_range(failed, CORNERS)
+    assert figures["5mvpp"]["ff_hot"] is None and lost == ["- 5 mVpp, ff_hot: not run (timestep too small)"]
     with pytest.raises(datasheet.InputError):
-        datasheet.input_range(run / "preamp" / "spec", CORNERS)
-    (run / "preamp" / "spec" / "thd_5mvpp" / "ff_hot" / "command.log").unlink()
-    assert datasheet.input_range(run / "preamp" / "spec", CORNERS)["5mvpp"]["ff_hot"] is None
+        datasheet.input_range([record for record in records if record["corner"] != "tt" or record["bench"] != "thd_4mvpp"], CORNERS)
 
 
 def beat_page(tmp_path, results):
@@ -401,8 +402,9 @@ def test_whole_datasheet_with_beats(tree):
     assert "| tt | 0.399 Hz | -100.0 uV | -104.0 uV | +4.0% | met |" in text and "make beats on commit abc1234" in text
 
 
-def test_a_run_without_a_range_bench_fails(tree, capsys):
+def test_a_characterisation_without_a_range_bench_fails(tree, capsys):
     base, options, run = tree
-    shutil.rmtree(run / "preamp" / "spec" / "thd_4mvpp")
+    path = base / "characterisation.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("thd_4mvpp")) + "\n")
     assert datasheet.main([str(run), LABEL, *options]) == 1
     assert "thd_4mvpp" in capsys.readouterr().err

@@ -47,6 +47,10 @@ BENCHES = {
         "figures": {"cmrr_db": "dB", "cmrr_intrinsic_db": "dB"},
         "mismatch": True,
     },
+    # THD over the input range at 600 Hz and zero offset; the point is the peak on each electrode
+    "thd_2mvpp": {"points": ["500u"], "figures": {"thd_2mvpp_pct": "%"}, "mismatch": False},
+    "thd_4mvpp": {"points": ["1m"], "figures": {"thd_4mvpp_pct": "%"}, "mismatch": False},
+    "thd_5mvpp": {"points": ["1250u"], "figures": {"thd_5mvpp_pct": "%"}, "mismatch": False},
 }
 
 
@@ -170,6 +174,24 @@ def rows(bench, corner, results, commit):
     return table, failed
 
 
+def merged(path, table, chosen):
+    """The rows of a run of some benches, after the rows of the other benches that PATH already holds."""
+    if not path.exists():
+        return table
+    with path.open(newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise ValueError(f"{path} does not start with the columns {','.join(COLUMNS)}")
+        kept = []
+        for line, row in enumerate(reader, start=2):
+            if len(row) != len(COLUMNS):
+                raise ValueError(f"{path}, line {line}: {len(row)} cells")
+            if row[0] not in chosen:
+                kept.append(row)
+    return kept + table
+
+
 def revision():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -210,6 +232,13 @@ def main(argv=None):
             bench_rows, bench_failed = rows(bench, corner, results, commit)
             table += bench_rows
             failed |= bench_failed
+    if args.bench:
+        # a run of some benches keeps the rows of the others, each with its own run
+        try:
+            table = merged(args.out, table, chosen)
+        except ValueError as error:
+            print(f"characterise: {error}", file=sys.stderr)
+            return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     with args.out.open("w", newline="") as stream:
         writer = csv.writer(stream)

@@ -400,19 +400,21 @@ def recovery_page(path, corners):
     return f"{origin.group(1)} on commit {origin.group(2)}", times
 
 
-def input_range(spec, corners):
-    """{tag: {corner: THD (%) or None}} from the command.log of each thd_TAG bench of the run."""
-    figures = {}
-    for tag, _ in THD_RANGE:
-        folder = spec / f"thd_{tag}"
-        if not folder.is_dir():
-            raise InputError(f"the run has no bench thd_{tag}")
+def input_range(records, corners):
+    """{tag: {corner: THD (%) or None}} and the reasons of runs that gave none, from the thd_TAG benches
+    of the characterisation."""
+    figures, lost = {}, []
+    for tag, amplitude in THD_RANGE:
+        found = {record["corner"]: record for record in records if record["bench"] == f"thd_{tag}"}
+        if set(found) != set(corners):
+            raise InputError(f"the characterisation has no thd_{tag} at {', '.join(c for c in corners if c not in found)}")
         figures[tag] = {}
         for corner in corners:
-            log = folder / corner / "command.log"
-            found = printed_figures(log).get(f"thd_{tag}_pct") if log.exists() else None
-            figures[tag][corner] = found
-    return figures
+            record = found[corner]
+            figures[tag][corner] = record["values"][1] if record["values"] else None
+            if not record["values"]:
+                lost.append(f"- {amplitude:g} mVpp, {corner}: not run ({record['reason']})")
+    return figures, lost
 
 
 def largest_within(figures, corners, limit=RANGE_LIMIT_PCT):
@@ -706,6 +708,9 @@ def differential_offset(point):
 def characterisation_rows(records, corners, runs):
     groups = {}
     for record in records:
+        # THD over the input range has a section of its own
+        if record["bench"].startswith("thd_"):
+            continue
         groups.setdefault((record["bench"], record["figure"], record["point"]), []).append(record)
     cells, missing = [], []
     for (bench, figure, point), group in groups.items():
@@ -964,20 +969,15 @@ def recovery_section(pages, runs):
     return lines
 
 
-def range_section(figures, corners, source, run_tag):
+def range_section(figures, lost, corners, source, tags):
     lines = ["## Input range", "",
-             f"THD of a 600 Hz sine on both electrodes at zero offset, harmonics 2 to 9, from the thd_2mvpp, thd_4mvpp "
-             f"and thd_5mvpp benches of run {run_tag} ({source}). These are figures of our own and gate nothing; the "
-             f"specification's THD row is at 2 mVpp.", ""]
-    cells, lost = [], []
+             "THD of a 600 Hz sine on both electrodes at zero offset, harmonics 2 to 9, from the thd_2mvpp, thd_4mvpp "
+             f"and thd_5mvpp benches of the characterisation ({source}, {tags}). These are figures of our own and gate "
+             "nothing; the specification's THD row is at 2 mVpp.", ""]
+    cells = []
     for tag, amplitude in THD_RANGE:
-        row = [f"{amplitude:g} mVpp"]
-        for corner in corners:
-            value = figures[tag][corner]
-            row.append("no figure" if value is None else f"{value:.2f}%")
-            if value is None:
-                lost.append(f"- {amplitude:g} mVpp, {corner}: the bench printed no THD (run {run_tag})")
-        cells.append(row)
+        cells.append([f"{amplitude:g} mVpp"] + ["not run" if figures[tag][corner] is None else f"{figures[tag][corner]:.2f}%"
+                                               for corner in corners])
     lines += table(["amplitude"] + corners, cells)
     reached = largest_within(figures, corners)
     smallest = min(amplitude for _, amplitude in THD_RANGE)
@@ -1103,8 +1103,9 @@ def build(args):
     model = read_model(args.model, corners)
     pages, marks = read_recovery(args.recovery, corners)
     beats = beats_page(args.recovery / "beats.md", corners)
-    thd_range = input_range(args.run / "preamp" / "spec", corners)
-    range_source = bench_source(args.run / "preamp" / "spec", "thd_2mvpp")
+    thd_range, thd_lost = input_range(records, corners)
+    range_records = [record for record in records if record["bench"].startswith("thd_")]
+    range_source = "; ".join(sorted({record["source"] for record in range_records if record["values"]})) or "not run"
     diagram = block_diagram(args.readme)
     fixture = fixture_values(ROOT / "benches" / "fixture.inc")
     pins = preamp_pins(ROOT / "design" / "preamp.spice")
@@ -1136,7 +1137,8 @@ def build(args):
     lines += conditions(corner_table, fixture, vcm_rows, load)
     lines += [""] + electrical_section(run, rows, own_rows, corners, run_tag)
     lines += [""] + characterisation_section(records, corners, runs)
-    lines += [""] + range_section(thd_range, corners, range_source, run_tag)
+    range_tags = runs.cite(sorted({record["run"] for record in range_records}))
+    lines += [""] + range_section(thd_range, thd_lost, corners, range_source, range_tags)
     lines += [""] + recovery_section(pages, runs)
     lines += [""] + beats_section(beats, runs)
     lines += [""] + area_section(core, run_tag)

@@ -185,7 +185,7 @@ Large signals must leave the boost alone, so in this revision the trip comparato
 | attempt | circuit | what it reached | what failed |
 |---|---|---|---|
 | 1 | 0.86 pA (the Gmf tail's 0.22 nA into 16 parallel units, 16 series units for each memory) into a 1 pF MIM memory through sg13_hv switches of l = 1 um; level detectors of 4.9 and 4.4 Mohm, with tails on the Gmf tail's bias line and on vbn | at tt the boost came on 0.137 s (high) and 0.160 s (low) after the trip, gave 6.48 and 3.11 nA, and stayed at 0.8 pA through an 80 ms hold past the edge | at ff_hot the low memory moved at 0.44 V/s against about 0.8 V/s at tt and had not reached its level 0.3 s into the hold (1 pA of boost). An operating point of the switch alone at ff_hot and 70 C gave 0.77 pA through the off sg13_hv pMOS (0.5/1 um, 0.11 V across it), against the 0.86 pA that charges the memory |
-| 2 | four times the current (4 series units, 3.4 pA) into 4 pF, switches of l = 5 um (0.09 pA off in the same operating point), level detectors with diodes of their own and 0.5 pF on each local bias diode | see below | see below |
+| 2 | four times the current (4 series units, 3.4 pA) into 4 pF, switches of l = 5 um (0.09 pA off in the same operating point), level detectors with diodes of their own and 0.5 pF on each local bias diode, levels of 3.4 and 2.5 Mohm | in one boost_block run at each corner (the bench as committed): the boost came on 0.111 to 0.255 s after the trip over the corners (0.166 s high and 0.169 s low at tt, 0.111 and 0.117 s at ff_hot, 0.255 and 0.248 s at ss_cold), gave 2.90 to 3.78 nA 0.3 s past the edge, and stayed at 1.1 pA at most through an 80 ms hold; edges 0.265 to 0.327 V, releases 0.118 to 0.145 V | with levels of 2.7 and 2.0 Mohm the boost came on 0.088 s after the trip at ff_hot, too near the 80 ms of a beat, so the levels went up by a quarter |
 
 What failed on the way, with its cause and fix:
 
