@@ -52,18 +52,29 @@ let vwell_v = v(vwell)
 echo "vwell_v = $&vwell_v"
 
 * TRANSCONDUCTANCE AND FULL SCALE
-* The sweep stays 10 mV inside the boost's release edges (0.0907 V at tt the nearest). With the
-* release comparator near its threshold the memory has no time in a DC sweep and settles where
-* the leakages put it: at -0.09 V the boost read -3.2 nA at ff_hot.
-dc vinp 0.40 0.56 0.005
+* The sweeps stay 20 mV inside the boost's release edges (0.0907 V at tt the nearest), so the
+* figure is Gmf's current at +-0.07 V. With the release comparator near its threshold the
+* memory has no time in a DC sweep and settles where the leakages put it: at -0.09 V the boost
+* read -3.2 nA at ff_hot, and a sweep to -0.08 V found no operating point there. Each sweep
+* starts at or next to vref and walks outward, and each is a plot of its own, so its figure
+* passes as a variable.
+dc vinp 0.47 0.49 0.0025
 let iout = -i(vhold)
 let gmf = deriv(iout)
 let gmf_s = -1
-let i_high = -1
-let i_low = 1
 meas dc gmf_s find gmf at=0.48
-meas dc i_high find iout at=0.56
-meas dc i_low find iout at=0.40
+set gmf_value = "$&gmf_s"
+dc vinp 0.48 0.55 0.005
+let iout = -i(vhold)
+let i_high = -1
+meas dc i_high find iout at=0.55
+set high_value = "$&i_high"
+dc vinp 0.48 0.41 -0.005
+let iout = -i(vhold)
+let i_low = 1
+meas dc i_low find iout at=0.41
+let gmf_s = $gmf_value
+let i_high = $high_value
 if gmf_s <= 0
   echo "error: Gmf not positive"
   quit 1

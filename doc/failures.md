@@ -186,6 +186,7 @@ Large signals must leave the boost alone, so in this revision the trip comparato
 |---|---|---|---|
 | 1 | 0.86 pA (the Gmf tail's 0.22 nA into 16 parallel units, 16 series units for each memory) into a 1 pF MIM memory through sg13_hv switches of l = 1 um; level detectors of 4.9 and 4.4 Mohm, with tails on the Gmf tail's bias line and on vbn | at tt the boost came on 0.137 s (high) and 0.160 s (low) after the trip, gave 6.48 and 3.11 nA, and stayed at 0.8 pA through an 80 ms hold past the edge | at ff_hot the low memory moved at 0.44 V/s against about 0.8 V/s at tt and had not reached its level 0.3 s into the hold (1 pA of boost). An operating point of the switch alone at ff_hot and 70 C gave 0.77 pA through the off sg13_hv pMOS (0.5/1 um, 0.11 V across it), against the 0.86 pA that charges the memory |
 | 2 | four times the current (4 series units, 3.4 pA) into 4 pF, switches of l = 5 um (0.09 pA off in the same operating point), level detectors with diodes of their own and 0.5 pF on each local bias diode, levels of 3.4 and 2.5 Mohm | in one boost_block run at each corner (the bench as committed): the boost came on 0.111 to 0.255 s after the trip over the corners (0.166 s high and 0.169 s low at tt, 0.111 and 0.117 s at ff_hot, 0.255 and 0.248 s at ss_cold), gave 2.90 to 3.78 nA 0.3 s past the edge, and stayed at 1.1 pA at most through an 80 ms hold; edges 0.265 to 0.327 V, releases 0.118 to 0.145 V | with levels of 2.7 and 2.0 Mohm the boost came on 0.088 s after the trip at ff_hot, too near the 80 ms of a beat, so the levels went up by a quarter |
+| 3 | attempt 2 with a follower from each level stage's output that adds up to 65 nA to the qualification current once the stage switches, so that the memory runs through its level in microseconds | none | in the boost bench at ff_hot ngspice stopped 112 ms after the trip, at the level crossing that attempt 2 passed in the same bench; the follower was taken out again, and the design stands at attempt 2 |
 
 What failed on the way, with its cause and fix:
 
@@ -194,3 +195,8 @@ What failed on the way, with its cause and fix:
 - A 1 us step of out stopped ngspice at ff_hot 15 us after out stepped back from the long hold, whatever the step limit (200, 50 and 20 us), while the nodes of Gmf's current division moved with the step. Out now ramps in 1 ms.
 - The level detectors' tails follow their memories. With 14 copies of the Gmf tail's bias line as the high tail, the run stopped at ff_hot as the memory emptied; on the stages' local diodes, it stopped at the level crossing at ff_hot. Each detector now has its own diode pair fed by a long vbn copy, and each local diode holds 0.5 pF.
 - The reference joined to Gmf found no operating point at ss_cold and ss_hot: gmin and source stepping failed, and ngspice's transient fallback left the low memory at 0.14 V and one node below vss. Either alone converged, and nodesets from the preamplifier's tt point made ss_hot worse. The bench now holds vbn and vbp with sources that its control part sets to the reference's own operating point, and then turns the reference's supply off, so that every operating point of the bench is a solution.
+
+## Long records on the qualified boost
+
+- `make step` at tt stopped at 170.9 ms of the run with the step up, where out has been on the rail for 0.17 s and the boost comes on, with "timestep too small" at node vdd: with the deck's Gear integration at a relative tolerance of 1e-4, and again with backward Euler at 1e-3, the two settings that carry the boost bench through the same crossing (runs of the step deck by hand in the work tree on commit 7f10322). The breakpoint source of the deck holds the step at 2.5 us only for the first 40 ms, which covered the boost's start before the qualification. A second source pacing 40 to 300 ms at 10 us was started by hand; its first 40 ms at 2.5 us ran at about 2 ms of simulated time per minute on the shared cores, so each record of three 600 ms runs would take hours at each corner, and `make powerup` and `make step` were not run on this design (their pages are those of commit 9f563f9).
+- The rest run of the beat record drifted by +1.53 mV at out in 480 ms at tt with trapezoidal integration and a 100 us limit, 12.3% of the expected shift of the 3 mV beat against the 10% allowed. With a relative tolerance of 1e-5 it drifted by the same 1.53 mV. With a 50 us limit it drifted by -59 mV, with backward Euler at 100 us by -71 mV, and with an absolute tolerance of 1e-15 A the run had not passed 0.3 us after ten minutes (runs of the beat deck by hand in the work tree). The record keeps trapezoidal integration at 100 us. In `make beats` on commit 7f10322 the rest runs drifted by +1.53 mV (tt), -95.1 mV (ss_cold), -38.1 mV (ss_hot) and -77.7 mV (ff_hot) at out, so no corner's beat figure is trusted (`doc/recovery/beats.md`, and `beat_record` in `signoff/pending`). The cause is not found: the drift does not follow the relative tolerance, and it changes sign and grows by a factor of 40 with the step limit or the method, which points at the integration of the femtoampere nodes of Gmf rather than at the circuit.
