@@ -39,3 +39,17 @@ def test_a_missing_record_fails(tmp_path):
 def test_the_page_lists_the_offsets_past_the_range():
     text = model_records.page({}, {}, [], "abc1234", ["ff_hot: the gain record leaves out -60 mV"])
     assert "Offsets past the loop's range:\n\n- ff_hot: the gain record leaves out -60 mV" in text
+
+
+def test_model_figures_come_from_the_bench_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("gm1_us = 144.01\nmodel_step_up_s = 0.17053\nnote: not a figure\nf_high_error_pct = 1.31\n")
+    figures = model_records.log_figures(log, ["model_step_up_s", "f_high_error_pct"], "")
+    assert figures["model_step_up_s"] == pytest.approx(0.17053) and figures["gm1_us"] == pytest.approx(144.01)
+    with pytest.raises(ValueError, match="model_powerup_s"):
+        model_records.log_figures(log, ["model_powerup_s"], "")
+    log.write_text("model_step_up_s = 0,17\n")
+    with pytest.raises(ValueError):
+        model_records.log_figures(log, ["model_step_up_s"], "")
+    with pytest.raises(ValueError, match="timestep too small"):
+        model_records.log_figures(tmp_path / "absent.log", ["model_step_up_s"], "model tt: ngspice: timestep too small\n")

@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import csv
+import re
 import subprocess
 import sys
 from datetime import date
@@ -25,6 +26,26 @@ def run(bench, corner, folder):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
     return result.stdout + result.stderr
+
+
+def log_figures(path, names, output):
+    """The NAME = VALUE lines that the model bench printed into its command.log. The result line of
+    signoff sim shortens a long list of figures, so the log is read in its place."""
+    if not path.exists():
+        last = next((line for line in reversed(output.splitlines()) if line.strip()), "no output")
+        raise ValueError(f"no {path.name}: {last.strip()}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"([A-Za-z_]\w*) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"{path.name}: {match.group(1)} is {match.group(2)!r}, no number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"{path.name} holds no {', '.join(missing)}")
+    return figures
 
 
 def read_record(path):
@@ -125,10 +146,8 @@ def main(argv=None):
     results, thd_checks, failures, records, parameters, limits = {}, {}, [], {name: {} for name in RECORDS}, [], []
     for corner in CORNERS:
         try:
-            figures, reason = parse_result("model", corner, outputs["model", corner], names=MODEL_FIGURES)
-            if figures is None:
-                raise ValueError(reason)
             folder = args.runs / f"model_{corner}" / "spec" / "model" / corner
+            figures = log_figures(folder / "command.log", MODEL_FIGURES, outputs["model", corner])
             corner_records = {name: read_record(folder / file) for name, file in RECORDS.items()}
             unnulled = read_unnulled(folder / UNNULLED)
         except ValueError as error:

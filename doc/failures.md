@@ -198,5 +198,5 @@ What failed on the way, with its cause and fix:
 
 ## Long records on the qualified boost
 
-- `make step` at tt stopped at 170.9 ms of the run with the step up, where out has been on the rail for 0.17 s and the boost comes on, with "timestep too small" at node vdd: with the deck's Gear integration at a relative tolerance of 1e-4, and again with backward Euler at 1e-3, the two settings that carry the boost bench through the same crossing (runs of the step deck by hand in the work tree on commit 7f10322). The breakpoint source of the deck holds the step at 2.5 us only for the first 40 ms, which covered the boost's start before the qualification. A second source pacing 40 to 300 ms at 10 us was started by hand; its first 40 ms at 2.5 us ran at about 2 ms of simulated time per minute on the shared cores, so each record of three 600 ms runs would take hours at each corner, and `make powerup` and `make step` were not run on this design (their pages are those of commit 9f563f9).
+- `make step` at tt stopped at 170.9 ms of the run with the step up, where out has been on the rail for 0.17 s and the boost comes on, with "timestep too small" at node vdd: with the deck's Gear integration at a relative tolerance of 1e-4, and again with backward Euler at 1e-3, the two settings that carry the boost bench through the same crossing (runs of the step deck by hand in the work tree on commit 7f10322). The breakpoint source of the deck holds the step at 2.5 us only for the first 40 ms, which covered the boost's start before the qualification. With a second source pacing 40 to 300 ms at 10 us, added by hand to the same deck, the run with the step up at tt went through: out came back within vref ± 0.1 V 170.2 ms after the step and stayed there to 600 ms (one run, step up only, on commit 7f10322). That run took 46 minutes on the shared cores, so each record of three 600 ms runs would take hours at each corner, and `make powerup` and `make step` were not run on this design (their pages are those of commit 9f563f9).
 - The rest run of the beat record drifted by +1.53 mV at out in 480 ms at tt with trapezoidal integration and a 100 us limit, 12.3% of the expected shift of the 3 mV beat against the 10% allowed. With a relative tolerance of 1e-5 it drifted by the same 1.53 mV. With a 50 us limit it drifted by -59 mV, with backward Euler at 100 us by -71 mV, and with an absolute tolerance of 1e-15 A the run had not passed 0.3 us after ten minutes (runs of the beat deck by hand in the work tree). The record keeps trapezoidal integration at 100 us. In `make beats` on commit 7f10322 the rest runs drifted by +1.53 mV (tt), -95.1 mV (ss_cold), -38.1 mV (ss_hot) and -77.7 mV (ff_hot) at out, so no corner's beat figure is trusted (`doc/recovery/beats.md`, and `beat_record` in `signoff/pending`). The cause is not found: the drift does not follow the relative tolerance, and it changes sign and grows by a factor of 40 with the step limit or the method, which points at the integration of the femtoampere nodes of Gmf rather than at the circuit.
