@@ -156,6 +156,7 @@ def test_corner_of_samples_ramps_and_folders():
     assert datasheet.corner_of("ss_cold tramp=2u", CORNERS) == "ss_cold"
     assert datasheet.corner_of("ss_hot_sample12", CORNERS) == "ss_hot"
     assert datasheet.corner_of("ff_hot_tramp_1m", CORNERS) == "ff_hot"
+    assert datasheet.corner_of("ss_hot, 3sigma of 30 samples", CORNERS) == "ss_hot"
     with pytest.raises(datasheet.InputError):
         datasheet.corner_of("fs_cold", CORNERS)
 

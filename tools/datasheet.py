@@ -194,7 +194,7 @@ def load_config(path):
 
 def corner_of(text, corners):
     """The corner that a run's where or folder name starts with ('tt sample 3', 'ss_cold_tramp_2u')."""
-    head = text.split()[0] if text.split() else ""
+    head = text.split()[0].rstrip(",") if text.split() else ""
     found = [corner for corner in corners if head == corner or head.startswith(corner + "_")]
     if not found:
         raise InputError(f"{text!r} names no corner of {', '.join(corners)}")
@@ -951,7 +951,9 @@ def integrator_notes(records):
 def recovery_section(pages, runs):
     lines = ["## Recovery", "",
              "The time runs from the start of the supply ramp or from the step until out stays within vref ± 0.1 V, "
-             "on schematic blocks with the extracted Gm1, against 0.5 s.", ""]
+             "on schematic blocks with the extracted Gm1, against 0.5 s. Each case names its run under Runs; a run on "
+             "an earlier commit than the sign-off run may be of an earlier design, and `signoff/pending` lists the records "
+             "that have not run on the present one.", ""]
     cells, lost = [], []
     for label, page in pages:
         tag = runs.tag(label)

@@ -40,7 +40,7 @@ def main(argv=None):
     figures = {}
     with open(args.values) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].split("_sample")[0].split("_tramp")[0]
+            corner = record["where"].split()[0].rstrip(",").split("_sample")[0].split("_tramp")[0]
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     print("| row | limit | unit | " + " | ".join(CORNERS) + " | status |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")

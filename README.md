@@ -20,47 +20,50 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/preamp.toml -j 8` in the work tree on commit 0e9ecc1 (SIGNOFF OPEN: every binding row met, psrr_1khz_db missed and listed in `signoff/pending`, 3 of 3 planted faults caught). The commits after it change no design file and no bench. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise, CMRR, supply rejection and the mains test are the worst of -50, 0 and +50 mV of differential offset, the same on one electrode, and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
+Every figure in this table comes from `signoff run signoff/preamp.toml -j 6` in the work tree on commit 4a18624 (SIGNOFF OPEN: every binding row met, psrr_1khz_db missed and listed in `signoff/pending`, 3 of 3 planted faults caught). The commits after it change no design file and no bench of this configuration. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, the mean less and plus three standard deviations over 30 samples for f_low_mismatch and f_high_mismatch, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise, CMRR, supply rejection and the mains test are the worst of -50, 0 and +50 mV of differential offset, the same on one electrode, and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain_db | ≥ 37 and ≤ 43 | dB | 41.91 | 42.43 | 41.55 | 41 | met |
-| gain_change_db | ≤ 1 | dB | 0.6993 | 0.6865 | 0.7035 | 0.7523 | met |
+| gain_db | ≥ 37 and ≤ 43 | dB | 41.91 | 42.43 | 41.56 | 41 | met |
+| gain_change_db | ≤ 1 | dB | 0.6994 | 0.6865 | 0.7036 | 0.7525 | met |
 | noise_uvrms | ≤ 4 | uVrms | 3.521 | 3.486 | 3.844 | 3.768 | met |
-| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.399 | 0.3566 | 0.2962 | 0.4253 | met |
+| f_low_hz | ≥ 0.2 and ≤ 1 | Hz | 0.399 | 0.3566 | 0.2961 | 0.425 | met |
 | f_high_hz | ≥ 7000 and ≤ 15000 | Hz | 1.035e+04 | 8527 | 8371 | 1.242e+04 | met |
-| supply_current_ua | ≤ 50 | uA | 49.16 |  |  |  | met |
+| supply_current_ua | ≤ 50 | uA | 49.58 |  |  |  | met |
 | cmrr_db | ≥ 60 | dB | 96.72 to 97.66 |  |  |  | met |
-| thd_pct | ≤ 2 | % | 0.2881 | 0.8131 | 0.5396 | 0.2222 | met |
+| thd_pct | ≤ 2 | % | 0.2891 | 0.8144 | 0.5407 | 0.2273 | met |
 | function_tt | ≥ 37 and ≤ 43 | dB | 41.21 |  |  |  | met |
 | function | ≥ 37 and ≤ 43 | dB | 41.21 | 41.72 | 40.8 | 40.25 | met |
 | gmf_loop_pm_deg | ≥ 60 | deg | 89.8 | 89.8 | 89.86 | 89.83 | met |
 | gm2_loop_pm_deg | ≥ 60 | deg | 87.29 | 87.97 | 87.93 | 86.73 | met |
 | startup_us | ≤ 200 | us | 0 to 36.31 | 0 to 33.53 | 0 to 52.9 | 0 to 43.78 | met |
-| model_f_high_error_pct | ≤ 10 | % | 1.307 | 1.146 | 1.459 | 1.431 | met |
-| thd_stretch | ≤ 0.5 | % | 0.2881 | 0.8131 | 0.5396 | 0.2222 | missed (stretch) |
+| model_f_high_error_pct | ≤ 10 | % | 1.308 | 1.146 | 1.461 | 1.452 | met |
+| thd_stretch | ≤ 0.5 | % | 0.2891 | 0.8144 | 0.5407 | 0.2273 | missed (stretch) |
 | noise_stretch | ≤ 2.5 | uVrms | 3.521 | 3.486 | 3.844 | 3.768 | missed (stretch) |
 | gout1_low | ≤ 34.5 | nS | 3.878 | 8.051 | 6.143 | 7.783 | met |
 | gout1_high | ≤ 34.5 | nS | 2.913 | 6.968 | 26.38 | 5.719 | met |
-| vint_leakage | ≤ 0.1 | pA |  |  |  | 0.01595 | met |
-| gain_change_single | ≤ 1 | dB | 0.6993 | 0.6865 | 0.7036 | 0.7523 | met |
+| vint_leakage | ≤ 0.1 | pA |  |  |  | 0.003398 | met |
+| gain_change_single | ≤ 1 | dB | 0.6994 | 0.6865 | 0.7036 | 0.7525 | met |
 | gain_change_bias | ≤ 1 | dB | 0 | 0 | 0 | 0 | met |
 | tail_startup_us | ≤ 200 | us | 0 to 37.29 | 0 to 44.34 | 0 to 45.2 | 0 to 22.71 | met |
 | bias_op_current | ≥ 0.25 | uA | 0.4981 | 0.3933 | 0.5119 | 0.6755 | met |
 | bias_op_drift | ≤ 1 | % | 0.0001807 | 0.0001271 | 7.815e-05 | 0.0002665 | met |
 | bias_dip | ≤ 200 | us | 30.26 | 30.85 | 29.62 | 28.69 | met |
-| boost_loop_pm_deg | ≥ 60 | deg | 88.86 | 88.85 | 88.85 | 87.98 | met |
-| vcm_loop_pm_deg | ≥ 60 | deg | 80.5 to 80.53 | 79.44 to 79.52 | 81.58 to 81.58 | 80.66 to 80.73 | met |
+| boost_loop_pm_deg | ≥ 60 | deg | 88.86 | 88.85 | 88.85 | 87.99 | met |
+| vcm_loop_pm_deg | ≥ 60 | deg | 80.51 to 80.53 | 79.44 to 79.52 | 81.58 to 81.58 | 80.66 to 80.73 | met |
 | vcm_gain_50hz_db | ≥ 40 | dB | 72.99 to 73.35 | 73.58 to 74 | 69.15 to 69.6 | 70.9 to 71.19 | met |
 | vcm_loop_pm_absent_deg | ≥ 60 | deg | 70.32 to 70.48 | 71.84 to 71.99 | 73.28 to 73.46 | 69.15 to 69.25 | met |
 | vcm_loop_pm_400p_deg | ≥ 60 | deg | 79.5 to 79.68 | 76.9 to 77.2 | 80.83 to 80.97 | 80.69 to 80.88 | met |
-| cmrr_intrinsic | ≥ 30 | dB | 23.62 to 23.98 |  |  |  | missed (stretch) |
-| psrr_50hz_db | ≥ 60 | dB | 63.77 | 63.14 | 61.72 | 65.39 | met |
+| cmrr_intrinsic | ≥ 30 | dB | 23.61 to 23.98 |  |  |  | missed (stretch) |
+| f_low_mismatch | ≥ 0.2 and ≤ 1 | Hz |  |  | 0.2484 to 0.3354 | 0.3544 to 0.4826 | met |
+| f_high_mismatch | ≥ 7000 and ≤ 15000 | Hz |  |  | 8285 to 8472 | 1.229e+04 to 1.258e+04 | met |
+| psrr_50hz_db | ≥ 60 | dB | 63.77 | 63.14 | 61.72 | 65.37 | met |
 | psrr_1khz_db | ≥ 60 | dB | 49.1 | 47.83 | 47.37 | 50.05 | missed |
-| mains_uvpp | ≤ 1000 | uVpp | 335.6 | 337.3 | 477 | 380 | met |
-| boost_edge | ≥ 0.25 | V | 0.2659 | 0.2922 | 0.3278 | 0.2667 | met |
-| boost_release | ≤ 0.2 | V | 0.1156 | 0.1271 | 0.1429 | 0.1162 | met |
-| boost_current | ≥ 1 | nA | 3.107 | 2.901 | 3.775 | 3.768 | met |
+| mains_uvpp | ≤ 1000 | uVpp | 335.6 | 337.3 | 477 | 380.1 | met |
+| boost_edge | ≥ 0.25 | V | 0.265 | 0.2909 | 0.3267 | 0.2664 | met |
+| boost_release | ≤ 0.2 | V | 0.1181 | 0.1297 | 0.1454 | 0.1188 | met |
+| boost_current | ≥ 1 | nA | 3.109 | 2.902 | 3.776 | 3.776 | met |
+| boost_held_80ms | ≤ 1 | nA | 0.0008029 | 0.0006251 | 0.0008397 | 0.0011 | met |
 
 In a work-tree run on the same commit, `signoff run signoff/gm1.toml -j 8` passed with zero DRC errors and an LVS match, and its gain bench gave 41.91 dB at tt, 42.43 at ss_cold, 41.56 at ss_hot and 41.00 at ff_hot (its values.csv marks them as layout), the same as the gain_db row above within 0.01 dB. On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt on an earlier revision, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since.
 
@@ -89,7 +92,7 @@ Malbiq has no logic, so no RTL, OpenROAD flow or logic fault belongs to it. Its 
 
 ## Blocks
 
-Power-up and recovery are records too long for CI. `make powerup` and `make step` ran on commit 9f563f9, whose design and recovery decks are those of d6275e2 (schematic blocks with the extracted Gm1, 600 ms records), and have not been run on the design since the supply and mains revision. Out came back within vref ± 0.1 V 7.2 to 10.5 ms after a 10 µs supply ramp began and 15.2 to 16.6 ms after a 10 ms ramp began, and 3.5 to 28.3 ms after a step of ±50 mV on one electrode, against 0.5 s. The tables are in `doc/recovery/powerup.md` and `doc/recovery/step.md`. The boost takes over from Gmf's own current at ±0.09 V, which moves vf by about 7 mV/s into 100 pF. That current is 0.66 pA at ff_hot in the same CI run, and 0.63 to 0.71 pA over the four corners in single gmf_block runs in the work tree while designing (schematic Gmf on ideal bias currents).
+Power-up, recovery and the beat response are records too long for CI. The slew boost now waits until out has stayed past its edge for its qualification time, 0.111 to 0.255 s over the corners (boost_block in the sign-off run named under Results), so a recovery takes that time and then the slew at the boost current. `make powerup` and `make step` have not been run on this design (`recovery_records` in `signoff/pending`): with the records' settings ngspice stopped at tt where the boost comes on, and with that window paced at 10 µs by hand the step of +50 mV at tt recovered in 170.2 ms (one run of the step deck, schematic blocks with the extracted Gm1, `doc/failures.md`), but that run took 46 minutes. `doc/recovery/powerup.md` and `doc/recovery/step.md` are still the pages of commit 9f563f9, a design whose boost came on at once. On this design the model, which waits out the qualification, puts the recovery from a ±50 mV step at 116 to 375 ms and power-up at 140 to 275 ms over the corners (model bench in the same sign-off run, model figures; 170.5 ms for the step up at tt), against 0.5 s. `make beats` ran on commit 7f10322 (`doc/recovery/beats.md`): 0.4 s after an 80 ms triangle of 3 mV on one electrode the baseline had moved by 43 to 75 µV at the input, 25 to 57% less than a first-order high-pass at the measured lower edge gives, but the rest runs of the same deck drifted by 1.5 to 95 mV at out, so no corner's figure is trusted (`beat_record` in `signoff/pending`). Inside the release edges Gmf's own current moves vf: 0.56 pA at ±0.07 V from vref at ff_hot in gmf_block (same run), about 6 mV/s into 100 pF.
 
 | block | file | topology |
 |---|---|---|
@@ -114,7 +117,7 @@ Gm2 departs from the plan. In the gm2_block bench at tt (schematic, single-bench
 
 The `model` bench of `signoff/preamp.toml` fits the model at the corner it runs at, from block decks on the run's netlist: `benches/model_gm1.sp` (Gm1, GmPA, Gout1, output capacitance and output-current noise, with vf nulled), `benches/model_gm2.sp`, `benches/model_gmf.sp` (Gmf, its full scale, its output conductance and Miller gain, the integrating capacitance and the noise at vf), `benches/model_caps.sp` and the boost bench. It then runs the AC deck of the whole preamplifier and prints model_f_high_error_pct, the one row on the model, with the model's gain, edges, noise and recovery times beside it. The load at out is CL with the output capacitances of Gm1, Gm2 and Gmf and the wire estimate of `design/preamp.spice`; the next stage's gate is left out.
 
-`make model-records` writes the records too long for CI into `doc/model/`: THD against input amplitude from 0.5 to 10 mVpp (from the DC transfer curves of Gm1 and Gm2, with vf held), the gain from -60 to +60 mV of offset in 5 mV steps, the noise density from 0.1 Hz to 100 kHz and the settling curves, with the transistor THD at 2 mVpp beside the model's. In that run (`make model-records` on commit bf8878e, model figures against the AC and THD decks of schematic blocks with the extracted Gm1 in the same run) the model's upper edge lies 1.15 to 1.46% above the transistors', its gain within 0.02 dB of theirs, and its THD at 2 mVpp is 0.240% against 0.288% at tt. Its noise at zero offset lies within 0.05 uVrms of the noise bench in the sign-off run named under Results. The model's THD reads well below the transistors' at the slow corners (0.319 against 0.813% at ss_cold, 0.241 against 0.540% at ss_hot). We expect the cause to be that the model keeps vf, the bias lines and the output cascode's headroom still, but no run has checked it. At ff_hot the gain record stops at -50 mV: at -55 and -60 mV Gm1's output current cannot be nulled with vf inside the Miller stage's range (0.10 V to vdd - 0.06 V), and in the preamplifier vf already sits at 1.197 V at -50 mV with vdd at 1.26 V (offset bench of the same sign-off run), so the offset range there ends just past the specification's ±50 mV. The model's step recovery reads 3.5 to 8.6 ms at tt, ss_cold and ff_hot and 147.8 ms for +50 mV at ss_hot. `make step` has not been rerun on this design, so it has no transistor figure to compare. The model stops the boost at once at its release edge and holds Gmf at the current it gives at ±0.09 V.
+`make model-records` writes the records too long for CI into `doc/model/`: THD against input amplitude from 0.5 to 10 mVpp (from the DC transfer curves of Gm1 and Gm2, with vf held), the gain from -60 to +60 mV of offset in 5 mV steps, the noise density from 0.1 Hz to 100 kHz and the settling curves, with the transistor THD at 2 mVpp beside the model's. In that run (`make model-records` on commit ddac7ad, model figures against the AC and THD decks of schematic blocks with the extracted Gm1 in the same run) the model's upper edge lies 1.15 to 1.46% above the transistors', its gain within 0.02 dB of theirs, and its THD at 2 mVpp is 0.240% against 0.289% at tt. Its noise at zero offset lies within 0.05 uVrms of the noise bench in the sign-off run named under Results. The model's THD reads well below the transistors' at the slow corners (0.319 against 0.814% at ss_cold, 0.241 against 0.541% at ss_hot). We expect the cause to be that the model keeps vf, the bias lines and the output cascode's headroom still, but no run has checked it. At ff_hot the gain record stops at -50 mV: at -55 and -60 mV Gm1's output current cannot be nulled with vf inside the Miller stage's range (0.10 V to vdd - 0.06 V), and in the preamplifier vf already sits at 1.197 V at -50 mV with vdd at 1.26 V (offset bench of the same sign-off run), so the offset range there ends just past the specification's ±50 mV. The model's step recovery reads 116.3 to 375.3 ms and its power-up 140.1 to 275.3 ms over the corners, most of it the boost's qualification time; the one transistor figure on this design, 170.2 ms for the step up at tt from a run by hand, lies 0.3 ms from the model's 170.5 ms. The model starts the boost once out has stayed past its edge for the qualification time that the boost bench measures on each side, stops it at once at its release edge, and holds Gmf at the current it gives at ±0.09 V.
 
 ## Verification
 

@@ -1,6 +1,6 @@
 # Malbiq preamplifier
 
-Typed out by tools/datasheet.py from run 1 (signoff run of commit 0e9ecc1 in the work tree), the signoff run of signoff/preamp.toml and signoff/gm1.toml, with the other records named under Runs.
+Typed out by tools/datasheet.py from run 1 (signoff run of commit 4a18624 in the work tree), the signoff run of signoff/preamp.toml and signoff/gm1.toml, with the other records named under Runs.
 
 Malbiq is a 1.2 V band-pass biopotential preamplifier for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2. It is a modified biquad. The input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gm1's output conductance a few percent of Gm2, so gain and band edges hold over process and over the offset being cancelled. A driven bias electrode (vcm) holds the input common mode.
 
@@ -30,7 +30,7 @@ DC levels are the operating point of the AC testbench at zero offset over the co
 | inn | input | 0.5968 to 0.8488 V | Electrode input, as inp. |
 | vcm | output | 0.5967 to 0.8481 V | Drives the body through the bias electrode, so that the input common mode sits where the Gm1 stack needs it. |
 | vref | input | 0.4500 V | Output reference from the chip. It reaches only the gates of Gm2 and Gmf. |
-| out | output | 0.4465 to 0.4496 V | Output, vref ± 0.1 V for the full input range. It drives the gate of the next stage's input pair. |
+| out | output | 0.4464 to 0.4496 V | Output, vref ± 0.1 V for the full input range. It drives the gate of the next stage's input pair. |
 | vdd | supply | 1.140 to 1.260 V | Supply. |
 | vss | ground | 0 V | Ground and substrate. |
 
@@ -59,42 +59,45 @@ The rows from `gout1_low` on are our own, and a stretch row gates nothing.
 | parameter | row | min | typ | max | limit | unit | status | source | run |
 |---|---|---|---|---|---|---|---|---|---|
 | Midband gain | `gain_db` | 41.00 | 41.91 | 42.43 | ≥ 37 and ≤ 43 | dB | met | extracted Gm1, schematic rest | 1 |
-| Gain change over ±50 mV of split offset | `gain_change_db` | 0.6865 | 0.6993 | 0.7523 | ≤ 1 | dB | met | extracted Gm1, schematic rest | 1 |
+| Gain change over ±50 mV of split offset | `gain_change_db` | 0.6865 | 0.6994 | 0.7525 | ≤ 1 | dB | met | extracted Gm1, schematic rest | 1 |
 | Input noise, 1 Hz to 10 kHz, worst offset | `noise_uvrms` | 3.486 | 3.521 | 3.844 | ≤ 4 | uVrms | met | extracted Gm1, schematic rest | 1 |
-| Lower -3 dB edge | `f_low_hz` | 0.2962 | 0.3990 | 0.4253 | ≥ 0.2 and ≤ 1 | Hz | met | extracted Gm1, schematic rest | 1 |
+| Lower -3 dB edge | `f_low_hz` | 0.2961 | 0.3990 | 0.4250 | ≥ 0.2 and ≤ 1 | Hz | met | extracted Gm1, schematic rest | 1 |
 | Upper -3 dB edge | `f_high_hz` | 8371 | 10350 | 12420 | ≥ 7000 and ≤ 15000 | Hz | met | extracted Gm1, schematic rest | 1 |
-| Supply current | `supply_current_ua` | 49.16 | 49.16 | 49.16 | ≤ 50 | uA | met | extracted Gm1, schematic rest | 1 |
+| Supply current | `supply_current_ua` | 49.58 | 49.58 | 49.58 | ≤ 50 | uA | met | extracted Gm1, schematic rest | 1 |
 | CMRR at 50 Hz, worst offset, 30 samples | `cmrr_db` | 96.72 | 96.72 to 97.66 | 97.66 | ≥ 60 | dB | met | extracted Gm1, schematic rest | 1 |
-| THD at 2 mVpp and 600 Hz | `thd_pct` | 0.2222 | 0.2881 | 0.8131 | ≤ 2 | % | met | extracted Gm1, schematic rest | 1 |
+| THD at 2 mVpp and 600 Hz | `thd_pct` | 0.2273 | 0.2891 | 0.8144 | ≤ 2 | % | met | extracted Gm1, schematic rest | 1 |
 | Transient gain at tt, +50 mV on one electrode | `function_tt` | 41.21 | 41.21 | 41.21 | ≥ 37 and ≤ 43 | dB | met | extracted Gm1, schematic rest | 1 |
 | Transient gain, +50 mV on one electrode | `function` | 40.25 | 41.21 | 41.72 | ≥ 37 and ≤ 43 | dB | met | extracted Gm1, schematic rest | 1 |
 | Phase margin, offset loop | `gmf_loop_pm_deg` | 89.80 | 89.80 | 89.86 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
 | Phase margin, Gm2 loop | `gm2_loop_pm_deg` | 86.73 | 87.29 | 87.97 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
 | Reference start-up, 2 µs and 1 ms ramps | `startup_us` | 0 | 0 to 36.31 | 52.90 | ≤ 200 | us | met | schematic | 1 |
-| Upper edge of the model against the transistors | `model_f_high_error_pct` | 1.146 | 1.307 | 1.459 | ≤ 10 | % | met | model against extracted Gm1, schematic rest | 1 |
-| THD at 2 mVpp and 600 Hz | `thd_stretch` | 0.2222 | 0.2881 | 0.8131 | ≤ 0.5 | % | missed (stretch) | extracted Gm1, schematic rest | 1 |
+| Upper edge of the model against the transistors | `model_f_high_error_pct` | 1.146 | 1.308 | 1.461 | ≤ 10 | % | met | model against extracted Gm1, schematic rest | 1 |
+| THD at 2 mVpp and 600 Hz | `thd_stretch` | 0.2273 | 0.2891 | 0.8144 | ≤ 0.5 | % | missed (stretch) | extracted Gm1, schematic rest | 1 |
 | Input noise, 1 Hz to 10 kHz, worst offset | `noise_stretch` | 3.486 | 3.521 | 3.844 | ≤ 2.5 | uVrms | missed (stretch) | extracted Gm1, schematic rest | 1 |
 | Gout1 at out = vref - 0.1 V | `gout1_low` | 3.878 | 3.878 | 8.051 | ≤ 34.5 | nS | met | extracted Gm1, schematic rest | 1 |
 | Gout1 at out = vref + 0.1 V | `gout1_high` | 2.913 | 2.913 | 26.38 | ≤ 34.5 | nS | met | extracted Gm1, schematic rest | 1 |
-| Leakage into the integrating node | `vint_leakage` | 0.01595 | (ff_hot only) | 0.01595 | ≤ 0.1 | pA | met | schematic | 1 |
-| Gain change, offset on one electrode | `gain_change_single` | 0.6865 | 0.6993 | 0.7523 | ≤ 1 | dB | met | extracted Gm1, schematic rest | 1 |
+| Leakage into the integrating node | `vint_leakage` | 0.003398 | (ff_hot only) | 0.003398 | ≤ 0.1 | pA | met | schematic | 1 |
+| Gain change, offset on one electrode | `gain_change_single` | 0.6865 | 0.6994 | 0.7525 | ≤ 1 | dB | met | extracted Gm1, schematic rest | 1 |
 | Gain change, offset in the bias electrode | `gain_change_bias` | 0 | 0 | 0 | ≤ 1 | dB | met | extracted Gm1, schematic rest | 1 |
 | tail_startup_us | `tail_startup_us` | 0 | 0 to 37.29 | 45.20 | ≤ 200 | us | met | schematic | 1 |
 | Reference current from a plain .op | `bias_op_current` | 0.3933 | 0.4981 | 0.6755 | ≥ 0.25 | uA | met | schematic | 1 |
 | Drift of that current over 200 µs | `bias_op_drift` | 7.815e-05 | 1.807e-04 | 2.665e-04 | ≤ 1 | % | met | schematic | 1 |
 | Reference recovery after a dip to 0.6 V | `bias_dip` | 28.69 | 30.26 | 30.85 | ≤ 200 | us | met | schematic | 1 |
-| Phase margin, boosted cascode loop | `boost_loop_pm_deg` | 87.98 | 88.86 | 88.86 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
-| Phase margin, bias-electrode loop | `vcm_loop_pm_deg` | 79.44 | 80.50 to 80.53 | 81.58 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
+| Phase margin, boosted cascode loop | `boost_loop_pm_deg` | 87.99 | 88.86 | 88.86 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
+| Phase margin, bias-electrode loop | `vcm_loop_pm_deg` | 79.44 | 80.51 to 80.53 | 81.58 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
 | Loop gain of the bias electrode at 50 Hz | `vcm_gain_50hz_db` | 69.15 | 72.99 to 73.35 | 74.00 | ≥ 40 | dB | met | extracted Gm1, schematic rest | 1 |
 | Phase margin, bias-electrode loop, body floating | `vcm_loop_pm_absent_deg` | 69.15 | 70.32 to 70.48 | 73.46 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
 | Phase margin, bias-electrode loop, 400 pF body | `vcm_loop_pm_400p_deg` | 76.90 | 79.50 to 79.68 | 80.97 | ≥ 60 | deg | met | extracted Gm1, schematic rest | 1 |
-| CMRR at 50 Hz, bias-electrode loop open | `cmrr_intrinsic` | 23.62 | 23.62 to 23.98 | 23.98 | ≥ 30 | dB | missed (stretch) | extracted Gm1, schematic rest | 1 |
-| PSRR at 50 Hz, worst offset | `psrr_50hz_db` | 61.72 | 63.77 | 65.39 | ≥ 60 | dB | met | extracted Gm1, schematic rest | 1 |
+| CMRR at 50 Hz, bias-electrode loop open | `cmrr_intrinsic` | 23.61 | 23.61 to 23.98 | 23.98 | ≥ 30 | dB | missed (stretch) | extracted Gm1, schematic rest | 1 |
+| Lower -3 dB edge, 30 mismatch samples | `f_low_mismatch` | 0.2484 | (ss_hot, ff_hot only) | 0.4826 | ≥ 0.2 and ≤ 1 | Hz | met | extracted Gm1, schematic rest | 1 |
+| Upper -3 dB edge, 30 mismatch samples | `f_high_mismatch` | 8285 | (ss_hot, ff_hot only) | 12580 | ≥ 7000 and ≤ 15000 | Hz | met | extracted Gm1, schematic rest | 1 |
+| PSRR at 50 Hz, worst offset | `psrr_50hz_db` | 61.72 | 63.77 | 65.37 | ≥ 60 | dB | met | extracted Gm1, schematic rest | 1 |
 | PSRR at 1 kHz, worst offset | `psrr_1khz_db` | 47.37 | 49.10 | 50.05 | ≥ 60 | dB | missed, open | extracted Gm1, schematic rest | 1 |
 | Mains test, referred to the input, worst offset | `mains_uvpp` | 335.6 | 335.6 | 477.0 | ≤ 1000 | uVpp | met | extracted Gm1, schematic rest | 1 |
-| Slew boost trip edge | `boost_edge` | 0.2659 | 0.2659 | 0.3278 | ≥ 0.25 | V | met | schematic | 1 |
-| Slew boost release edge | `boost_release` | 0.1156 | 0.1156 | 0.1429 | ≤ 0.2 | V | met | schematic | 1 |
-| Slew boost current | `boost_current` | 2.901 | 3.107 | 3.775 | ≥ 1 | nA | met | schematic | 1 |
+| Slew boost trip edge | `boost_edge` | 0.2650 | 0.2650 | 0.3267 | ≥ 0.25 | V | met | schematic | 1 |
+| Slew boost release edge | `boost_release` | 0.1181 | 0.1181 | 0.1454 | ≤ 0.2 | V | met | schematic | 1 |
+| Slew boost current | `boost_current` | 2.902 | 3.109 | 3.776 | ≥ 1 | nA | met | schematic | 1 |
+| boost_held_80ms | `boost_held_80ms` | 6.251e-04 | 8.029e-04 | 0.001100 | ≤ 1 | nA | met | schematic | 1 |
 
 ## Characterisation
 
@@ -140,9 +143,26 @@ The input bias current flows out of the pins and reaches 5.7 nA at worst in the 
 
 Supply rejection is 47.4 dB at worst in the runs above, so 1 mV of ripple on vdd appears as about 4 µV at the input. It is lowest with an electrode offset, so in-band ripple on vdd must stay below about 234 µV to add less than 1 µV at the input.
 
+## Input range
+
+THD of a 600 Hz sine on both electrodes at zero offset, harmonics 2 to 9, from the thd_2mvpp, thd_4mvpp and thd_5mvpp benches of the characterisation (schematic blocks, extracted Gm1, runs 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32). These are figures of our own and gate nothing; the specification's THD row is at 2 mVpp.
+
+| amplitude | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 2 mVpp | 0.29% | 0.81% | 0.54% | 0.23% |
+| 4 mVpp | 8.86% | 15.66% | 10.03% | 3.34% |
+| 5 mVpp | 13.85% | not run | 15.82% | 8.45% |
+
+THD stays within 2% at every corner up to 2 mVpp, the input range that this datasheet states.
+At 4 mVpp it reaches 15.66% at ss_cold.
+
+Runs that gave no figure:
+
+- 5 mVpp, ss_cold: not run (signoff sim exited 1: Not a sign-off. Schematic of bias, gm1_replica, vcm_driver, gm2, gmf and 1 more; runs in build/characterise/thd_5mvpp_ss_cold/spec)
+
 ## Recovery
 
-The time runs from the start of the supply ramp or from the step until out stays within vref ± 0.1 V, on schematic blocks with the extracted Gm1, against 0.5 s.
+The time runs from the start of the supply ramp or from the step until out stays within vref ± 0.1 V, on schematic blocks with the extracted Gm1, against 0.5 s. Each case names its run under Runs; a run on an earlier commit than the sign-off run may be of an earlier design, and `signoff/pending` lists the records that have not run on the present one.
 
 | case | min | typ | max | limit | run |
 |---|---|---|---|---|---|
@@ -150,6 +170,17 @@ The time runs from the start of the supply ramp or from the step until out stays
 | 10 ms supply ramp | 15.2 ms | 16.6 ms | 16.6 ms | 0.5 s | 3 |
 | +50 mV on one electrode | 3.5 ms | 4.2 ms | 28.3 ms | 0.5 s | 4 |
 | -50 mV on one electrode | 8.1 ms | 11.0 ms | 13.5 ms | 0.5 s | 4 |
+
+## Beat response
+
+Baseline shift at the input 0.4 s after an 80 ms triangle of 3 mV peak on one electrode at zero offset, against the shift of a first-order high-pass at the measured lower edge, from the beat record (run 33, schematic blocks with the extracted Gm1). The shift may exceed the expected one by at most 10%, and the rest run's drift must stay below a tenth of the expected shift.
+
+| corner | f_low | expected | shift | excess | status |
+|---|---|---|---|---|---|
+| tt | 0.399 Hz | -99.9 uV | -43.3 uV | -56.6% | drift too large |
+| ss_cold | 0.3566 Hz | -100.4 uV | -52.9 uV | -47.3% | drift too large |
+| ss_hot | 0.2961 Hz | -98.5 uV | -51.6 uV | -47.6% | drift too large |
+| ff_hot | 0.425 Hz | -99.1 uV | -74.5 uV | -24.8% | drift too large |
 
 ## Area
 
@@ -173,33 +204,35 @@ The Python model takes its parameters from block simulations at each corner, on 
 | gm1_us | 144.0 | 139.1 | 124.1 | 143.7 |
 | gmpa_us | 29.14 | 30.30 | 24.60 | 26.44 |
 | gout1_ns | 2.271 | 4.772 | 3.120 | 6.009 |
-| gm2_us | 1.156 | 1.049 | 1.037 | 1.276 |
-| gmf_ps | 10.02 | 8.594 | 8.687 | 11.80 |
-| goutf_at_vf_fs | 4.018 | 1.891 | 15.80 | 29.27 |
+| gm2_us | 1.156 | 1.049 | 1.037 | 1.275 |
+| gmf_ps | 10.02 | 8.596 | 8.689 | 11.82 |
+| goutf_at_vf_fs | 3.336 | 0.006526 | 16.57 | 25.34 |
 | cl_total_pf | 17.57 | 19.45 | 19.49 | 16.19 |
 | cl_pf | 18.03 | 19.82 | 19.83 | 16.23 |
-| cf_pf | 99.97 | 109.9 | 110.0 | 90.02 |
+| cf_pf | 99.97 | 109.9 | 109.9 | 90.02 |
 | cint_pf | 100.1 | 110.1 | 110.1 | 90.19 |
-| gmf_full_scale_high_pa | 0.6492 | 0.5275 | 0.6363 | 0.8276 |
-| gmf_full_scale_low_pa | -0.6383 | -0.5205 | -0.5746 | -0.7901 |
-| boost_high_na | 6.484 | 6.443 | 6.195 | 6.854 |
-| boost_low_na | -3.107 | -2.901 | -3.775 | -3.768 |
-| boost_edge_high_v | 0.2659 | 0.2922 | 0.3278 | 0.2667 |
-| boost_edge_low_v | -0.2780 | -0.3027 | -0.3331 | -0.2789 |
-| boost_release_high_v | 0.1156 | 0.1271 | 0.1429 | 0.1162 |
-| boost_release_low_v | -0.08909 | -0.09709 | -0.1069 | -0.08985 |
+| gmf_full_scale_high_pa | 0.6497 | 0.5276 | 0.6376 | 0.8420 |
+| gmf_full_scale_low_pa | -0.6384 | -0.5206 | -0.5736 | -0.7783 |
+| boost_high_na | 6.485 | 6.445 | 6.194 | 6.852 |
+| boost_low_na | -3.109 | -2.902 | -3.776 | -3.776 |
+| boost_edge_high_v | 0.2650 | 0.2909 | 0.3267 | 0.2664 |
+| boost_edge_low_v | -0.2768 | -0.3011 | -0.3317 | -0.2787 |
+| boost_release_high_v | 0.1181 | 0.1297 | 0.1454 | 0.1188 |
+| boost_release_low_v | -0.09070 | -0.09856 | -0.1086 | -0.09150 |
+| boost_qualify_high_s | 0.1662 | 0.2548 | 0.2106 | 0.1112 |
+| boost_qualify_low_s | 0.1690 | 0.2485 | 0.2137 | 0.1173 |
 | vf_null_v | 0.7979 | 0.6848 | 0.7119 | 0.9159 |
 | model_gain_db | 41.89 | 42.41 | 41.53 | 40.99 |
-| model_f_low_hz | 0.4006 | 0.3571 | 0.2969 | 0.4298 |
+| model_f_low_hz | 0.4008 | 0.3572 | 0.2970 | 0.4305 |
 | model_f_high_hz | 10490 | 8625 | 8494 | 12600 |
 | model_noise_uvrms | 2.808 | 2.811 | 3.134 | 3.048 |
-| model_step_up_s | 0.003775 | 0.003900 | 0.1478 | 0.003535 |
-| model_step_down_s | 0.007848 | 0.008594 | 0.007255 | 0.006398 |
-| model_powerup_s | 0.02559 | 0.02587 | 0.02066 | 0.02182 |
-| gain_db | 41.91 | 42.43 | 41.55 | 41.00 |
-| f_low_hz | 0.3990 | 0.3566 | 0.2962 | 0.4253 |
+| model_step_up_s | 0.1705 | 0.2601 | 0.3753 | 0.1163 |
+| model_step_down_s | 0.1785 | 0.2581 | 0.2216 | 0.1247 |
+| model_powerup_s | 0.1963 | 0.2753 | 0.2350 | 0.1401 |
+| gain_db | 41.91 | 42.43 | 41.56 | 41.00 |
+| f_low_hz | 0.3990 | 0.3566 | 0.2961 | 0.4250 |
 | f_high_hz | 10350 | 8527 | 8371 | 12420 |
-| f_high_error_pct | 1.307 | 1.146 | 1.459 | 1.431 |
+| f_high_error_pct | 1.308 | 1.146 | 1.461 | 1.452 |
 
 ## Curves
 
@@ -217,8 +250,8 @@ The Python model takes its parameters from block simulations at each corner, on 
 
 ## Runs
 
-1. signoff run of commit 0e9ecc1 in the work tree
-2. make model-records on commit bf8878e
+1. signoff run of commit 4a18624 in the work tree
+2. make model-records on commit ddac7ad
 3. make powerup on commit 9f563f9
 4. make step on commit 9f563f9
 5. signoff sim tools/characterise.toml input --corner ff_hot --out build/characterise/input_ff_hot -j 1, on commit 898ea10 with uncommitted changes
@@ -237,3 +270,16 @@ The Python model takes its parameters from block simulations at each corner, on 
 18. signoff sim tools/characterise.toml cmrr --corner ss_cold --out build/characterise/cmrr_ss_cold -j 1 --samples 0 and signoff sim tools/characterise.toml cmrr --corner ss_cold --out build/characterise/cmrr_ss_cold_mismatch -j 1 --samples 30, on commit 898ea10 with uncommitted changes
 19. signoff sim tools/characterise.toml cmrr --corner ss_hot --out build/characterise/cmrr_ss_hot -j 1 --samples 0 and signoff sim tools/characterise.toml cmrr --corner ss_hot --out build/characterise/cmrr_ss_hot_mismatch -j 1 --samples 30, on commit 898ea10 with uncommitted changes
 20. signoff sim tools/characterise.toml cmrr --corner tt --out build/characterise/cmrr_tt -j 1 --samples 0 and signoff sim tools/characterise.toml cmrr --corner tt --out build/characterise/cmrr_tt_mismatch -j 1 --samples 30, on commit 898ea10 with uncommitted changes
+21. signoff sim tools/characterise.toml thd_2mvpp --corner ff_hot --out build/characterise/thd_2mvpp_ff_hot -j 1, on commit 7f10322
+22. signoff sim tools/characterise.toml thd_2mvpp --corner ss_cold --out build/characterise/thd_2mvpp_ss_cold -j 1, on commit 7f10322
+23. signoff sim tools/characterise.toml thd_2mvpp --corner ss_hot --out build/characterise/thd_2mvpp_ss_hot -j 1, on commit 7f10322
+24. signoff sim tools/characterise.toml thd_2mvpp --corner tt --out build/characterise/thd_2mvpp_tt -j 1, on commit 7f10322
+25. signoff sim tools/characterise.toml thd_4mvpp --corner ff_hot --out build/characterise/thd_4mvpp_ff_hot -j 1, on commit 7f10322
+26. signoff sim tools/characterise.toml thd_4mvpp --corner ss_cold --out build/characterise/thd_4mvpp_ss_cold -j 1, on commit 7f10322
+27. signoff sim tools/characterise.toml thd_4mvpp --corner ss_hot --out build/characterise/thd_4mvpp_ss_hot -j 1, on commit 7f10322
+28. signoff sim tools/characterise.toml thd_4mvpp --corner tt --out build/characterise/thd_4mvpp_tt -j 1, on commit 7f10322
+29. signoff sim tools/characterise.toml thd_5mvpp --corner ff_hot --out build/characterise/thd_5mvpp_ff_hot -j 1, on commit 7f10322
+30. signoff sim tools/characterise.toml thd_5mvpp --corner ss_cold --out build/characterise/thd_5mvpp_ss_cold -j 1, on commit 7f10322
+31. signoff sim tools/characterise.toml thd_5mvpp --corner ss_hot --out build/characterise/thd_5mvpp_ss_hot -j 1, on commit 7f10322
+32. signoff sim tools/characterise.toml thd_5mvpp --corner tt --out build/characterise/thd_5mvpp_tt -j 1, on commit 7f10322
+33. make beats on commit 7f10322
