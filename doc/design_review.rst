@@ -365,7 +365,7 @@ Cases S1 to S5 were found on commit 8a4c207 with decks of the same kind as ``ben
    * - S2
      - Lower edge under mismatch at ss_hot: 30 samples gave f_low from 0.192 to 0.233 Hz (sigma 0.0097 Hz), 4 below the 0.2 Hz limit, with the nominal 0.217 Hz 1.8 sigma above it.
      - serious
-     - None in this revision: the supply and mains revision had already moved the lower edge at ss_hot to 0.296 Hz nominal. Over 30 samples at ss_hot f_low has a mean of 0.2913 Hz and a sigma of 0.0140 Hz (mean less three sigma 0.249 Hz), and at ff_hot a mean of 0.4185 Hz and a sigma of 0.0214 Hz (mean plus three sigma 0.483 Hz, against 1 Hz), from single ``signoff sim`` runs of the ac bench in the work tree before the boost changed (the sign-off run named in the README gives the rows).
+     - None in this revision: the supply and mains revision had already moved the lower edge at ss_hot to 0.296 Hz nominal. Over 30 samples at ss_hot f_low has a mean of 0.292 Hz and a sigma of 0.0145 Hz (mean less three sigma 0.248 Hz), and at ff_hot a mean of 0.418 Hz and a sigma of 0.0214 Hz (mean plus three sigma 0.483 Hz, against 1 Hz), from the sign-off run of 4a18624 (schematic blocks with the extracted Gm1).
      - ``f_low_mismatch`` and ``f_high_mismatch``, 30 samples at ss_hot and ff_hot, three sigma inside the limits of ``f_low_hz`` and ``f_high_hz``
    * - S3
      - The boost bench's operating point came only from ngspice's transient fallback, so its memories started in no defined state.

@@ -92,7 +92,7 @@ Malbiq has no logic, so no RTL, OpenROAD flow or logic fault belongs to it. Its 
 
 ## Blocks
 
-Power-up, recovery and the beat response are records too long for CI. The slew boost now waits until out has stayed past its edge for its qualification time, 0.111 to 0.255 s over the corners (boost_block in the sign-off run named under Results), so a recovery takes that time and then the slew at the boost current. `make powerup` and `make step` have not been run on this design (`recovery_records` in `signoff/pending`): with the records' settings ngspice stopped at tt where the boost comes on, and with that window paced at 10 µs by hand the step of +50 mV at tt recovered in 170.2 ms (one run of the step deck, schematic blocks with the extracted Gm1, `doc/failures.md`), but that run took 46 minutes. `doc/recovery/powerup.md` and `doc/recovery/step.md` are still the pages of commit 9f563f9, a design whose boost came on at once. On this design the model, which waits out the qualification, puts the recovery from a ±50 mV step at 116 to 375 ms and power-up at 140 to 275 ms over the corners (model bench in the same sign-off run, model figures; 170.5 ms for the step up at tt), against 0.5 s. `make beats` ran on commit 7f10322 (`doc/recovery/beats.md`): 0.4 s after an 80 ms triangle of 3 mV on one electrode the baseline had moved by 43 to 75 µV at the input, 25 to 57% less than a first-order high-pass at the measured lower edge gives, but the rest runs of the same deck drifted by 1.5 to 95 mV at out, so no corner's figure is trusted (`beat_record` in `signoff/pending`). Inside the release edges Gmf's own current moves vf: 0.56 pA at ±0.07 V from vref at ff_hot in gmf_block (same run), about 6 mV/s into 100 pF.
+Power-up, recovery and the beat response are records too long for CI. The slew boost now waits until out has stayed past its edge for its qualification time, 0.111 to 0.255 s over the corners (boost_block in the sign-off run named under Results), so a recovery takes that time and then the slew at the boost current. `make powerup` and `make step` have not been run on this design (`recovery_records` in `signoff/pending`): with the records' settings ngspice stopped at tt where the boost comes on, and with that window paced at 10 µs by hand the step of +50 mV at tt recovered in 170.2 ms (one run of the step deck, schematic blocks with the extracted Gm1, `doc/failures.md`), but that run took 46 minutes. `doc/recovery/powerup.md` and `doc/recovery/step.md` are still the pages of commit 9f563f9, a design whose boost came on at once. On this design the model, which waits out the qualification, puts the recovery from a ±50 mV step at 116 to 375 ms and power-up at 140 to 275 ms over the corners (model bench in the sign-off run named under Results, model figures with parameters from schematic blocks and the extracted Gm1; 170.5 ms for the step up at tt), against 0.5 s. `make beats` ran on commit 7f10322 (`doc/recovery/beats.md`, schematic blocks with the extracted Gm1): 0.4 s after an 80 ms triangle of 3 mV on one electrode the baseline had moved by 43 to 75 µV at the input, 25 to 57% less than a first-order high-pass at the measured lower edge gives, but the rest runs of the same deck drifted by 1.5 to 95 mV at out, so no corner's figure is trusted (`beat_record` in `signoff/pending`). Inside the release edges Gmf's own current moves vf: 0.56 pA at ±0.07 V from vref at ff_hot (gmf_block in the sign-off run named under Results, schematic Gmf on ideal bias currents), about 6 mV/s into 100 pF.
 
 | block | file | topology |
 |---|---|---|

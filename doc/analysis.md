@@ -387,4 +387,4 @@ The revision for supply and mains rejection already moved the lower edge at ss_h
 
 ### State after the revision
 
-From `signoff run signoff/preamp.toml` on commit 4a18624 (schematic blocks with the extracted Gm1): the boost comes on 0.111 to 0.255 s after out passes its edge (0.166 s high and 0.169 s low at tt), gives 2.90 to 3.78 nA after 0.3 s, and stays at 1.1 pA at most through an 80 ms hold (boost_held_80ms); the edges lie at 0.265 to 0.327 V and the releases at 0.118 to 0.145 V. Over 30 samples the lower edge spans 0.248 to 0.335 Hz at ss_hot and 0.354 to 0.483 Hz at ff_hot as mean less and plus three sigma, the upper edge 8285 to 8472 Hz and 12288 to 12579 Hz. Supply current at tt is 49.58 uA, 0.42 uA inside its limit. THD stays within 2% up to 2 mVpp at every corner and reaches 3.3 to 15.7% at 4 mVpp (characterisation on 7f10322), so the input range ends between 2 and 4 mVpp. At 4 mVpp out stays just inside the boost's trip edge, so the boost cannot cause that distortion, but no run has split it between Gm1 and Gm2. The long records are in `doc/failures.md` ("Long records on the qualified boost") and `signoff/pending`.
+From `signoff run signoff/preamp.toml` on commit 4a18624 (schematic blocks with the extracted Gm1): the boost comes on 0.111 to 0.255 s after out passes its edge (0.166 s high and 0.169 s low at tt), gives 2.90 to 3.78 nA after 0.3 s, and stays at 1.1 pA at most through an 80 ms hold (boost_held_80ms); the edges lie at 0.265 to 0.327 V and the releases at 0.118 to 0.145 V. Over 30 samples the lower edge spans 0.248 to 0.335 Hz at ss_hot and 0.354 to 0.483 Hz at ff_hot as mean less and plus three sigma, the upper edge 8285 to 8472 Hz and 12288 to 12579 Hz. Supply current at tt is 49.58 uA, 0.42 uA inside its limit. THD stays within 2% up to 2 mVpp at every corner and reaches 3.3 to 15.7% at 4 mVpp (`make characterise` of the THD benches on 7f10322, schematic blocks with the extracted Gm1), so the input range ends between 2 and 4 mVpp. At 4 mVpp out stays just inside the boost's trip edge, so the boost cannot cause that distortion, but no run has split it between Gm1 and Gm2. The long records are in `doc/failures.md` ("Long records on the qualified boost") and `signoff/pending`.

@@ -191,12 +191,12 @@ Large signals must leave the boost alone, so in this revision the trip comparato
 What failed on the way, with its cause and fix:
 
 - A slow walk of out through a comparator's threshold stopped ngspice with "timestep too small" whenever the step limit was more than a few microseconds: at 86 ms, on the way back through the release, with a 20 us limit, and at 3.06 ms with 500 us. The design before this revision stopped at the same 3.06 ms with a 500 us limit. The edges keep their walk at 0.5 us, and the qualification runs as a second transient with ramps of 1 ms, paced at 2 us by `benches/boost_pace.inc`, and a 200 us limit through the holds.
-- At a relative tolerance of 1e-4 the qualification run stopped where the memory crosses its level (236.9 ms at tt); at 1e-3 it went through, so that run takes 1e-3.
+- At a relative tolerance of 1e-4 the qualification run stopped where the memory crosses its level (236.9 ms at tt); at 1e-3 it went through. With Gear of order 2 at 1e-3 it still stopped there at tt in one of two runs, and with backward Euler (maxord=1) it went through at tt and ff_hot, so that run takes 1e-3 and backward Euler.
 - A 1 us step of out stopped ngspice at ff_hot 15 us after out stepped back from the long hold, whatever the step limit (200, 50 and 20 us), while the nodes of Gmf's current division moved with the step. Out now ramps in 1 ms.
 - The level detectors' tails follow their memories. With 14 copies of the Gmf tail's bias line as the high tail, the run stopped at ff_hot as the memory emptied; on the stages' local diodes, it stopped at the level crossing at ff_hot. Each detector now has its own diode pair fed by a long vbn copy, and each local diode holds 0.5 pF.
 - The reference joined to Gmf found no operating point at ss_cold and ss_hot: gmin and source stepping failed, and ngspice's transient fallback left the low memory at 0.14 V and one node below vss. Either alone converged, and nodesets from the preamplifier's tt point made ss_hot worse. The bench now holds vbn and vbp with sources that its control part sets to the reference's own operating point, and then turns the reference's supply off, so that every operating point of the bench is a solution.
 
 ## Long records on the qualified boost
 
-- `make step` at tt stopped at 170.9 ms of the run with the step up, where out has been on the rail for 0.17 s and the boost comes on, with "timestep too small" at node vdd: with the deck's Gear integration at a relative tolerance of 1e-4, and again with backward Euler at 1e-3, the two settings that carry the boost bench through the same crossing (runs of the step deck by hand in the work tree on commit 7f10322). The breakpoint source of the deck holds the step at 2.5 us only for the first 40 ms, which covered the boost's start before the qualification. With a second source pacing 40 to 300 ms at 10 us, added by hand to the same deck, the run with the step up at tt went through: out came back within vref ± 0.1 V 170.2 ms after the step and stayed there to 600 ms (one run, step up only, on commit 7f10322). That run took 46 minutes on the shared cores, so each record of three 600 ms runs would take hours at each corner, and `make powerup` and `make step` were not run on this design (their pages are those of commit 9f563f9).
-- The rest run of the beat record drifted by +1.53 mV at out in 480 ms at tt with trapezoidal integration and a 100 us limit, 12.3% of the expected shift of the 3 mV beat against the 10% allowed. With a relative tolerance of 1e-5 it drifted by the same 1.53 mV. With a 50 us limit it drifted by -59 mV, with backward Euler at 100 us by -71 mV, and with an absolute tolerance of 1e-15 A the run had not passed 0.3 us after ten minutes (runs of the beat deck by hand in the work tree). The record keeps trapezoidal integration at 100 us. In `make beats` on commit 7f10322 the rest runs drifted by +1.53 mV (tt), -95.1 mV (ss_cold), -38.1 mV (ss_hot) and -77.7 mV (ff_hot) at out, so no corner's beat figure is trusted (`doc/recovery/beats.md`, and `beat_record` in `signoff/pending`). The cause is not found: the drift does not follow the relative tolerance, and it changes sign and grows by a factor of 40 with the step limit or the method, which points at the integration of the femtoampere nodes of Gmf rather than at the circuit.
+- `make step` at tt stopped at 170.9 ms of the run with the step up, where out has been on the rail for 0.17 s and the boost comes on, with "timestep too small" at node vdd: with the deck's Gear integration at a relative tolerance of 1e-4, and again with backward Euler at 1e-3, the two settings that carry the boost bench through the same crossing (runs of the step deck by hand on schematic blocks with the extracted Gm1, in the work tree just before commit e84eddc, whose design files are those of every later commit). The breakpoint source of the deck holds the step at 2.5 us only for the first 40 ms, which covered the boost's start before the qualification. With a second source pacing 40 to 300 ms at 10 us, added by hand to the same deck, the run with the step up at tt went through: out came back within vref ± 0.1 V 170.2 ms after the step and stayed there to 600 ms (one run, step up only, same netlists and design as above). That run took 46 minutes on the shared cores, so each record of three 600 ms runs would take hours at each corner, and `make powerup` and `make step` were not run on this design (their pages are those of commit 9f563f9).
+- The rest run of the beat record drifted by +1.53 mV at out in 480 ms at tt with trapezoidal integration and a 100 us limit, 12.3% of the expected shift of the 3 mV beat against the 10% allowed. With a relative tolerance of 1e-5 it drifted by the same 1.53 mV. With a 50 us limit it drifted by -59 mV, with backward Euler at 100 us by -71 mV, and with an absolute tolerance of 1e-15 A the run had not passed 0.3 us after ten minutes (runs of the beat deck by hand in the work tree, schematic blocks with the extracted Gm1, the design of e84eddc). The record keeps trapezoidal integration at 100 us. In `make beats` on commit 7f10322 the rest runs drifted by +1.53 mV (tt), -95.1 mV (ss_cold), -38.1 mV (ss_hot) and -77.7 mV (ff_hot) at out, so no corner's beat figure is trusted (`doc/recovery/beats.md`, and `beat_record` in `signoff/pending`). The cause is not found: the drift does not follow the relative tolerance, and it changes sign and grows by a factor of 40 with the step limit or the method, which points at the integration of the femtoampere nodes of Gmf rather than at the circuit.
