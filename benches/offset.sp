@@ -12,10 +12,12 @@ xleg_copy leg_copy_top 0 0 rppd w=4u l=43u
 
 .control
 set num_threads=1
-save out xdut.vf xdut.tail xdut.xgm1.source_p xdut.xgm1.source_n xdut.xgm1.drain_p xdut.xgm1.drain_n xdut.xgm1.mirror_n vdd vsupply#branch vleg_copy#branch
+save out xdut.vf xdut.vwell xdut.tail xdut.xgm1.source_p xdut.xgm1.source_n xdut.xgm1.drain_p xdut.xgm1.drain_n xdut.xgm1.mirror_n vdd vsupply#branch vleg_copy#branch
 op
 let vf = v(xdut.vf)
+let vwell = v(xdut.vwell)
 echo "vf = $&vf"
+echo "vwell = $&vwell"
 
 * HEADROOM AND CURRENTS
 let leg_ohm = -0.05 / vleg_copy#branch

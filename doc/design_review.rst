@@ -382,3 +382,8 @@ Cases S1 to S5 were found on commit 8a4c207 with decks of the same kind as ``ben
      - minor
      - None; Gm1 does not change in this revision.
      - ``signoff/pending``
+   * - S6
+     - Fast devices at 70 C, typical or wcs passives: at -50 mV vf lands 40 to 51 mV under vdd, lower edge 0.115 to 0.181 Hz, noise 4.16 uVrms.
+     - serious
+     - None: a lower vwell broke gout1_high or psrr_50hz_db at ss_hot.
+     - ``signoff/crossing.toml``

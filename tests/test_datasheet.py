@@ -114,8 +114,59 @@ def fake_tree(base):
     write(pages / "step.md", recovery.page("step", steps, "9f563f9")[0])
 
     readme = write(base / "README.md", "# Malbiq\n\n## Block diagram\n\n```\n inp --> Gm1 --> out\n```\n\n## Results\n")
-    return ["--characterisation", str(characterisation), "--model", str(model),
-            "--recovery", str(pages), "--readme", str(readme), "--out", str(base / "doc")], run
+    crossing = fake_crossing(base, run)
+    return ["--characterisation", str(characterisation), "--model", str(model), "--recovery", str(pages),
+            "--readme", str(readme), "--out", str(base / "doc"), "--crossing-config", str(crossing)], run
+
+
+CROSSING = """kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "ff_hot_wcs_low"
+process = "ff"
+vdd = 1.14
+temp = 70
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_hot_typical"
+process = "ff"
+vdd = 1.26
+temp = 70
+
+[[spec]]
+name = "f_low_hz"
+figure = "ac.f_low_hz"
+min = 0.2
+max = 1.0
+unit = "Hz"
+
+[[spec]]
+name = "noise_uvrms"
+figure = "noise.noise_uvrms"
+max = 4.0
+unit = "uVrms"
+"""
+
+
+def fake_crossing(base, run):
+    """A crossing run whose lower edge misses at -50 mV with wcs passives and holds with typical ones."""
+    spec = run / "crossing" / "spec"
+    write(spec / "values.csv", "row,where,value,unit,netlist\n"
+          "f_low_hz,ff_hot_wcs_low,0.3048,Hz,schematic\nf_low_hz,ff_hot_wcs_low,0.1147,Hz,schematic\n"
+          "f_low_hz,ff_hot_typical,0.21,Hz,schematic\nf_low_hz,ff_hot_typical,0.39,Hz,schematic\n"
+          "noise_uvrms,ff_hot_wcs_low,3.95,uVrms,schematic\nnoise_uvrms,ff_hot_typical,3.9,uVrms,schematic\n")
+    write(spec / "ac" / "ff_hot_wcs_low" / "command.log", "f_low_hz_m50 = 0.1147\nf_low_hz_zero = 0.2509\nf_low_hz_p50 = 0.3048\n"
+          "f_low_hz_single_m50 = 0.11475\nf_low_hz = 0.3048\nf_low_hz = 0.1147\n")
+    write(spec / "ac" / "ff_hot_typical" / "command.log", "f_low_hz_m50 = 0.21\nf_low_hz_p50 = 0.39\n")
+    for corner, value in (("ff_hot_wcs_low", 3.95), ("ff_hot_typical", 3.9)):
+        write(spec / "noise" / corner / "command.log", f"noise_uvrms_m50 = {value}\nnoise_uvrms_zero = 3.3\nnoise_uvrms = {value}\n")
+    write(run / "crossing" / "report.json", json.dumps({"name": "crossing", "verdict": "OPEN", "figures": {},
+                                                         "checks": {"spec": {"status": "open", "items": []}}}))
+    return write(base / "crossing.toml", CROSSING)
 
 
 @pytest.fixture
@@ -329,6 +380,10 @@ def test_whole_datasheet(tree):
     assert "| 4 mVpp | 1.50% | 1.60% | 1.70% | 1.80% |" in text
     assert "THD stays within 2% at every corner up to 4 mVpp" in text and "At 5 mVpp it reaches 12.30% at ff_hot." in text
     assert "The beat record (`make beats`) has not been run on this design" in text
+    assert "| fast devices at 70 °C and 1.14 V with wcs passives | `f_low_hz` | 0.1147 | 0.3048 | ≥ 0.2 and ≤ 1 | Hz | missed |" in text
+    assert "| fast devices at 70 °C and 1.26 V with typical passives | `noise_uvrms` | 3.900 | 3.900 | ≤ 4 | uVrms | met |" in text
+    assert "- fast devices at 70 °C and 1.14 V with wcs passives: Lower -3 dB edge 0.1147 Hz at -50 mV, against ≥ 0.2 and ≤ 1." in text
+    assert text.count("\n- fast devices at 70 °C") == 1
     for name in ("gain", "noise", "gain_offset", "cmrr_offset", "thd", "recovery"):
         png = base / "doc" / f"datasheet_{name}.png"
         assert png.stat().st_size > 5000 and f"(datasheet_{name}.png)" in text
@@ -338,6 +393,7 @@ def test_whole_datasheet(tree):
     "signoff/preamp/spec/values.csv", "signoff/preamp/report.json", "signoff/gm1/report.json",
     "signoff/preamp/spec/offset/ss_hot/command.log", "signoff/preamp/spec/noise/tt/noise_density_zero.txt",
     "characterisation.csv", "model/thd.csv", "model/recovery.csv", "model/README.md", "recovery/powerup.md",
+    "signoff/crossing/spec/values.csv", "signoff/crossing/report.json", "signoff/crossing/spec/ac/ff_hot_typical/command.log",
 ])
 def test_a_missing_input_fails(tree, lost, capsys):
     base, options, run = tree
@@ -409,3 +465,47 @@ def test_a_characterisation_without_a_range_bench_fails(tree, capsys):
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("thd_4mvpp")) + "\n")
     assert datasheet.main([str(run), LABEL, *options]) == 1
     assert "thd_4mvpp" in capsys.readouterr().err
+
+
+# CROSSINGS
+
+
+def test_worst_point_takes_the_failing_value_in_either_order():
+    row = {"name": "f_low_hz", "figure": "ac.f_low_hz", "min": 0.2, "max": 1.0}
+    printed = {"f_low_hz_m50": 0.1147, "f_low_hz_p50": 1.2, "f_low_hz_zero": 0.25}
+    for found in ([0.1147, 0.25], [0.25, 0.1147]):
+        assert datasheet.worst_point(row, found, printed) == (0.1147, "-50 mV")
+    for found in ([0.25, 1.2], [1.2, 0.25]):
+        assert datasheet.worst_point(row, found, printed) == (1.2, "+50 mV")
+
+
+def test_worst_point_of_a_max_row_and_of_a_span():
+    row = {"name": "noise_uvrms", "figure": "noise.noise_uvrms", "max": 4.0}
+    assert datasheet.worst_point(row, [4.16], {"noise_uvrms_m50": 4.16, "noise_uvrms_single_p50": 3.99}) == (4.16, "-50 mV")
+    assert datasheet.worst_point(row, [3.99], {"noise_uvrms_m50": 4.16, "noise_uvrms_single_p50": 3.99}) == (3.99, "+50 mV on one electrode")
+    span_row = {"name": "gain_change_db", "figure": "offset.gain_change_db", "max": 1.0}
+    assert datasheet.worst_point(span_row, [1.2], {"gain_change_db": 1.2, "gain_db_zero": 41.0}) == (1.2, None)
+
+
+def test_corner_words():
+    corner = {"name": "x", "process": "ff", "vdd": 1.14, "temp": 70, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
+    assert datasheet.corner_words(corner) == "fast devices at 70 °C and 1.14 V with wcs passives"
+    assert datasheet.corner_words({"name": "y", "process": "ss", "vdd": 1.26, "temp": 0}) == \
+        "slow devices at 0 °C and 1.26 V with typical passives"
+    mixed = datasheet.corner_words({"name": "z", "process": "ss", "vdd": 1.2, "temp": 27, "res": "bcs"})
+    assert "res bcs, cap typ, hbt typ" in mixed
+
+
+def test_a_crossing_corner_without_a_row_fails(tree, capsys):
+    base, options, run = tree
+    drop_corner(run / "crossing" / "spec" / "values.csv", "noise_uvrms,ff_hot_typical")
+    assert datasheet.main([str(run), LABEL, *options]) == 1
+    assert "no noise_uvrms at ff_hot_typical" in capsys.readouterr().err
+
+
+def test_a_garbled_crossing_value_fails(tree, capsys):
+    base, options, run = tree
+    path = run / "crossing" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("0.1147,Hz", "low,Hz"))
+    assert datasheet.main([str(run), LABEL, *options]) == 1
+    assert "is not a number" in capsys.readouterr().err

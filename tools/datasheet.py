@@ -761,6 +761,71 @@ def conditions(corners, fixture, vcm_rows, load):
     return lines
 
 
+PROCESS_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast", "sf": "slow nMOS and fast pMOS", "fs": "fast nMOS and slow pMOS"}
+PASSIVE_WORDS = {"wcs": "wcs passives", "bcs": "bcs passives"}
+
+
+def corner_words(corner):
+    """Devices, supply, temperature and passives of a [[corner]], in words."""
+    kinds = {corner.get(key, "typ") for key in ("res", "cap", "hbt")}
+    passives = PASSIVE_WORDS.get(kinds.pop(), "typical passives") if len(kinds) == 1 else \
+        ", ".join(f"{key} {corner.get(key, 'typ')}" for key in ("res", "cap", "hbt"))
+    return f"{PROCESS_WORDS.get(corner.get('process', 'tt'), corner.get('process'))} devices at {corner['temp']:g} °C and " \
+           f"{corner['vdd']:g} V with {passives}"
+
+
+def worst_point(row, found, printed):
+    """The worst of a corner's values of ROW and the bench point that printed it, or None where no point printed it."""
+    failing = [value for value in found if not results_table.meets(row, value)] or found
+    if "min" in row and any(value < row["min"] for value in failing):
+        worst = min(failing)
+    elif "max" in row and any(value > row["max"] for value in failing):
+        worst = max(failing)
+    else:
+        worst = min(failing) if "min" in row else max(failing)
+    figure = row["figure"].split(".", 1)[1]
+    points = {name[len(figure) + 1:]: value for name, value in printed.items() if name.startswith(figure + "_")}
+    if not points:
+        return worst, None
+    point = min(points, key=lambda label: abs(points[label] - worst))
+    return worst, point_text(point) if math.isclose(points[point], worst, rel_tol=1e-6) else None
+
+
+def read_crossing(folder, config):
+    """Every row of the crossing configuration at each of its corners: (corner, row, values, status, worst, point)."""
+    _, rows, corners = load_config(config)
+    read_report(folder.parent / "report.json", "crossing")
+    values = signoff_values(folder / "values.csv", rows, [corner["name"] for corner in corners])
+    results = []
+    for corner in corners:
+        for row in rows:
+            found = [value for where, value in values.get(row["name"], []) if where == corner["name"]]
+            if not found:
+                raise InputError(f"the crossing run has no {row['name']} at {corner['name']}")
+            bench = row["figure"].split(".")[0]
+            worst, point = worst_point(row, found, printed_figures(folder / bench / corner["name"] / "command.log"))
+            results.append((corner, row, found, verdict(row, found), worst, point))
+    return results
+
+
+def crossing_section(results, run_tag):
+    lines = ["", "The ranges also allow crossings of the sign-off corners. `signoff/crossing.toml` (run "
+             f"{run_tag}) holds the rows below at such crossings, each over -50, 0 and +50 mV of offset, split and on one "
+             "electrode, on the same netlists as the sign-off.", ""]
+    cells = [[corner_words(corner), f"`{row['name']}`", fmt(min(found)), fmt(max(found)), results_table.limit_text(row),
+              row.get("unit", ""), status] for corner, row, found, status, _, _ in results]
+    lines += table(["crossing", "row", "least", "greatest", "limit", "unit", "status"], cells)
+    missed = [(corner, row, worst, point) for corner, row, _, status, worst, point in results if status.startswith("missed")]
+    if not missed:
+        return lines + ["", "Every row holds at these crossings."]
+    lines += ["", "The preamplifier does not meet the specification at these crossings:", ""]
+    for corner, row, worst, point in missed:
+        where = f" at {point}" if point else ""
+        lines.append(f"- {corner_words(corner)}: {PARAMETERS.get(row['name'], row['name'])} {fmt(worst)} "
+                     f"{row.get('unit', '')}{where}, against {results_table.limit_text(row)}.")
+    return lines
+
+
 # GATHERING
 
 
@@ -1100,6 +1165,7 @@ def build(args):
 
     # INPUTS
     run = read_run(args.run / "preamp" / "spec", rows, corners)
+    crossing = read_crossing(args.run / "crossing" / "spec", args.crossing_config)
     core = read_core(args.run / "gm1")
     records = characterisation(args.characterisation, corners)
     model = read_model(args.model, corners)
@@ -1123,8 +1189,8 @@ def build(args):
     # TEXT
     lines = [
         "# Malbiq preamplifier", "",
-        f"Typed out by tools/datasheet.py from run {run_tag} ({args.label}), the signoff run of signoff/preamp.toml and "
-        "signoff/gm1.toml, with the other records named under Runs.", "",
+        f"Typed out by tools/datasheet.py from run {run_tag} ({args.label}), the signoff run of signoff/preamp.toml, "
+        "signoff/gm1.toml and signoff/crossing.toml, with the other records named under Runs.", "",
         "Malbiq is a 1.2 V band-pass biopotential preamplifier for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2. "
         "It is a modified biquad. The input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs "
         "(alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block "
@@ -1137,6 +1203,7 @@ def build(args):
     vcm_rows = [row for row in rows if row["figure"].startswith("vcm_loop.")]
     lines += ["", "## Conditions of use", "", "Every figure below was measured under these conditions, which are those of the testbench fixture.", ""]
     lines += conditions(corner_table, fixture, vcm_rows, load)
+    lines += crossing_section(crossing, run_tag)
     lines += [""] + electrical_section(run, rows, own_rows, corners, run_tag)
     lines += [""] + characterisation_section(records, corners, runs)
     range_tags = runs.cite(sorted({record["run"] for record in range_records}))
@@ -1155,9 +1222,10 @@ def build(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="folder of the signoff runs, holding preamp/ and gm1/ (build/signoff)")
+    parser.add_argument("run", type=Path, help="folder of the signoff runs, holding preamp/, gm1/ and crossing/ (build/signoff)")
     parser.add_argument("label", help='what the run was, for example "CI run of commit abc1234 on a clean clone"')
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "preamp.toml")
+    parser.add_argument("--crossing-config", type=Path, default=ROOT / "signoff" / "crossing.toml")
     parser.add_argument("--characterisation", type=Path, default=ROOT / "doc" / "characterisation.csv")
     parser.add_argument("--model", type=Path, default=ROOT / "doc" / "model")
     parser.add_argument("--recovery", type=Path, default=ROOT / "doc" / "recovery")

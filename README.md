@@ -125,7 +125,7 @@ The benches in `benches/` are plain ngspice decks around the fixture of `benches
 
 Besides the rows of the specification, the configuration holds rows of our own: Gout1 at out = vref ± 0.1 V (at most 3% of Gm2), the current into the integrating node at ff_hot, the gain change with the offset on one electrode and in the bias electrode, the reference's plain operating point and its recovery from a supply dip, the phase margins of the gain-boosted cascode and of the bias-electrode loop with its gain at 50 Hz over wet and dry electrodes, the latter also with the body's capacitance to earth absent and at 400 pF, the start-up time of the tail's set current from supply ramps of 2 µs and 1 ms, supply rejection at 50 Hz and 1 kHz, and the mains test, each at the seven offset points. The psrr bench drives vdd for AC in the fixture and refers out to the input. The mains bench adds the 10 V rms, 50 Hz generator through 200 pF to a body with no other path to earth and 51 kΩ ∥ 47 nF in one input lead only, and gives the input-referred peak-to-peak error by AC analysis about each offset's operating point. `make mains` runs the same case in transient at -50 mV for 10 periods and writes `doc/mains.md`. The boost_block bench walks out above and below vref and back and gives the trip and release edges of the slew boost's comparators, then holds out past each edge for 80 ms and for 0.3 s and gives the largest boost in the short hold, the boost after the long one and the qualification time of each side, at every corner. The CMRR bench measures with the bias-electrode loop closed (the row) and opened for AC (the intrinsic figure). The offset bench prints the tail current, the supply current and the VSD of the tail, the input devices and the mirror at every point. `benches/loop_break.py` breaks the booster loop in a copy of the extracted Gm1 netlist, finding the booster by its nets, `benches/spectrum.py` takes THD and the transient gain from the output record, and `benches/noise_shares.py` lists each block's share of the noise.
 
-Three planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In one run of the model bench at tt (`signoff sim`) on a patched copy of the files of commit 36a69ee, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' (schematic blocks with the extracted Gm1) from 10,331 to 16,366 Hz. `tail_inject` takes the start-up injector out of the tail's self-biased set cell, which can then rest with no current, and fails tail_startup_us: the bench prints the record after the supply's 90% point as the settling time of a tail that has not started by the end of the record, a lower bound far above the limit of 200 µs. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the block benches at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
+Three planted circuit faults must fail sign-off of `signoff/preamp.toml`. `cascode_on_vb1` takes the gate of the output-side pMOS cascode of Gm1 from vb1 in place of vcp and fails gout1_high. `cl_units` leaves 7 of the 11 CL units in `design/caps.spice`, which moves the upper edge above 15 kHz and fails f_high_hz. In one run of the model bench at tt (`signoff sim`) on a patched copy of the files of commit 36a69ee, it took the model's upper edge from 10,445 to 16,621 Hz and the transistors' (schematic blocks with the extracted Gm1) from 10,331 to 16,366 Hz. `tail_inject` takes the start-up injector out of the tail's self-biased set cell, which can then rest with no current, and fails tail_startup_us: the bench prints the record after the supply's 90% point as the settling time of a tail that has not started by the end of the record, a lower bound far above the limit of 200 µs. The Gm1 core has its own configuration, `signoff/gm1.toml`, which runs DRC, LVS and the gain of the whole preamplifier with the extracted core at every corner, with one planted layout fault. `tools/rules.py` measures two of the kit's rules on the GDS in our own way: every part of N+ active outside an n-well lies within 20 µm of a substrate tie, and the space beside wide Metal1 to Metal5 and TopMetal2 lines. `signoff/crossing.toml` runs the ac, offset and noise benches of the whole preamplifier with fast devices at 70 C, on wcs passives at 1.14 and 1.26 V and on typical passives at 1.26 V, at -50, 0 and +50 mV of offset, split and on one electrode, against the specification's limits on gain, gain change, both edges and noise. There the lower edge misses at -50 mV in all three (0.115 to 0.181 Hz) and the noise on wcs passives (4.16 uVrms) (`signoff run signoff/crossing.toml` in the work tree of the run named under Results, schematic blocks with the extracted Gm1), because the well diode's VSG is small with fast devices and leaves vf no room under vdd; both rows stand in `signoff/pending`. `doc/analysis.md` works through the headroom, noise and common-mode paths at offset, `doc/design_review.rst` keeps the review findings and their coverage, `doc/crossings.md` records the runs at the crossings of the specification's ranges, and every design failure met so far is in `doc/failures.md`.
 
 ## Set-up and sign-off
 
