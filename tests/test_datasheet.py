@@ -382,7 +382,7 @@ def test_whole_datasheet(tree):
     assert "The beat record (`make beats`) has not been run on this design" in text
     assert "| fast devices at 70 °C and 1.14 V with wcs passives | `f_low_hz` | 0.1147 | 0.3048 | ≥ 0.2 and ≤ 1 | Hz | missed |" in text
     assert "| fast devices at 70 °C and 1.26 V with typical passives | `noise_uvrms` | 3.900 | 3.900 | ≤ 4 | uVrms | met |" in text
-    assert "- fast devices at 70 °C and 1.14 V with wcs passives: Lower -3 dB edge 0.1147 Hz at -50 mV, against ≥ 0.2 and ≤ 1." in text
+    assert "- fast devices at 70 °C and 1.14 V with wcs passives: Lower -3 dB edge is 0.1147 Hz at -50 mV, against ≥ 0.2 and ≤ 1." in text
     assert text.count("\n- fast devices at 70 °C") == 1
     for name in ("gain", "noise", "gain_offset", "cmrr_offset", "thd", "recovery"):
         png = base / "doc" / f"datasheet_{name}.png"

@@ -821,7 +821,7 @@ def crossing_section(results, run_tag):
     lines += ["", "The preamplifier does not meet the specification at these crossings:", ""]
     for corner, row, worst, point in missed:
         where = f" at {point}" if point else ""
-        lines.append(f"- {corner_words(corner)}: {PARAMETERS.get(row['name'], row['name'])} {fmt(worst)} "
+        lines.append(f"- {corner_words(corner)}: {PARAMETERS.get(row['name'], row['name'])} is {fmt(worst)} "
                      f"{row.get('unit', '')}{where}, against {results_table.limit_text(row)}.")
     return lines
 

@@ -20,7 +20,7 @@ Malbiq is a 1.2 V band-pass biopotential preamplifier IP for the ECG and EMG cha
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/preamp.toml -j 6` in the work tree on commit 4a18624 (SIGNOFF OPEN: every binding row met, psrr_1khz_db missed and listed in `signoff/pending`, 3 of 3 planted faults caught). The commits after it change no design file and no bench of this configuration. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, the mean less and plus three standard deviations over 30 samples for f_low_mismatch and f_high_mismatch, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise, CMRR, supply rejection and the mains test are the worst of -50, 0 and +50 mV of differential offset, the same on one electrode, and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
+Every figure in this table comes from `signoff run signoff/preamp.toml -j 7` in the work tree on commit b5bfcb4 (SIGNOFF OPEN: every binding row met, psrr_1khz_db missed and listed in `signoff/pending`, 3 of 3 planted faults caught). Its design files are those of commit 4a18624, and the table typed out from it equals the one from that commit's sign-off run. Gm1 is the extracted core in every bench: Magic's extraction of the drawn layout, with its wiring capacitance, and the parallel fingers of each device merged by `tools/merge_fingers.py` (1,278 fingers into 20 devices). The other blocks are schematic, with estimated wire loads. The netlist column of the run's `spec/values.csv` reads "schematic" on every row of this configuration, while each bench's `cells.spice` names Gm1 as extracted. `tools/results_table.py` typed the table out from that `spec/values.csv`. A row with a range holds several runs at that corner (30 mismatch samples for CMRR, the mean less and plus three standard deviations over 30 samples for f_low_mismatch and f_high_mismatch, two supply ramps for start-up, three electrode impedances for the bias-electrode loop). Noise, CMRR, supply rejection and the mains test are the worst of -50, 0 and +50 mV of differential offset, the same on one electrode, and ±50 mV in the bias electrode. model_f_high_error_pct sets the upper edge of the model against the transistors. Rows after `noise_stretch` are our own, and a stretch row gates nothing. Every missed row stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -65,16 +65,16 @@ Every figure in this table comes from `signoff run signoff/preamp.toml -j 6` in 
 | boost_current | ≥ 1 | nA | 3.109 | 2.902 | 3.776 | 3.776 | met |
 | boost_held_80ms | ≤ 1 | nA | 0.0008029 | 0.0006251 | 0.0008397 | 0.0011 | met |
 
-In a work-tree run on the same commit, `signoff run signoff/gm1.toml -j 8` passed with zero DRC errors and an LVS match, and its gain bench gave 41.91 dB at tt, 42.43 at ss_cold, 41.56 at ss_hot and 41.00 at ff_hot (its values.csv marks them as layout), the same as the gain_db row above within 0.01 dB. On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt on an earlier revision, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since.
+In a work-tree run on the same commit, `signoff run signoff/gm1.toml -j 4` passed with zero DRC errors and an LVS match, and its gain bench gave 41.91 dB at tt, 42.43 at ss_cold, 41.56 at ss_hot and 41.00 at ff_hot (its values.csv marks them as layout), the same as the gain_db row above within 0.01 dB. On Magic's netlist before the merge, the thd and function benches ran for more than 20 minutes each. In work-tree runs at tt on an earlier revision, the merged netlist gave 41.9967 dB and an upper edge of 10,362 Hz in the gain bench of `signoff/gm1.toml` (19 s), against 41.9968 dB and 10,307 Hz on Magic's own (41 s), and the thd bench took 78 s. The design of Gm1 and its layout have not changed since.
 
 The figures below come from the same run, with the extracted Gm1 (offset and noise benches, tail and supply current at zero offset).
 
 | corner | tail current (uA) | supply current (uA) | noise at -50 / 0 / +50 mV (uVrms) |
 |---|---|---|---|
-| tt | 32.9 | 49.2 | 3.52 / 2.84 / 3.43 |
-| ss_cold | 31.4 | 45.6 | 3.49 / 2.84 / 3.45 |
-| ss_hot | 29.7 | 46.0 | 3.84 / 3.18 / 3.80 |
-| ff_hot | 33.3 | 53.0 | 3.77 / 3.08 / 3.61 |
+| tt | 32.9 | 49.6 | 3.52 / 2.84 / 3.43 |
+| ss_cold | 31.4 | 46.0 | 3.49 / 2.84 / 3.45 |
+| ss_hot | 29.7 | 46.5 | 3.84 / 3.18 / 3.80 |
+| ff_hot | 33.3 | 53.5 | 3.77 / 3.08 / 3.61 |
 
 The supply limit applies at tt alone. The tail's set current no longer follows vdd or the corner as it did (26.1 to 42.3 uA before the revision), so the tail current spans 29.7 to 33.3 uA. At zero offset the noise density is 529 nV/√Hz at 1 Hz and 28 nV/√Hz at 1 kHz (tt). With the bias-electrode loop opened for AC, the intrinsic CMRR printed beside the cmrr row is 23.62 to 23.98 dB over the 30 samples at tt, worst at ±50 mV of offset, and the loop closed brings cmrr_db to 96.7 dB or more. The CMRR bench holds the driver's output at AC ground while the loop is open, because left free it coupled 1.3% of the common mode back to the inputs through the driver's own capacitance at ff_hot with +50 mV in the bias electrode, and the bench's guard stopped there. `doc/characterisation.csv` holds both CMRR figures at every point and corner. Supply rejection at 50 Hz is 61.7 dB or more at every corner and offset, and at 1 kHz 47.4 to 50.1 dB at ±50 mV (72 dB or more at zero offset), where the bias-electrode loop's gain has fallen to about 13; `doc/analysis.md` ("State after the revision") gives every point. In the mains test of `benches/mains.sp` (10 V rms at 50 Hz through 200 pF to a floating body, 51 kΩ ∥ 47 nF in one input lead and in the bias electrode), the input sees 267 to 477 uV p-p at ±50 mV and 1.6 to 2.4 uV p-p at zero offset, against 1 mV p-p.
 

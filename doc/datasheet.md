@@ -1,6 +1,6 @@
 # Malbiq preamplifier
 
-Typed out by tools/datasheet.py from run 1 (signoff run of commit 4a18624 in the work tree), the signoff run of signoff/preamp.toml and signoff/gm1.toml, with the other records named under Runs.
+Typed out by tools/datasheet.py from run 1 (signoff runs in the work tree on commit b5bfcb4), the signoff run of signoff/preamp.toml, signoff/gm1.toml and signoff/crossing.toml, with the other records named under Runs.
 
 Malbiq is a 1.2 V band-pass biopotential preamplifier for the ECG and EMG channel of a wearable patch chip, on IHP SG13G2. It is a modified biquad. The input transconductor Gm1 takes the offset feedback through bulk-driven asymmetric pairs (alpha = 4), Gm2 sets the output conductance, and a picosiemens Gmf integrates the output onto a 100 pF capacitor to block electrode DC offset. A cascode at each Gm1 output branch keeps Gm1's output conductance a few percent of Gm2, so gain and band edges hold over process and over the offset being cancelled. A driven bias electrode (vcm) holds the input common mode.
 
@@ -49,6 +49,37 @@ Every figure below was measured under these conditions, which are those of the t
 | load on out | the gate of one device of the next stage's pMOS pair (sg13_lv, W/L = 20u/1u) |
 
 out is meant to drive a gate. Any conductance at out adds to Gm2, which sets the gain and the upper edge with CL, so a load of 0.1 µS lowers the gain by 0.7 dB and 1 pF more lowers the upper edge by 5% (model parameters at tt, Gm2 = 1.156 µS and 17.57 pF at out, run 2).
+
+The ranges also allow crossings of the sign-off corners. `signoff/crossing.toml` (run 1) holds the rows below at such crossings, each over -50, 0 and +50 mV of offset, split and on one electrode, on the same netlists as the sign-off.
+
+| crossing | row | least | greatest | limit | unit | status |
+|---|---|---|---|---|---|---|
+| fast devices at 70 °C and 1.14 V with wcs passives | `gain_db` | 40.17 | 41.06 | ≥ 37 and ≤ 43 | dB | met |
+| fast devices at 70 °C and 1.14 V with wcs passives | `gain_change_db` | 0.8907 | 0.8907 | ≤ 1 | dB | met |
+| fast devices at 70 °C and 1.14 V with wcs passives | `gain_change_single` | 0.8907 | 0.8907 | ≤ 1 | dB | met |
+| fast devices at 70 °C and 1.14 V with wcs passives | `f_low_hz` | 0.1147 | 0.3045 | ≥ 0.2 and ≤ 1 | Hz | missed |
+| fast devices at 70 °C and 1.14 V with wcs passives | `f_high_hz` | 8288 | 8411 | ≥ 7000 and ≤ 15000 | Hz | met |
+| fast devices at 70 °C and 1.14 V with wcs passives | `noise_uvrms` | 4.164 | 4.164 | ≤ 4 | uVrms | missed |
+| fast devices at 70 °C and 1.26 V with wcs passives | `gain_db` | 40.14 | 41.03 | ≥ 37 and ≤ 43 | dB | met |
+| fast devices at 70 °C and 1.26 V with wcs passives | `gain_change_db` | 0.8860 | 0.8860 | ≤ 1 | dB | met |
+| fast devices at 70 °C and 1.26 V with wcs passives | `gain_change_single` | 0.8860 | 0.8860 | ≤ 1 | dB | met |
+| fast devices at 70 °C and 1.26 V with wcs passives | `f_low_hz` | 0.1176 | 0.3076 | ≥ 0.2 and ≤ 1 | Hz | missed |
+| fast devices at 70 °C and 1.26 V with wcs passives | `f_high_hz` | 8336 | 8459 | ≥ 7000 and ≤ 15000 | Hz | met |
+| fast devices at 70 °C and 1.26 V with wcs passives | `noise_uvrms` | 4.152 | 4.152 | ≤ 4 | uVrms | missed |
+| fast devices at 70 °C and 1.26 V with typical passives | `gain_db` | 40.20 | 41.02 | ≥ 37 and ≤ 43 | dB | met |
+| fast devices at 70 °C and 1.26 V with typical passives | `gain_change_db` | 0.8206 | 0.8206 | ≤ 1 | dB | met |
+| fast devices at 70 °C and 1.26 V with typical passives | `gain_change_single` | 0.8206 | 0.8206 | ≤ 1 | dB | met |
+| fast devices at 70 °C and 1.26 V with typical passives | `f_low_hz` | 0.1810 | 0.3909 | ≥ 0.2 and ≤ 1 | Hz | missed |
+| fast devices at 70 °C and 1.26 V with typical passives | `f_high_hz` | 10080 | 10250 | ≥ 7000 and ≤ 15000 | Hz | met |
+| fast devices at 70 °C and 1.26 V with typical passives | `noise_uvrms` | 3.945 | 3.945 | ≤ 4 | uVrms | met |
+
+The preamplifier does not meet the specification at these crossings:
+
+- fast devices at 70 °C and 1.14 V with wcs passives: Lower -3 dB edge is 0.1147 Hz at -50 mV, against ≥ 0.2 and ≤ 1.
+- fast devices at 70 °C and 1.14 V with wcs passives: Input noise, 1 Hz to 10 kHz, worst offset is 4.164 uVrms at -50 mV, against ≤ 4.
+- fast devices at 70 °C and 1.26 V with wcs passives: Lower -3 dB edge is 0.1176 Hz at -50 mV, against ≥ 0.2 and ≤ 1.
+- fast devices at 70 °C and 1.26 V with wcs passives: Input noise, 1 Hz to 10 kHz, worst offset is 4.152 uVrms at -50 mV, against ≤ 4.
+- fast devices at 70 °C and 1.26 V with typical passives: Lower -3 dB edge is 0.1810 Hz at -50 mV, against ≥ 0.2 and ≤ 1.
 
 ## Electrical characteristics
 
@@ -250,7 +281,7 @@ The Python model takes its parameters from block simulations at each corner, on 
 
 ## Runs
 
-1. signoff run of commit 4a18624 in the work tree
+1. signoff runs in the work tree on commit b5bfcb4
 2. make model-records on commit ddac7ad
 3. make powerup on commit 9f563f9
 4. make step on commit 9f563f9
