@@ -811,7 +811,7 @@ def read_crossing(folder, config):
 def crossing_section(results, run_tag):
     lines = ["", "The ranges also allow crossings of the sign-off corners. `signoff/crossing.toml` (run "
              f"{run_tag}) holds the rows below at such crossings, each over -50, 0 and +50 mV of offset, split and on one "
-             "electrode, on the same netlists as the sign-off.", ""]
+             "electrode, on the same netlists as the sign-off (schematic blocks with the extracted Gm1).", ""]
     cells = [[corner_words(corner), f"`{row['name']}`", fmt(min(found)), fmt(max(found)), results_table.limit_text(row),
               row.get("unit", ""), status] for corner, row, found, status, _, _ in results]
     lines += table(["crossing", "row", "least", "greatest", "limit", "unit", "status"], cells)

@@ -4,7 +4,7 @@ The sign-off corners hold slow devices at low supply and fast devices at high su
 
 ## Whole preamplifier, fast devices at 70 C
 
-`signoff/crossing.toml` runs the ac, offset and noise benches of the sign-off, on the same netlists (schematic blocks with the extracted Gm1), at three corners. Each figure is the worst of -50, 0 and +50 mV of offset, split and on one electrode, and gain change is taken over -50 to +50 mV in 25 mV steps. The figures below come from `signoff run signoff/crossing.toml` in the work tree, with the design files of commit f862ae7.
+`signoff/crossing.toml` runs the ac, offset and noise benches of the sign-off, on the same netlists (schematic blocks with the extracted Gm1), at three corners. Each figure is the worst of -50, 0 and +50 mV of offset, split and on one electrode, and gain change is taken over -50 to +50 mV in 25 mV steps. The figures below come from `signoff run signoff/crossing.toml` in the work tree on commit b5bfcb4, whose design files are those of commit f862ae7, and the CI run of commit 1bd71fd on a clean clone gave the same verdict.
 
 | row | limit | ff, 70 C, 1.14 V, wcs | ff, 70 C, 1.26 V, wcs | ff, 70 C, 1.26 V, typical passives |
 |---|---|---|---|---|
@@ -15,7 +15,7 @@ The sign-off corners hold slow devices at low supply and fast devices at high su
 | upper edge (Hz) | 7,000 to 15,000 | 8,288 to 8,411 | 8,336 to 8,459 | 10,078 to 10,253 |
 | noise (uVrms) | ≤ 4 | **4.164** | **4.152** | 3.945 |
 
-The lower edge misses at -50 mV in all three, and the noise misses at -50 mV on wcs passives. At -50 mV the offset loop lifts vf about 0.28 V above vwell, and with fast devices at 70 C the well diode sits only 0.32 V (wcs) to 0.33 V (typical passives) below vdd, so vf lands 40 to 51 mV under vdd, where the Miller stage has no gain. The sign-off's ff_hot pairs the same devices with bcs passives, where vf sits 63 mV under vdd at -50 mV and the edge there is 0.274 Hz. At zero offset the edge is 0.251 Hz (1.14 V, wcs) and 0.324 Hz (typical passives), and at +50 mV every row holds, the noise at 1.14 V on wcs passives with 3.998 uVrms. Both misses are listed in `signoff/pending`, and `doc/failures.md` ("Offset range with fast devices at 70 C") holds the attempts and why a lower vwell cannot be taken at every corner.
+The lower edge misses at -50 mV in all three, and the noise misses at -50 mV on wcs passives. At -50 mV the offset loop lifts vf about 0.28 V above vwell, and with fast devices at 70 C the well diode sits only 0.32 V (wcs) to 0.33 V (typical passives) below vdd, so vf lands 40 to 51 mV under vdd, where the Miller stage has no gain (vf and vwell from the offset bench of the same run). The sign-off's ff_hot pairs the same devices with bcs passives, where vf sits 63 mV under vdd at -50 mV (offset bench of the sign-off run) and the edge there is 0.274 Hz (one work-tree run of an uncommitted deck that joins the analyses of `benches/ac.sp` and `benches/noise.sp`). The same deck gave 0.177 Hz and 3.956 uVrms with typical passives at 1.14 V, a case that the configuration does not hold. At zero offset the edge is 0.251 Hz (1.14 V, wcs) and 0.324 Hz (typical passives), and at +50 mV every row holds, the noise at 1.14 V on wcs passives with 3.998 uVrms. Both misses are listed in `signoff/pending`, and `doc/failures.md` ("Offset range with fast devices at 70 C") holds the attempts and why a lower vwell cannot be taken at every corner.
 
 ## Blocks at four crossings
 

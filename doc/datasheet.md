@@ -50,7 +50,7 @@ Every figure below was measured under these conditions, which are those of the t
 
 out is meant to drive a gate. Any conductance at out adds to Gm2, which sets the gain and the upper edge with CL, so a load of 0.1 µS lowers the gain by 0.7 dB and 1 pF more lowers the upper edge by 5% (model parameters at tt, Gm2 = 1.156 µS and 17.57 pF at out, run 2).
 
-The ranges also allow crossings of the sign-off corners. `signoff/crossing.toml` (run 1) holds the rows below at such crossings, each over -50, 0 and +50 mV of offset, split and on one electrode, on the same netlists as the sign-off.
+The ranges also allow crossings of the sign-off corners. `signoff/crossing.toml` (run 1) holds the rows below at such crossings, each over -50, 0 and +50 mV of offset, split and on one electrode, on the same netlists as the sign-off (schematic blocks with the extracted Gm1).
 
 | crossing | row | least | greatest | limit | unit | status |
 |---|---|---|---|---|---|---|

@@ -203,17 +203,17 @@ What failed on the way, with its cause and fix:
 
 ## Offset range with fast devices at 70 C
 
-With fast devices at 70 C the well diode sits only 0.32 V (wcs passives) to 0.34 V (bcs) below vdd, because its VSG is small at ff, and the wcs rppd lowers the reference currents further. To cancel -50 mV the offset loop lifts vf about 0.28 V above vwell, so vf lands 40 mV under vdd with wcs passives and 50 mV under with typical ones, past the end of the Miller stage's range. The Miller device leaves saturation and the integrator loses its gain. `signoff run signoff/crossing.toml` gives a lower edge of 0.115 Hz (1.14 V) and 0.118 Hz (1.26 V) with wcs passives and 0.181 Hz with typical passives at 1.26 V, and 4.16 uVrms of noise at -50 mV with wcs passives (schematic blocks with the extracted Gm1, the design of commit f862ae7, which this section leaves unchanged). At the sign-off's ff_hot, with bcs passives, vf reaches 1.197 V at 1.26 V and the edge at -50 mV is 0.274 Hz, and the sign-off measures the edge at zero offset only, so no row saw it.
+With fast devices at 70 C the well diode sits only 0.32 V (wcs passives) to 0.34 V (bcs) below vdd, because its VSG is small at ff, and the wcs rppd lowers the reference currents further. To cancel -50 mV the offset loop lifts vf about 0.28 V above vwell, so vf lands 40 mV under vdd with wcs passives and 51 mV under with typical ones (offset bench of the crossing run), past the end of the Miller stage's range. The Miller device leaves saturation and the integrator loses its gain. `signoff run signoff/crossing.toml` in the work tree on commit b5bfcb4 gives a lower edge of 0.115 Hz (1.14 V) and 0.118 Hz (1.26 V) with wcs passives and 0.181 Hz with typical passives at 1.26 V, and 4.16 uVrms of noise at -50 mV with wcs passives (schematic blocks with the extracted Gm1; the design files are those of commit f862ae7, which this section leaves unchanged). With typical passives at 1.14 V, a case that the configuration does not hold, one work-tree run of an uncommitted deck that joins the analyses of `benches/ac.sp` and `benches/noise.sp` and prints vf, vwell and the forward bias of the wells, run through `benches/offset_walk.py` gave 0.177 Hz and 3.956 uVrms. At the sign-off's ff_hot, with bcs passives, vf reaches 1.197 V at 1.26 V (offset bench of the sign-off run) and the edge at -50 mV is 0.274 Hz (the same uncommitted deck), and the sign-off measures the edge at zero offset only, so no row saw it.
 
-A lower vwell is bounded at the other corners. At +50 mV vf already sits 0.31 V below the sources of M7 and M9 at ss_hot and tt. A lower vwell also lowers the sources of M6 and M8 through their body effect, which squeezes M8 and the output cascode at out = vref + 0.1 V: `gm1_block` at ss_hot reads gout1_high 26.4, 30.4, 33.7, 38.5 and 46.8 nS with the well diode at W/L 8, 6, 5, 4 and 3, against 34.5 nS. And the diode must keep the gm/ID of the Miller stage seen at vf, gm x Cf / (Cf + Cg), since that match cancels vbn's noise and ripple between vf and vwell. Every change below moves vwell by about the same step at every corner.
+A lower vwell is bounded at the other corners. At +50 mV vf already sits 0.31 V below the sources of M7 and M9 at ss_hot and tt. A lower vwell also lowers the sources of M6 and M8 through their body effect, which squeezes M8 and the output cascode at out = vref + 0.1 V: `gm1_block` at ss_hot reads gout1_high 26.4, 30.4, 33.7, 38.5 and 46.8 nS with the well diode at W/L 8, 6, 5, 4 and 3, against 34.5 nS (single runs with the bench's stand-in diode changed in a work tree, W/L 3 in the work-tree sign-off run of attempt 3, schematic blocks with the extracted Gm1). And the diode must keep the gm/ID of the Miller stage seen at vf, gm x Cf / (Cf + Cg), since that match cancels vbn's noise and ripple between vf and vwell. Every change below moves vwell by about the same step at every corner.
 
-Figures from `benches/ac.sp` and `benches/noise.sp` through `benches/offset_walk.py` (lower edge and noise at -50 mV with fast devices at 70 C, wcs passives and 1.14 V), `benches/psrr.sp` and `benches/gm1_block.sp` at ss_hot, single runs in a work tree on schematic blocks with the extracted Gm1:
+Lower edge and noise come from an uncommitted deck that joins the analyses of `benches/ac.sp` and `benches/noise.sp` and prints vf, vwell and the forward bias of the wells, run through `benches/offset_walk.py` (fast devices at 70 C, wcs passives and 1.14 V, and ss_hot), and supply rejection from `benches/psrr.sp` at ss_hot; all are single runs in a work tree on schematic blocks with the extracted Gm1, on copies of the design with the change of each row, none of them committed:
 
 | attempt | change | f_low at -50 mV (Hz) | noise at -50 mV (uVrms) | noise at ss_hot, -50 / +50 mV (uVrms) | psrr_50hz_db at ss_hot, -50 mV | outcome |
 |---|---|---|---|---|---|---|
 | 1 | well diode W/L 4 (112/28 um) | 0.212 | 4.144 | 3.891 / 3.848 | 59.38 | not kept: the diode's gm/ID (13 against 16) no longer matches the Miller stage, so vbn's ripple moves vwell more than vf, and gout1_high reads 38.5 nS at ss_hot |
 | 2 | well diode W/L 3 (96/32 um), its sink degenerated by 76 kOhm and four times as wide, so that it passes less of vbn | 0.231 | 4.103 | 3.860 / 3.837 | 57.10 | not kept: the two sinks no longer follow the supply alike |
-| 3 | well diode W/L 3, Miller device 1700/21 um in place of 800/10 um, whose gate capacitance to vdd (about 66 pF at tt) brings its gm at vf down to the diode's | 0.228 | 4.134 | 3.903 / 3.911 | 61.45 | not kept: in a sign-off run of the work tree gout1_high read 46.8 nS at ss_hot and boost_block stopped at tt with "timestep too small" 0.69 s into the low side's qualification; with the vb1 drop at 0.267 V gout1_high read 28.4 nS, but the noise at ss_hot rose to 3.936 / 3.913 uVrms |
+| 3 | well diode W/L 3, Miller device 1700/21 um in place of 800/10 um, whose gate capacitance to vdd (about 66 pF at tt, from a one-device AC run at a VSG of 0.6 V, not committed) brings its gm at vf down to the diode's | 0.228 | 4.134 | 3.903 / 3.911 | 61.45 | not kept: in a sign-off run of the work tree gout1_high read 46.8 nS at ss_hot and boost_block stopped at tt with "timestep too small" 0.69 s into the low side's qualification; with the vb1 drop at 0.267 V gout1_high read 28.4 nS, but the noise at ss_hot rose to 3.936 / 3.913 uVrms |
 
 In attempt 3 the Miller device's area came from a scan at ss_hot: 1500/19 um gave 60.58 dB and 3.90 / 3.88 uVrms, 1700/21 um 61.45 dB, 1900/24 um 63.01 dB with 3.94 / 3.98 uVrms, so the supply match asks for more gate than the noise allows. A diode of W/L 3.5 with 1560/19.5 um gave 61.58 dB but only 0.213 Hz at the crossing. A what-if with an ideal 0.05 V source in series with the diode's source (no new noise, gm unchanged) gave 0.225 Hz and 4.07 uVrms at the crossing, and at ss_hot 3.83 / 3.81 uVrms and 61.6 / 65.8 dB at -50 / +50 mV with vf 0.35 V below the sources at +50 mV. So even an ideal shift leaves the noise above 4 uVrms, and it still squeezes gout1_high at ss_hot.
 
